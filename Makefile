@@ -1,0 +1,41 @@
+# Chutile build and test
+
+PYTHON ?= python3
+export PYTHONPATH := $(CURDIR)
+
+# Sign-off configurations
+CONFIGS = signoff/sar_frontend.toml
+
+# Latch design benches
+CORNERS = tt ss_hot ff_cold
+SAMPLES = 40
+
+.PHONY: all build test unit signoff latch-benches clean
+
+all: build
+
+# Build every layout and netlist into build/
+build:
+	$(PYTHON) -m chutile.build --out build
+
+# Run the unit tests, then every sign-off configuration whole
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -v tests
+
+signoff: build
+	@for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || exit $$?; \
+	done
+
+# Run the latch's offset over mismatch and its decision time at every corner
+latch-benches: build
+	@for corner in $(CORNERS); do \
+		signoff sim signoff/sar_frontend.toml latch_decision --corner $$corner || exit $$?; \
+		signoff sim signoff/sar_frontend.toml latch_offset --corner $$corner --samples $(SAMPLES) || exit $$?; \
+	done
+
+clean:
+	rm -rf build spec

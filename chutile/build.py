@@ -1,0 +1,36 @@
+"""Build every cell."""
+
+import argparse
+from pathlib import Path
+
+from chutile import netlist
+from chutile.blocks.latch import latch
+
+# Cells that the project builds, by name
+CELLS = {"latch": latch}
+
+
+def build(names, folder):
+    """Write each cell's GDS and SPICE under folder."""
+    for name in names:
+        if name not in CELLS:
+            raise SystemExit(f"build: unknown cell '{name}'; known are {', '.join(sorted(CELLS))}")
+        circuit, cell = CELLS[name]()
+        (folder / "gds").mkdir(parents=True, exist_ok=True)
+        (folder / "spice").mkdir(parents=True, exist_ok=True)
+        cell.write_gds(folder / "gds" / f"{name}.gds")
+        (folder / "spice" / f"{name}.spice").write_text(netlist.write(circuit))
+        box = cell.bbox()
+        print(f"built {name}: {box.width / 1000:.3f} um by {box.height / 1000:.3f} um")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Build every cell's layout and netlist.")
+    parser.add_argument("cells", nargs="*", default=sorted(CELLS))
+    parser.add_argument("--out", type=Path, default=Path("build"))
+    options = parser.parse_args()
+    build(options.cells, options.out)
+
+
+if __name__ == "__main__":
+    main()

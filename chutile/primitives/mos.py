@@ -1,0 +1,310 @@
+"""MOS finger rows and devices."""
+
+from chutile import tech
+from chutile.circuit import Circuit, Device
+from chutile.layout import Box, Cell
+
+R = tech.RULES
+
+# Inner source or drain column: contact and its clearance to both gates
+COLUMN = R["licon.11"] + R["licon.1"] + R["licon.11"]
+
+# Outer diffusion past the last gate: clearance, contact and enclosure
+END = R["licon.11"] + R["licon.1"] + 65
+
+# Contact pitches
+LICON_PITCH = R["licon.1"] + R["licon.2"]
+MCON_PITCH = R["ct.1"] + R["ct.2"]
+VIA1_PITCH = R["via.1a"] + R["via.2"] + 20
+
+# Metal of the columns and bars
+STRIPE = 260
+BAR = 320
+TRACK_FIRST = 300
+TRACK_PITCH = 480
+GATE_BAR = 330
+GATE_METAL = 290
+BAR_MIN_LENGTH = 1100
+
+# Poly pad that ties a dummy gate to its outer column
+PAD_BOTTOM = 160
+PAD_TOP = 490
+
+
+def _snap_down(value):
+    return tech.snap(value, up=False)
+
+
+def _contacts(start, stop, size, pitch, margin):
+    """Centres of as many contacts as fit between start and stop with margin at both ends, centred; at least one."""
+    room = stop - start - 2 * margin
+    count = max(1, (room - size) // pitch + 1)
+    span = size + (count - 1) * pitch
+    first = _snap_down(start + (stop - start - span) // 2) + size // 2
+    return [first + index * pitch for index in range(count)]
+
+
+def finger_row(name, model, finger_width, length, columns, gates, up=(), gate_up=(), dummies=False,
+               body=None, kit=tech.KIT):
+    """Draw one row of gate fingers on shared diffusion.
+
+    columns holds the net of each source or drain column, left to right, and gates the net of each finger.
+    Every column and gate net ends on a met2 bar, its terminal: nets in up above the diffusion, the rest below;
+    gate nets in gate_up on a poly bar above, the rest below. At most one gate net may use each side.
+    dummies adds a finger at each end whose gate and outer column are tied to the outer column's net.
+    body adds a contacted tap at the right end on that net.
+    """
+    tech.check_kit(kit)
+    model = tech.device_model(model)
+    kind = tech.DEVICES[model]["kind"]
+    if kind not in ("nfet", "pfet"):
+        raise ValueError(f"model: '{model}' is not a transistor")
+    if not gates:
+        raise ValueError("gates: a row needs at least one finger")
+    if len(columns) != len(gates) + 1:
+        raise ValueError(f"columns: {len(columns)} columns for {len(gates)} fingers; a row needs one more column "
+                         "than fingers")
+    for label, value in (("finger_width", finger_width), ("length", length)):
+        if value % tech.GRID:
+            raise ValueError(f"{label}: {value} nm is off the {tech.GRID} nm grid")
+    if finger_width < tech.DEVICES[model]["w_min"]:
+        raise ValueError(f"finger_width: {finger_width} nm is below the kit's {tech.DEVICES[model]['w_min']} nm")
+    if length < tech.DEVICES[model]["l_min"]:
+        raise ValueError(f"length: {length} nm is below the kit's {tech.DEVICES[model]['l_min']} nm")
+    below_gates = {net for net in gates if net not in gate_up}
+    above_gates = {net for net in gates if net in gate_up}
+    if len(below_gates) > 1 or len(above_gates) > 1:
+        raise ValueError(f"gates: at most one gate net a side, got {sorted(below_gates)} below and "
+                         f"{sorted(above_gates)} above")
+    shared = set(gates) & set(columns)
+    if shared:
+        raise ValueError(f"gates: {sorted(shared)} is both a gate and a column net; tie it in the block")
+
+    # Add dummy fingers
+    gate_nets = list(gates)
+    column_nets = list(columns)
+    dummy_fingers = set()
+    if dummies:
+        gate_nets = [None] + gate_nets + [None]
+        column_nets = [column_nets[0]] + column_nets + [column_nets[-1]]
+        dummy_fingers = {0, len(gate_nets) - 1}
+    count = len(gate_nets)
+    width = finger_width
+    cell = Cell(name)
+
+    # Place gates and columns
+    gate_x = [END + index * (length + COLUMN) for index in range(count)]
+    column_x = [END - R["licon.11"] - R["licon.1"] // 2]
+    column_x += [gate_x[index] + length + COLUMN // 2 for index in range(count)]
+    diffusion = cell.rect("diff", 0, 0, gate_x[-1] + length + END, width)
+    implant = "nsdm" if kind == "nfet" else "psdm"
+    cell.rect(implant, -R["nsd.5a"], -R["nsd.5a"], diffusion.x1 + R["nsd.5a"], width + R["nsd.5a"])
+
+    # Contact the columns
+    contact_y = _contacts(0, width, R["licon.1"], LICON_PITCH, R["licon.5c"])
+    half = R["licon.1"] // 2
+    li_bottom = contact_y[0] - half - R["li.5"]
+    li_top = contact_y[-1] + half + R["li.5"]
+    if li_top - li_bottom < 340:
+        grow = _snap_down((340 - (li_top - li_bottom)) // 2) + tech.GRID
+        li_bottom, li_top = li_bottom - grow, li_top + grow
+    mcon_y = _contacts(li_bottom, li_top, R["ct.1"], MCON_PITCH, 0)
+    stripe_bottom = mcon_y[0] - half - R["m1.5"]
+    stripe_top = mcon_y[-1] + half + R["m1.5"]
+    for x in column_x:
+        for y in contact_y:
+            cell.rect("licon", x - half, y - half, x + half, y + half)
+        for y in mcon_y:
+            cell.rect("mcon", x - half, y - half, x + half, y + half)
+
+    # Assign bar tracks
+    above = [net for net in dict.fromkeys(column_nets) if net in up]
+    below = [net for net in dict.fromkeys(column_nets) if net not in up]
+    track_y = {}
+    for index, net in enumerate(below):
+        track_y[net] = -(TRACK_FIRST + index * TRACK_PITCH)
+    for index, net in enumerate(above):
+        track_y[net] = width + TRACK_FIRST + index * TRACK_PITCH
+    if body is not None:
+        if body in track_y:
+            raise ValueError(f"body: '{body}' is also a column net")
+        track_y[body] = -(TRACK_FIRST + len(below) * TRACK_PITCH)
+
+    # Draw column li and met1 stripes to their bars
+    dummy_li_top = width + PAD_TOP
+    for index, (x, net) in enumerate(zip(column_x, column_nets)):
+        outer_dummy = dummies and index in (0, len(column_x) - 1)
+        cell.rect("li", x - R["li.1"] // 2, li_bottom, x + R["li.1"] // 2, dummy_li_top if outer_dummy else li_top)
+        y = track_y[net]
+        reach = R["via.1a"] // 2 + R["via.5a"]
+        bottom = min(stripe_bottom, y - reach)
+        top = max(stripe_top, y + reach)
+        cell.rect("met1", x - STRIPE // 2, bottom, x + STRIPE // 2, top)
+        cell.rect("via1", x - R["via.1a"] // 2, y - R["via.1a"] // 2, x + R["via.1a"] // 2, y + R["via.1a"] // 2)
+
+    # Draw column bars
+    for net, y in track_y.items():
+        xs = [x for x, other in zip(column_x, column_nets) if other == net]
+        if not xs:
+            continue
+        _bar(cell, net, min(diffusion.x0, xs[0] - R["via.1a"] // 2 - R["m2.5"]),
+             max(diffusion.x1, xs[-1] + R["via.1a"] // 2 + R["m2.5"]), y)
+
+    # Draw gate fingers, dummy pads and gate bars
+    low_fingers = [index for index in range(count) if gate_nets[index] in below_gates]
+    high_fingers = [index for index in range(count) if gate_nets[index] in above_gates]
+    lowest_m1 = min([stripe_bottom] + [y - 160 for y in track_y.values() if y < 0])
+    highest_m1 = max([stripe_top] + [y + 160 for y in track_y.values() if y > 0])
+    lowest_m2 = min([0] + [y - BAR // 2 for y in track_y.values() if y < 0])
+    highest_m2 = max([width] + [y + BAR // 2 for y in track_y.values() if y > 0])
+    endcap = R["poly.8"]
+    low_centre = _snap_down(min(-endcap - R["poly.2"] - GATE_BAR // 2,
+                                li_bottom - R["li.3"] - GATE_BAR // 2,
+                                lowest_m1 - R["m1.2"] - 60 - GATE_METAL // 2,
+                                lowest_m2 - R["m2.2"] - 60 - BAR // 2))
+    pad_npc_top = width + PAD_BOTTOM + R["licon.8a"] + R["licon.1"] + R["licon.15"]
+    high_centre = tech.snap(max(width + endcap + R["poly.2"] + GATE_BAR // 2,
+                                (dummy_li_top if dummies else li_top) + R["li.3"] + GATE_BAR // 2,
+                                (width + PAD_TOP + R["poly.2"] + GATE_BAR // 2) if dummies else 0,
+                                pad_npc_top + R["npc.1"] + R["licon.15"] + half if dummies else 0,
+                                highest_m1 + R["m1.2"] + 60 + GATE_METAL // 2,
+                                highest_m2 + R["m2.2"] + 60 + BAR // 2))
+    for index in range(count):
+        x0, x1 = gate_x[index], gate_x[index] + length
+        if index in low_fingers:
+            cell.rect("poly", x0, low_centre - GATE_BAR // 2, x1, width + endcap)
+        elif index in high_fingers:
+            cell.rect("poly", x0, -endcap, x1, high_centre + GATE_BAR // 2)
+        elif index == 0:
+            cell.rect("poly", x0, -endcap, x1, width + PAD_TOP)
+            _dummy_pad(cell, column_x[0], x1, width, left=True)
+        else:
+            cell.rect("poly", x0, -endcap, x1, width + PAD_TOP)
+            _dummy_pad(cell, column_x[-1], x0, width, left=False)
+    for fingers, centre in ((low_fingers, low_centre), (high_fingers, high_centre)):
+        if fingers:
+            _gate_bar(cell, gate_nets[fingers[0]], gate_x[fingers[0]], gate_x[fingers[-1]] + length, centre,
+                      diffusion)
+
+    # Add the body tap
+    if body is not None:
+        _body_tap(cell, kind, body, diffusion, width, track_y[body])
+    if kind == "pfet":
+        well = diffusion.grown(R["difftap.8"])
+        if body is not None:
+            well = well.union(cell.boxes("tap")[0].grown(R["difftap.10"]))
+        if well.height < R["nwell.1"]:
+            extra = tech.snap((R["nwell.1"] - well.height) // 2)
+            well = Box(well.x0, well.y0 - extra, well.x1, well.y1 + extra)
+        cell.rect("nwell", well.x0, well.y0, well.x1, well.y1)
+    return cell
+
+
+def _bar(cell, net, x0, x1, y):
+    """Met2 bar at height y from x0 to x1, grown about its centre to a length that takes a via2."""
+    if x1 - x0 < BAR_MIN_LENGTH:
+        grow = tech.snap((BAR_MIN_LENGTH - (x1 - x0)) // 2)
+        x0, x1 = x0 - grow, x1 + grow
+    box = cell.rect("met2", x0, y - BAR // 2, x1, y + BAR // 2)
+    cell.terminal(net, "met2", box)
+    return box
+
+
+def _gate_bar(cell, net, x0, x1, centre, diffusion):
+    """Poly bar joining a net's fingers, contacted up to a met2 bar."""
+    half = R["licon.1"] // 2
+    least = R["licon.1"] + 2 * R["licon.8a"]
+    if x1 - x0 < least:
+        grow = least - (x1 - x0)
+        x0, x1 = x0 - tech.snap(grow // 2), x1 + grow - tech.snap(grow // 2)
+    cell.rect("poly", x0, centre - GATE_BAR // 2, x1, centre + GATE_BAR // 2)
+    licons = _contacts(x0, x1, R["licon.1"], LICON_PITCH, R["licon.8a"] - 0)
+    for x in licons:
+        cell.rect("licon", x - half, centre - half, x + half, centre + half)
+    cell.rect("npc", licons[0] - half - R["licon.15"], centre - half - R["licon.15"],
+              licons[-1] + half + R["licon.15"], centre + half + R["licon.15"])
+    cell.rect("li", x0, centre - GATE_BAR // 2, x1, centre + GATE_BAR // 2)
+    for x in _contacts(x0, x1, R["ct.1"], MCON_PITCH, R["m1.5"]):
+        cell.rect("mcon", x - half, centre - half, x + half, centre + half)
+    cell.rect("met1", x0, centre - GATE_METAL // 2, x1, centre + GATE_METAL // 2)
+    via = R["via.1a"] // 2
+    for x in _contacts(x0, x1, R["via.1a"], VIA1_PITCH, R["via.5a"]):
+        cell.rect("via1", x - via, centre - via, x + via, centre + via)
+    _bar(cell, net, min(x0, diffusion.x0), max(x1, diffusion.x1), centre)
+
+
+def _dummy_pad(cell, column, finger_edge, width, left):
+    """Poly pad above an end column that ties the dummy finger to that column's li."""
+    half = R["licon.1"] // 2
+    outer = column - half - R["licon.8"] if left else column + half + R["licon.8"]
+    x0, x1 = (outer, finger_edge) if left else (finger_edge, outer)
+    cell.rect("poly", x0, width + PAD_BOTTOM, x1, width + PAD_TOP)
+    y0 = width + PAD_BOTTOM + R["licon.8a"]
+    cell.rect("licon", column - half, y0, column + half, y0 + R["licon.1"])
+    cell.rect("npc", column - half - R["licon.15"], y0 - R["licon.15"], column + half + R["licon.15"],
+              y0 + R["licon.1"] + R["licon.15"])
+
+
+def _body_tap(cell, kind, net, diffusion, width, y):
+    """Contacted tap right of the diffusion, on its own bar below the row."""
+    x0 = diffusion.x1 + R["difftap.3"] + 20
+    tap = cell.rect("tap", x0, 0, x0 + R["licon.1"] + 2 * R["licon.5c"], width)
+    cell.rect("psdm" if kind == "nfet" else "nsdm", tap.x0 - R["nsd.5a"], -R["nsd.5a"], tap.x1 + R["nsd.5a"],
+              width + R["nsd.5a"])
+    x = (tap.x0 + tap.x1) // 2
+    half = R["licon.1"] // 2
+    ys = _contacts(0, width, R["licon.1"], LICON_PITCH, R["licon.7"])
+    for at in ys:
+        cell.rect("licon", x - half, at - half, x + half, at + half)
+    li_bottom, li_top = ys[0] - half - R["li.5"], ys[-1] + half + R["li.5"]
+    if li_top - li_bottom < 340:
+        li_bottom, li_top = li_bottom - 20, li_top + 20
+    cell.rect("li", x - half, li_bottom, x + half, li_top)
+    mcons = _contacts(li_bottom, li_top, R["ct.1"], MCON_PITCH, 0)
+    for at in mcons:
+        cell.rect("mcon", x - half, at - half, x + half, at + half)
+    cell.rect("met1", x - STRIPE // 2, y - 160, x + STRIPE // 2, mcons[-1] + half + R["m1.5"])
+    cell.rect("via1", x - R["via.1a"] // 2, y - R["via.1a"] // 2, x + R["via.1a"] // 2, y + R["via.1a"] // 2)
+    _bar(cell, net, x - 160, x + 160, y)
+
+
+def mos(name, model, width, length, fingers=1, body_tap=False, dummies=False, kit=tech.KIT):
+    """One transistor of any width and length that the kit models: its circuit and its layout.
+
+    width is the total width in nm, split over fingers with shared diffusion. Ports are D G S B.
+    Without a body tap, B is the bulk that the block ties through its guard ring.
+    """
+    tech.check_kit(kit)
+    if not isinstance(fingers, int) or fingers < 1:
+        raise ValueError(f"fingers: {fingers} is not a whole number of at least 1")
+    device = Device("M1", model, "D", "G", "S", "B", width, length, fingers)
+    circuit = Circuit(name, ["D", "G", "S", "B"], [device])
+    columns = ["S" if index % 2 == 0 else "D" for index in range(fingers + 1)]
+    cell = finger_row(name, model, width // fingers, length, columns, ["G"] * fingers, up={"D"},
+                      dummies=dummies, body="B" if body_tap else None, kit=kit)
+    if dummies:
+        for side in ("L", "R"):
+            net = columns[0] if side == "L" else columns[-1]
+            circuit.add(Device(f"MD{side}", model, net, net, net, "B", width // fingers, length, 1))
+    return circuit, cell
+
+
+def row_devices(prefix, model, finger_width, length, columns, gates, body, dummies=False):
+    """Devices that a finger row draws: fingers with the same gate and the same two columns make one device.
+
+    Dummy fingers are shorted devices on the outer column's net, as the row draws them.
+    """
+    groups = {}
+    for index, gate in enumerate(gates):
+        ends = (columns[index], columns[index + 1])
+        key = (gate, frozenset(ends))
+        groups.setdefault(key, [ends, 0])[1] += 1
+    devices = []
+    for number, ((gate, _), (ends, count)) in enumerate(groups.items(), 1):
+        drain, source = ends if ends[0] != body else ends[::-1]
+        devices.append(Device(f"{prefix}{number}", model, drain, gate, source, body, finger_width * count, length,
+                              count))
+    if dummies:
+        for side, net in (("L", columns[0]), ("R", columns[-1])):
+            devices.append(Device(f"{prefix}D{side}", model, net, net, net, body, finger_width, length, 1))
+    return devices

@@ -1,0 +1,264 @@
+Design review
+=============
+
+This table lists each failing case found in the plan of the architecture, with its
+severity, the fix or the reason for none, and the specification row, bench, test or
+planted fault that covers it. Use it to see which risk a check exists for before you
+change or remove that check. A row whose check is not built yet says so in its status.
+
+The first three tables come from the design review of the architecture, which worked
+by reading the plan and by calculation, with a behavioural model of the switching
+rules but no circuit simulation. At this point only the library foundation and the
+comparator's StrongARM latch exist. No bench of the front end, the comparator, the
+capacitor array or the trim ROM exists yet, so every row below is marked not built yet.
+
+Ordinary operation
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 32 15 8
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - O1
+     - high
+     - The preamplifier keeps the overload of the previous bit. At ``ss_hot`` the first
+       stage takes longer than the half clock to slew back and settle from a full-scale
+       decision, in the same half clock as the array settles, so a following 1 mV
+       decision can come out wrong, for example code 12288 for an input
+       that should give 12282. A bench that starts from a settled input cannot see this.
+     - The decision bench applies -FS, +1 mV, +FS, -1 mV at the real clock timing, and
+       a binding row counts the wrong decisions. The first-stage time constant is kept
+       at 20 ns or less at ``ss_hot``, with the stage outputs equalised while STROBE is
+       low if that is not enough.
+     - Spec rows ``decision`` and ``recovery``
+     - Not built yet
+   * - O2
+     - medium
+     - Output offset storage adds the first-stage noise twice, once from the amplify
+       phase and once as the sample stored at reset, and the reset switch leaves its
+       own kT/C on the coupling capacitor. With the load and gain first planned, the
+       total exceeds the noise limit at ``ss_hot``.
+     - Give the first stage an explicit 0.6 pF load on each output, make the first
+       coupling capacitor 0.2 pF, and hold the first-stage gain at 5 or more at
+       ``ss_hot``. The plan carries a budget of each term at ``ss_hot``.
+     - Spec row ``noise``, with each term printed by the noise bench
+     - Not built yet
+   * - O3
+     - medium
+     - VRT2 and the top of the input range sit 9 mV and 20 mV below the 1.62 V supply,
+       so no driver on that supply can hold them.
+     - In this release the front end takes them from pins. The supply of the later
+       reference generator and PGA is chosen with those blocks.
+     - Pending row ``unbuilt:later:reference_supply``
+     - Not built yet
+   * - O4
+     - medium
+     - When the second pass starts, any difference between the dummy and the mean unit
+       moves the negative top plate. A few micrometres of wire beside top-plate metal
+       spoil the 31 aF match that a tenth of a 14-bit LSB needs, and a heavy LSB unit
+       alone brings the 10-bit DNL close to its limit.
+     - Keep every bottom-plate wire away from top-plate metal, and keep the one-unit
+       and dummy wires clear of it entirely. Compare the transistor-level step with the
+       move that the model predicts from the same extracted capacitances, within one
+       14-bit LSB at a reltol of 1e-6, and print the dummy mismatch beside it.
+     - Pending row ``unbuilt:sar_frontend:test/charge_balance``, spec rows ``dnl10``
+       and ``carry10``
+     - Not built yet
+   * - O5
+     - low
+     - An RS latch of NAND gates that already holds the next result never crosses half
+       supply, so the timing measurement finds no edge and the run is void.
+     - Make each measured decision follow one of the opposite sign.
+     - Decision bench
+     - Not built yet
+
+Limits, errors and mode changes
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 32 15 8
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - L1
+     - high
+     - A first-stage load that counts the coupling capacitor cannot hold, because in
+       the amplify phase that capacitor is in series with a floating gate. The real
+       node is then tens of femtofarads and the first-stage noise far above the limit
+       at ``ss_hot``. The expected outcome of the fault ``oos_caps_tenth`` rested on
+       the same error.
+     - As in O2. The fault ``oos_caps_tenth`` now must fail ``noise``, because the
+       sampled kT/C of a 20 fF coupling capacitor alone reaches the limit.
+     - Spec row ``noise``, fault ``oos_caps_tenth`` (pending row
+       ``unbuilt:sar_frontend:fault/oos_caps_tenth``)
+     - Not built yet
+   * - L2
+     - high
+     - The decision row timed only the latch from a settled input, so it passed even
+       when a slow first stage gave a wrong result half a clock after full scale.
+     - As in O1.
+     - Spec rows ``decision`` and ``recovery``
+     - Not built yet
+   * - L3
+     - medium
+     - The offset row is three sigma about the mean, so 40 samples with a large common
+       offset and a small spread still pass.
+     - Add a binding row that holds every one of the 40 samples within 2 mV at every
+       corner.
+     - Spec row ``offset_worst``
+     - Not built yet
+   * - L4
+     - medium
+     - With the word lines on A[3:1] and the mux on A[0], the checkerboard planned
+       first puts all or none of the vias on each bit line, and walking-one at most
+       two. No read then tests a blank
+       cell beside leaking programmed cells, which is the worst read at fast and hot.
+     - Define the patterns on the drawn array, and add the copy ``rom_walking_zero``,
+       whose blank cells share their bit line with at least six programmed cells. Hold
+       the bit line with a weak keeper.
+     - Spec row ``read_walking_zero`` of the pattern copies, pending row
+       ``unbuilt:trim_rom:study/crossings``
+     - Not built yet
+   * - L5
+     - medium
+     - If SAMPLE rises before RESET, a top plate follows the change of input between
+       rows to 2.3 V or -0.5 V and forward-biases its switch junctions.
+     - Raise RESET before SAMPLE and before any bottom plate moves. The supply bench
+       measures how far the top plates go beyond the rails over whole conversions.
+     - Spec row ``top_range``
+     - Not built yet
+
+Budgets
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 32 15 8
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - B1
+     - high
+     - The amplify-phase load is the coupling capacitor in series with the next input,
+       only about 53 fF, so the first-stage noise is above the limit at ``ss_hot``. The
+       stretch total needs a far larger first-stage load.
+     - As in O2. The stretch row needs a first-stage load near 1.2 pF and about 60 uA,
+       which the supply row allows.
+     - Spec rows ``noise`` and ``noise_total``
+     - Not built yet
+   * - B2
+     - medium
+     - The charge balance at transistor level needs the dummy matched to 0.03 fF, and
+       the default reltol of ngspice allows an error of about 0.9 mV on a 0.9 V node.
+     - As in O4.
+     - Pending row ``unbuilt:sar_frontend:test/charge_balance``
+     - Not built yet
+   * - B3
+     - medium
+     - The CI estimate had no time for the Liberty characterisation of the ROM, several
+       hundred runs for three corners and about four times as many if the pattern
+       copies carried Liberty too.
+     - Characterise ``trim_rom`` alone and judge the pattern copies in their own
+       configuration of kind ``analog``. The estimate has a line for characterisation.
+     - CI run time, held against the estimate in the plan
+     - Not built yet
+   * - B4
+     - low
+     - At ``ss_hot`` the capacitors are at their high corner, so the MSB group is
+       1.50 pF and a 12 kohm switch settles too slowly.
+     - Size the MSB switch to 11 kohm at ``ss_hot``.
+     - Spec rows ``dnl10`` and ``carry10``, with settling seen in the supply bench
+     - Not built yet
+   * - B5
+     - low
+     - The 14-bit figures from extracted weights leave out MIM mismatch, which gives a
+       sigma of about 2 LSB at the MSB carry.
+     - The dnl bench prints ``carry14_sigma_lsb``, and the datasheet states that the
+       14-bit figures leave mismatch out.
+     - The dnl bench, the datasheet (pending row ``unbuilt:sar_frontend:view/datasheet``)
+     - Not built yet
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan found the four cases below. They were found by reading
+only, and nothing was simulated to confirm them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 32 15 8
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - high
+     - Array settling and comparator recovery are each allowed the whole half clock of
+       185 ns at ``ss_hot``, although both fall in the same half clock. An input of
+       +0.699 V would then convert to 12288 instead of 12282, and no bench checks a
+       converted code.
+     - Budget array settling and comparator recovery together within one half clock.
+       Run closed-loop conversions of the extracted front end at the comparator clock,
+       with inputs beside large carries among them, and fail on any wrong code.
+     - Closed-loop code bench on the extracted front end
+     - Not built yet. Pending row ``unbuilt:sar_frontend:bench/closed_loop_codes``
+   * - R2
+     - high
+     - The plan does not say which sign of VINP - VINN drives OUTP high. A comparator
+       designer and a SAR logic designer can read it in opposite senses, and the first
+       pass then gives code 0 instead of 96 for VINP = 1.25 V and VINN = 0.55 V.
+     - The port table states that OUTP high means the tested bit stays one, which is
+       when the positive top plate is below the negative one. The latch is drawn so
+       that OUTP goes high when its INP is above its INN, so the front end wires the
+       negative top plate to the comparator's INP. The Verilog model and a closed-loop
+       conversion test follow this sense.
+     - OUTP polarity test with a closed-loop conversion
+     - Not built yet. Pending row ``unbuilt:sar_frontend:test/outp_polarity``
+   * - R3
+     - medium
+     - At slow process, 1.62 V and -40 C, the mid-supply transmission gates and the VCM
+       switch have about 0.72 V of gate drive with body bias and barely conduct. The
+       signed-off slow corner is hot and does not show this.
+     - Design the switches and the comparator at slow process, 1.62 V and -40 C as
+       well. If transmission gates cannot settle there, boost their gates within the
+       device voltage limits.
+     - Study of the switches at slow process, low supply and cold
+     - Not built yet. Pending row ``unbuilt:sar_frontend:study/slow_cold_switches``
+   * - R4
+     - medium
+     - The Liberty view of the ROM gives no minimum CLK low time. A short precharge
+       after reading a one leaves the bit line low, and the next read of a blank cell
+       on the same bit line returns one.
+     - Characterise the minimum CLK low time at every corner by reading a blank cell
+       after a one on the same bit line. Write it to Liberty as a minimum pulse width
+       and to the datasheet.
+     - Characterisation of the minimum CLK low time
+     - Not built yet. Pending row ``unbuilt:trim_rom:view/min_clk_low``
+
+Latch
+-----
+
+The StrongARM latch with its RS latch is drawn. The whole ``signoff run`` of
+``signoff/sar_frontend.toml`` judges it by DRC, LVS and extraction.
+
+Its design bench measures the offset over 40 mismatch samples and the decision time
+from a 1 mV input at the three corners. The latch design note in ``doc/latch.rst``
+describes that bench. No figures are given here because none are measured yet.
