@@ -1,6 +1,7 @@
 * Latch input offset by binary search
-* Each step resets the latch, applies VDIFF = INP - INN, fires one strobe and reads the held outputs. After 14 steps
-* over +-30 mV the interval is 4 uV wide, and its middle is the offset.
+* Each step resets the latch, applies VDIFF = INP - INN, fires one strobe and reads the held outputs. After 17 steps
+* over +-200 mV the interval is 3 uV wide, and its middle is the offset. The kit's mismatch gives the latch alone a
+* sigma near 18 mV, so the range spans 10 sigma.
 
 .param vdiff = 0
 .param tper = {1/fclk}
@@ -24,10 +25,10 @@ Coutn outn 0 {load}
 .tran 50p {0.9*tper}
 
 .control
-let low = -0.03
-let high = 0.03
+let low = -0.2
+let high = 0.2
 let count = 0
-while count < 14
+while count < 17
   let middle = (low + high) / 2
   alterparam vdiff = $&middle
   reset

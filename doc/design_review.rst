@@ -219,7 +219,7 @@ only, and nothing was simulated to confirm them.
        Run closed-loop conversions of the extracted front end at the comparator clock,
        with inputs beside large carries among them, and fail on any wrong code.
      - Closed-loop code bench on the extracted front end
-     - Not built yet. Pending row ``unbuilt:sar_frontend:bench/closed_loop_codes``
+     - Not built yet. Pending row ``sar_frontend:spec:codes``
    * - R2
      - high
      - The plan does not say which sign of VINP - VINN drives OUTP high. A comparator
@@ -231,7 +231,7 @@ only, and nothing was simulated to confirm them.
        negative top plate to the comparator's INP. The Verilog model and a closed-loop
        conversion test follow this sense.
      - OUTP polarity test with a closed-loop conversion
-     - Not built yet. Pending row ``unbuilt:sar_frontend:test/outp_polarity``
+     - The latch side is drawn: OUTP rises when INP is above INN, and ``latch_decision`` shows it at ``tt`` and ``ss_hot`` (wrong = 0). The front end is not built yet. Pending row ``sar_frontend:spec:polarity``
    * - R3
      - medium
      - At slow process, 1.62 V and -40 C, the mid-supply transmission gates and the VCM
@@ -241,7 +241,7 @@ only, and nothing was simulated to confirm them.
        well. If transmission gates cannot settle there, boost their gates within the
        device voltage limits.
      - Study of the switches at slow process, low supply and cold
-     - Not built yet. Pending row ``unbuilt:sar_frontend:study/slow_cold_switches``
+     - Not built yet. Pending row ``unbuilt:sar_frontend:study/crossings``
    * - R4
      - medium
      - The Liberty view of the ROM gives no minimum CLK low time. A short precharge
@@ -251,7 +251,7 @@ only, and nothing was simulated to confirm them.
        after a one on the same bit line. Write it to Liberty as a minimum pulse width
        and to the datasheet.
      - Characterisation of the minimum CLK low time
-     - Not built yet. Pending row ``unbuilt:trim_rom:view/min_clk_low``
+     - Not built yet. Pending row ``trim_rom:spec:min_clk_low``
 
 Latch
 -----

@@ -1,0 +1,36 @@
+"""Bench figures and their comparison."""
+
+import re
+
+# One printed figure, as signoff sim prints them: name=value
+FIGURE = re.compile(r"^([A-Za-z_]\w*)=(\S+)$")
+
+
+def read_figures(text, bench, corner):
+    """Figures that `signoff sim` printed for one bench at one corner, as {name: float}.
+
+    Fails on a missing line, a garbled figure or a figure that is not a number.
+    """
+    prefix = f"{bench} {corner}: "
+    lines = [line[len(prefix):] for line in text.splitlines() if line.startswith(prefix)]
+    if not lines:
+        raise ValueError(f"no figures of {bench} at {corner} in the output")
+    if len(lines) > 1:
+        raise ValueError(f"{len(lines)} lines of figures of {bench} at {corner}; expected one")
+    figures = {}
+    for part in lines[0].split(", "):
+        match = FIGURE.match(part.strip())
+        if not match:
+            raise ValueError(f"garbled figure '{part}' of {bench} at {corner}")
+        try:
+            figures[match[1]] = float(match[2])
+        except ValueError:
+            raise ValueError(f"figure {match[1]} of {bench} at {corner} is '{match[2]}', not a number") from None
+    return figures
+
+
+def agrees(measured, expected, tolerance):
+    """Whether measured lies within expected times (1 - tolerance) and expected times (1 + tolerance)."""
+    if expected <= 0 or not 0 < tolerance < 1:
+        raise ValueError(f"expected {expected} and tolerance {tolerance} must be positive, tolerance below 1")
+    return expected * (1 - tolerance) <= measured <= expected * (1 + tolerance)

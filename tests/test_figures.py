@@ -1,0 +1,64 @@
+"""Bench figures and the regeneration check."""
+
+import subprocess
+
+import pytest
+
+from chutile.checks.figures import agrees, read_figures
+
+# Regeneration time constant of the extracted latch at tt, from the design note's hand calculation
+HAND_TAU_PS = 83.0
+TOLERANCE = 0.4
+
+OUTPUT = "latch_decision tt: t_pos=8.6836e-10, wrong=0, tau_ps=87.267\nNot a sign-off. Extracted netlists\n"
+
+
+# Read figures
+def test_reads_figures():
+    print("reading a figure line")
+    figures = read_figures(OUTPUT, "latch_decision", "tt")
+    assert figures == {"t_pos": 8.6836e-10, "wrong": 0.0, "tau_ps": 87.267}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no figures"),
+    ("latch_decision ss_hot: tau_ps=1\n", "no figures"),
+    ("latch_decision tt: tau_ps=1\nlatch_decision tt: tau_ps=2\n", "2 lines"),
+    ("latch_decision tt: tau_ps 1\n", "garbled"),
+    ("latch_decision tt: tau_ps=none\n", "not a number"),
+], ids=["empty", "other-corner", "twice", "garbled", "not-a-number"])
+def test_refuses_bad_output(text, message):
+    print(f"refusing output with {message}")
+    with pytest.raises(ValueError, match=message):
+        read_figures(text, "latch_decision", "tt")
+
+
+# Compare within a tolerance
+@pytest.mark.parametrize("measured, inside", [(49.79, False), (49.81, True), (116.19, True), (116.21, False)])
+def test_agreement_limits(measured, inside):
+    print(f"comparing {measured} with 83 within 40 %")
+    assert agrees(measured, HAND_TAU_PS, TOLERANCE) == inside
+
+
+@pytest.mark.parametrize("expected, tolerance", [(0, 0.4), (-1, 0.4), (83, 0), (83, 1)])
+def test_agreement_refuses_bad_bounds(expected, tolerance):
+    with pytest.raises(ValueError):
+        agrees(50, expected, tolerance)
+
+
+def test_agreement_catches_factor_two():
+    print("a factor of 2 either way must not agree")
+    assert not agrees(HAND_TAU_PS * 2, HAND_TAU_PS, TOLERANCE)
+    assert not agrees(HAND_TAU_PS / 2, HAND_TAU_PS, TOLERANCE)
+
+
+# Compare the extracted latch with the hand calculation
+def test_regeneration_matches_hand_calculation():
+    print("running signoff sim latch_decision at tt on the extracted latch")
+    run = subprocess.run(["signoff", "sim", "signoff/sar_frontend.toml", "latch_decision", "--corner", "tt"],
+                         capture_output=True, text=True, timeout=600)
+    print(run.stdout)
+    assert run.returncode == 0, run.stderr
+    tau = read_figures(run.stdout, "latch_decision", "tt")["tau_ps"]
+    print(f"tau {tau:.1f} ps against {HAND_TAU_PS} ps by hand")
+    assert agrees(tau, HAND_TAU_PS, TOLERANCE)
