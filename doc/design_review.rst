@@ -241,7 +241,7 @@ only, and nothing was simulated to confirm them.
        well. If transmission gates cannot settle there, boost their gates within the
        device voltage limits.
      - Study of the switches at slow process, low supply and cold
-     - Not built yet. Pending row ``unbuilt:sar_frontend:study/crossings``
+     - The switches are not built yet. The latch was run at slow process, 1.62 V and -40 C: it decides 1 mV right in 2.51 ns against 1.23 ns at ``ss_hot``, with a regeneration time constant of 464 ps against 124 ps (``signoff sim signoff/sar_frontend.toml latch_decision --corner ss_hot --at temp=-40``), so slow and cold is the latch's slowest point too. Pending row ``unbuilt:sar_frontend:study/crossings``
    * - R4
      - medium
      - The Liberty view of the ROM gives no minimum CLK low time. A short precharge

@@ -196,6 +196,11 @@ XN and XP). The offset bench without mismatch reads -1.12 mV at ``tt`` on the ex
 schematic (``signoff sim signoff/sar_frontend.toml latch_offset --corner tt``, with and without ``--schematic``).
 This is an open item of the latch. In the comparator the preamplifier's gain divides it by about 125.
 
+At slow process, 1.62 V and -40 C, which none of the three corners holds, the latch decides both 1 mV steps right
+in 2.51 ns, with a time constant of 464 ps, four times that at ``ss_hot``
+(``signoff sim signoff/sar_frontend.toml latch_decision --corner ss_hot --at temp=-40``). Slow and cold is the
+latch's slowest point, and the comparator and switch designs must be run there as well.
+
 .. list-table:: Offset over 40 mismatch samples, extracted latch
    :header-rows: 1
 
@@ -204,9 +209,20 @@ This is an open item of the latch. In the comparator the preamplifier's gain div
      - Sigma
      - Worst absolute
    * - tt
-     - see below
-     -
-     -
+     - +0.94 mV
+     - 18.9 mV
+     - 46.3 mV
+   * - ss_hot
+     - +1.41 mV
+     - 19.4 mV
+     - 46.5 mV
+   * - ff_cold
+     - +0.22 mV
+     - 18.7 mV
+     - 46.9 mV
 
 The offset figures come from ``signoff sim signoff/sar_frontend.toml latch_offset --corner CORNER --samples 40``
-(``make latch-benches``).
+(``make latch-benches``), one run a corner with the fixed seeds that ``signoff`` draws. The sigma agrees with the
+hand estimate of about 18 mV within 8 %. The mean is the sample mean, whose own sigma over 40 samples is 3 mV.
+The latch's offset is not a row of the specification: the rows ``offset`` and ``offset_worst`` hold the whole
+comparator after output offset storage, and come with the comparator.
