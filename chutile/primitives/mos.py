@@ -83,11 +83,9 @@ def finger_row(name, model, finger_width, length, columns, gates, up=(), gate_up
     # Add dummy fingers
     gate_nets = list(gates)
     column_nets = list(columns)
-    dummy_fingers = set()
     if dummies:
         gate_nets = [None] + gate_nets + [None]
         column_nets = [column_nets[0]] + column_nets + [column_nets[-1]]
-        dummy_fingers = {0, len(gate_nets) - 1}
     count = len(gate_nets)
     width = finger_width
     cell = Cell(name)
