@@ -77,8 +77,8 @@ inside an n tap ring on VDD in its own nwell. The right half of each band is the
 of the two sides swapped, and the input pair and the tail sit on the axis. Every terminal is a met2 bar. The
 channel router joins the bars through met3 stubs to one met4 track for each net in the channel between bands, and
 gives mirrored bars mirrored stubs. XP, XN, DP and DN face the channel between the n and p bands, so they need no
-trunk. The drawn cell is 21.38 um by 31.53 um, and the area that LVS reports is 674.11 um2 (``signoff run``
-below).
+trunk. The drawn cell is 21.38 um by 31.53 um, and the area that LVS reports is 674.11 um2 (figure
+``latch.area_um2`` of ``signoff run signoff/sar_frontend.toml``).
 
 Offset from the kit's mismatch
 ------------------------------
