@@ -228,7 +228,7 @@ BAD_INPUT = [
     refusal("pair-length-short", lambda: pair("p", NFET, 840, 145, 2), "length"),
     refusal("pair-length-off-grid", lambda: pair("p", NFET, 840, 152, 2), "length"),
     refusal("pair-model", lambda: pair("p", "nfet_99v9", 840, 150, 2), "model"),
-    refusal("pair-pattern", lambda: pair("p", NFET, 840, 150, 2, "mirrored"), "pattern"),
+    refusal("pair-pattern", lambda: pair("p", NFET, 840, 150, 2, "spiral"), "pattern"),
     refusal("pair-kit", lambda: pair("p", NFET, 840, 150, 2, kit="nokit"), "kit"),
     refusal("ring-narrow", lambda: guard_ring("g", "p", 0, 0, INNER_MIN - 5, INNER_MIN, "B"), "size"),
     refusal("ring-low", lambda: guard_ring("g", "p", 0, 0, INNER_MIN, INNER_MIN - 5, "B"), "size"),

@@ -24,7 +24,10 @@ TRACK_FIRST = 300
 TRACK_PITCH = 480
 GATE_BAR = 330
 GATE_METAL = 290
-BAR_MIN_LENGTH = 1100
+BAR_MIN_LENGTH = 600
+
+# Npc spacing
+NPC_SPACE = 270
 
 # Poly pad that ties a dummy gate to its outer column
 PAD_BOTTOM = 160
@@ -44,13 +47,45 @@ def _contacts(start, stop, size, pitch, margin):
     return [first + index * pitch for index in range(count)]
 
 
+def gate_runs(gates):
+    """Runs of neighbouring fingers on the same gate net, as (net, first, last) finger indices."""
+    runs = []
+    for index, net in enumerate(gates):
+        if runs and runs[-1][0] == net and runs[-1][2] == index - 1:
+            runs[-1] = (net, runs[-1][1], index)
+        else:
+            runs.append((net, index, index))
+    return runs
+
+
+def pack_tracks(spans):
+    """Tracks for nets given as {net: (x0, x1)}: nets whose spans keep the met2 spacing share a track.
+
+    Returns {net: track index}, the nets taken in order of their left ends.
+    """
+    ends, track = [], {}
+    for net, (x0, x1) in sorted(spans.items(), key=lambda item: (item[1][0], item[0])):
+        for index, end in enumerate(ends):
+            if end + R["m2.2"] <= x0:
+                ends[index] = x1
+                track[net] = index
+                break
+        else:
+            track[net] = len(ends)
+            ends.append(x1)
+    return track
+
+
 def finger_row(name, model, finger_width, length, columns, gates, up=(), gate_up=(), dummies=False,
-               body=None, kit=tech.KIT):
+               body=None, inner=(), kit=tech.KIT):
     """Draw one row of gate fingers on shared diffusion.
 
     columns holds the net of each source or drain column, left to right, and gates the net of each finger.
-    Every column and gate net ends on a met2 bar, its terminal: nets in up above the diffusion, the rest below;
-    gate nets in gate_up on a poly bar above, the rest below. At most one gate net may use each side.
+    Every column net ends on a met2 bar, its terminal, that spans its own columns: nets in up above the diffusion,
+    the rest below. Nets whose bars keep the met2 spacing share a track. Each run of neighbouring fingers on one
+    gate net is joined by a poly bar, above for nets in gate_up and below for the rest, contacted up to a met2
+    bar over the run. Runs of different nets may share a side where they do not interleave.
+    Columns on nets in inner (series nodes inside the row) are left without contacts or bars.
     dummies adds a finger at each end whose gate and outer column are tied to the outer column's net.
     body adds a contacted tap at the right end on that net.
     """
@@ -71,14 +106,14 @@ def finger_row(name, model, finger_width, length, columns, gates, up=(), gate_up
         raise ValueError(f"finger_width: {finger_width} nm is below the kit's {tech.DEVICES[model]['w_min']} nm")
     if length < tech.DEVICES[model]["l_min"]:
         raise ValueError(f"length: {length} nm is below the kit's {tech.DEVICES[model]['l_min']} nm")
-    below_gates = {net for net in gates if net not in gate_up}
-    above_gates = {net for net in gates if net in gate_up}
-    if len(below_gates) > 1 or len(above_gates) > 1:
-        raise ValueError(f"gates: at most one gate net a side, got {sorted(below_gates)} below and "
-                         f"{sorted(above_gates)} above")
     shared = set(gates) & set(columns)
     if shared:
         raise ValueError(f"gates: {sorted(shared)} is both a gate and a column net; tie it in the block")
+    for net in inner:
+        if net not in columns or net in up or net == body:
+            raise ValueError(f"inner: '{net}' must be a column net that is neither in up nor the body")
+        if dummies and net in (columns[0], columns[-1]):
+            raise ValueError(f"inner: '{net}' is an outer column, which the dummy fingers tie to")
 
     # Add dummy fingers
     gate_nets = list(gates)
@@ -98,6 +133,19 @@ def finger_row(name, model, finger_width, length, columns, gates, up=(), gate_up
     implant = "nsdm" if kind == "nfet" else "psdm"
     cell.rect(implant, -R["nsd.5a"], -R["nsd.5a"], diffusion.x1 + R["nsd.5a"], width + R["nsd.5a"])
 
+    # Find the gate runs of each side and their poly bars
+    runs = {True: [], False: []}
+    for net, first, last in gate_runs(gate_nets):
+        if net is None:
+            continue
+        x0, x1 = _grown(gate_x[first], gate_x[last] + length, R["licon.1"] + 2 * R["licon.8a"])
+        runs[net in gate_up].append((net, first, last, x0, x1))
+    for side, found in runs.items():
+        for (net, _, _, _, x1), (other, _, _, x0, _) in zip(found, found[1:]):
+            if x0 - x1 < R["poly.2"]:
+                raise ValueError(f"gates: the runs of {net} and {other} {'above' if side else 'below'} the row are "
+                                 f"{x0 - x1} nm apart, under the {R['poly.2']} nm poly spacing")
+
     # Contact the columns
     contact_y = _contacts(0, width, R["licon.1"], LICON_PITCH, R["licon.5c"])
     half = R["licon.1"] // 2
@@ -109,48 +157,53 @@ def finger_row(name, model, finger_width, length, columns, gates, up=(), gate_up
     mcon_y = _contacts(li_bottom, li_top, R["ct.1"], MCON_PITCH, 0)
     stripe_bottom = mcon_y[0] - half - R["m1.5"]
     stripe_top = mcon_y[-1] + half + R["m1.5"]
-    for x in column_x:
+    for x, net in zip(column_x, column_nets):
+        if net in inner:
+            continue
         for y in contact_y:
             cell.rect("licon", x - half, y - half, x + half, y + half)
         for y in mcon_y:
             cell.rect("mcon", x - half, y - half, x + half, y + half)
 
-    # Assign bar tracks
-    above = [net for net in dict.fromkeys(column_nets) if net in up]
-    below = [net for net in dict.fromkeys(column_nets) if net not in up]
-    track_y = {}
-    for index, net in enumerate(below):
-        track_y[net] = -(TRACK_FIRST + index * TRACK_PITCH)
-    for index, net in enumerate(above):
-        track_y[net] = width + TRACK_FIRST + index * TRACK_PITCH
+    # Span each bar over its own columns and pack the bars into tracks
+    reach = R["via.1a"] // 2 + R["m2.5"]
+    spans = {}
+    for x, net in zip(column_x, column_nets):
+        if net in inner:
+            continue
+        x0, x1 = spans.get(net, (x - reach, x + reach))
+        spans[net] = (min(x0, x - reach), max(x1, x + reach))
+    spans = {net: _grown(x0, x1, BAR_MIN_LENGTH) for net, (x0, x1) in spans.items()}
+    below = pack_tracks({net: span for net, span in spans.items() if net not in up})
+    above = pack_tracks({net: span for net, span in spans.items() if net in up})
+    track_y = {net: -(TRACK_FIRST + index * TRACK_PITCH) for net, index in below.items()}
+    track_y.update({net: width + TRACK_FIRST + index * TRACK_PITCH for net, index in above.items()})
     if body is not None:
         if body in track_y:
             raise ValueError(f"body: '{body}' is also a column net")
-        track_y[body] = -(TRACK_FIRST + len(below) * TRACK_PITCH)
+        track_y[body] = -(TRACK_FIRST + (max(below.values(), default=-1) + 1) * TRACK_PITCH)
 
     # Draw column li and met1 stripes to their bars
     dummy_li_top = width + PAD_TOP
     for index, (x, net) in enumerate(zip(column_x, column_nets)):
+        if net in inner:
+            continue
         outer_dummy = dummies and index in (0, len(column_x) - 1)
         cell.rect("li", x - R["li.1"] // 2, li_bottom, x + R["li.1"] // 2, dummy_li_top if outer_dummy else li_top)
         y = track_y[net]
-        reach = R["via.1a"] // 2 + R["via.5a"]
-        bottom = min(stripe_bottom, y - reach)
-        top = max(stripe_top, y + reach)
+        reach_y = R["via.1a"] // 2 + R["via.5a"]
+        bottom = min(stripe_bottom, y - reach_y)
+        top = max(stripe_top, y + reach_y)
         cell.rect("met1", x - STRIPE // 2, bottom, x + STRIPE // 2, top)
         cell.rect("via1", x - R["via.1a"] // 2, y - R["via.1a"] // 2, x + R["via.1a"] // 2, y + R["via.1a"] // 2)
 
     # Draw column bars
-    for net, y in track_y.items():
-        xs = [x for x, other in zip(column_x, column_nets) if other == net]
-        if not xs:
-            continue
-        _bar(cell, net, min(diffusion.x0, xs[0] - R["via.1a"] // 2 - R["m2.5"]),
-             max(diffusion.x1, xs[-1] + R["via.1a"] // 2 + R["m2.5"]), y)
+    for net, (x0, x1) in spans.items():
+        _bar(cell, net, x0, x1, track_y[net])
 
     # Draw gate fingers, dummy pads and gate bars
-    low_fingers = [index for index in range(count) if gate_nets[index] in below_gates]
-    high_fingers = [index for index in range(count) if gate_nets[index] in above_gates]
+    low_fingers = {index for _, first, last, _, _ in runs[False] for index in range(first, last + 1)}
+    high_fingers = {index for _, first, last, _, _ in runs[True] for index in range(first, last + 1)}
     lowest_m1 = min([stripe_bottom] + [y - 160 for y in track_y.values() if y < 0])
     highest_m1 = max([stripe_top] + [y + 160 for y in track_y.values() if y > 0])
     lowest_m2 = min([0] + [y - BAR // 2 for y in track_y.values() if y < 0])
@@ -179,10 +232,9 @@ def finger_row(name, model, finger_width, length, columns, gates, up=(), gate_up
         else:
             cell.rect("poly", x0, -endcap, x1, width + PAD_TOP)
             _dummy_pad(cell, column_x[-1], x0, width, left=False)
-    for fingers, centre in ((low_fingers, low_centre), (high_fingers, high_centre)):
-        if fingers:
-            _gate_bar(cell, gate_nets[fingers[0]], gate_x[fingers[0]], gate_x[fingers[-1]] + length, centre,
-                      diffusion)
+    for side, centre in ((False, low_centre), (True, high_centre)):
+        npcs = [_gate_bar(cell, net, x0, x1, centre) for net, _, _, x0, x1 in runs[side]]
+        _join_npc(cell, npcs)
 
     # Add the body tap
     if body is not None:
@@ -198,6 +250,14 @@ def finger_row(name, model, finger_width, length, columns, gates, up=(), gate_up
     return cell
 
 
+def _grown(x0, x1, least):
+    """A span grown evenly about its centre to at least least nm."""
+    if x1 - x0 >= least:
+        return x0, x1
+    grow = least - (x1 - x0)
+    return x0 - tech.snap(grow // 2), x1 + grow - tech.snap(grow // 2)
+
+
 def _bar(cell, net, x0, x1, y):
     """Met2 bar at height y from x0 to x1, grown about its centre to a length that takes a via2."""
     if x1 - x0 < BAR_MIN_LENGTH:
@@ -208,18 +268,14 @@ def _bar(cell, net, x0, x1, y):
     return box
 
 
-def _gate_bar(cell, net, x0, x1, centre, diffusion):
-    """Poly bar joining a net's fingers, contacted up to a met2 bar."""
+def _gate_bar(cell, net, x0, x1, centre):
+    """Poly bar joining one run of a net's fingers, contacted up to a met2 bar over the run; returns its npc."""
     half = R["licon.1"] // 2
-    least = R["licon.1"] + 2 * R["licon.8a"]
-    if x1 - x0 < least:
-        grow = least - (x1 - x0)
-        x0, x1 = x0 - tech.snap(grow // 2), x1 + grow - tech.snap(grow // 2)
     cell.rect("poly", x0, centre - GATE_BAR // 2, x1, centre + GATE_BAR // 2)
-    licons = _contacts(x0, x1, R["licon.1"], LICON_PITCH, R["licon.8a"] - 0)
+    licons = _contacts(x0, x1, R["licon.1"], LICON_PITCH, R["licon.8a"])
     for x in licons:
         cell.rect("licon", x - half, centre - half, x + half, centre + half)
-    cell.rect("npc", licons[0] - half - R["licon.15"], centre - half - R["licon.15"],
+    npc = Box(licons[0] - half - R["licon.15"], centre - half - R["licon.15"],
               licons[-1] + half + R["licon.15"], centre + half + R["licon.15"])
     cell.rect("li", x0, centre - GATE_BAR // 2, x1, centre + GATE_BAR // 2)
     for x in _contacts(x0, x1, R["ct.1"], MCON_PITCH, R["m1.5"]):
@@ -228,7 +284,20 @@ def _gate_bar(cell, net, x0, x1, centre, diffusion):
     via = R["via.1a"] // 2
     for x in _contacts(x0, x1, R["via.1a"], VIA1_PITCH, R["via.5a"]):
         cell.rect("via1", x - via, centre - via, x + via, centre + via)
-    _bar(cell, net, min(x0, diffusion.x0), max(x1, diffusion.x1), centre)
+    _bar(cell, net, x0, x1, centre)
+    return npc
+
+
+def _join_npc(cell, boxes):
+    """Draw the npc of one side's gate bars, merging neighbours closer than the npc spacing."""
+    merged = []
+    for box in sorted(boxes, key=lambda box: box.x0):
+        if merged and box.x0 - merged[-1].x1 < NPC_SPACE:
+            merged[-1] = merged[-1].union(box)
+        else:
+            merged.append(box)
+    for box in merged:
+        cell.rect("npc", box.x0, box.y0, box.x1, box.y1)
 
 
 def _dummy_pad(cell, column, finger_edge, width, left):

@@ -4,7 +4,7 @@ from chutile import tech
 from chutile.circuit import Circuit, Device
 from chutile.primitives.mos import finger_row
 
-PATTERNS = ("interdigitated", "centroid")
+PATTERNS = ("interdigitated", "centroid", "mirrored")
 
 
 def pair_order(units, pattern):
@@ -16,6 +16,8 @@ def pair_order(units, pattern):
         for index in range(units):
             order += ["A", "B"] if index % 2 == 0 else ["B", "A"]
         return order
+    if pattern == "mirrored":
+        return ["A"] * units + ["B"] * units
     raise ValueError(f"pattern: '{pattern}' is not one of {', '.join(PATTERNS)}")
 
 
@@ -23,7 +25,9 @@ def pair(name, model, width, length, fingers=2, pattern="interdigitated", kit=te
     """Matched pair with a shared source, drawn in two-finger units with a dummy gate at both ends.
 
     width is the total width of each device in nm and fingers its finger count, which must be even.
-    Ports are DA GA DB GB S B. Gate A is contacted below the row and gate B above it.
+    Ports are DA GA DB GB S B. Gate A is contacted below the row and gate B above it, except in the mirrored
+    pattern, where A fills the left half and B the right, the row is its own mirror image with A and B swapped, and
+    both gates are contacted below.
     """
     tech.check_kit(kit)
     if not isinstance(fingers, int) or fingers < 2 or fingers % 2:
@@ -38,7 +42,8 @@ def pair(name, model, width, length, fingers=2, pattern="interdigitated", kit=te
     for unit in pair_order(fingers // 2, pattern):
         columns += [f"D{unit}", "S"]
         gates += [f"G{unit}", f"G{unit}"]
-    cell = finger_row(name, model, finger_width, length, columns, gates, up={"DA", "DB"}, gate_up={"GB"},
+    gate_up = set() if pattern == "mirrored" else {"GB"}
+    cell = finger_row(name, model, finger_width, length, columns, gates, up={"DA", "DB"}, gate_up=gate_up,
                       dummies=True, kit=kit)
     circuit = Circuit(name, ["DA", "GA", "DB", "GB", "S", "B"])
     circuit.add(Device("MA", model, "DA", "GA", "S", "B", width, length, fingers))
