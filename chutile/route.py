@@ -16,13 +16,16 @@ VIA = R["via2.1a"]
 END = VIA // 2 + 100
 LANDING = VIA // 2 + R["via2.4a"]
 SHORTEST = 720
-STRETCH = 2000
+STRETCH = 3000
 LINK_LONGEST = 3000
 SPINE_PITCH = SPINE + R["m3.2"]
 BRIDGE_PITCH = BRIDGE + R["m4.2"]
 
-# Twin nets keep a free track between their wires, so that the pair's coupling stays small and the halves equal
+# Pitches between spines of twin nets, and between a crossing bridge and the bridges of nets other than its
+# twin. A crossing bridge keeps a free track to those, since its twin's bridge has other neighbours and the
+# halves would no longer couple equally.
 TWIN_SPACING = 1
+CROSSING_SPACING = 2
 STEP = 10
 
 # Kept for the blocks that size their channels by it
@@ -81,7 +84,7 @@ def _extent(left, right):
     return _span(left, right)
 
 
-def route(cell, pins, ports, mirror=None, axis=0, tries=100, seed=1):
+def route(cell, pins, ports, mirror=None, axis=0, tries=200, seed=1, centred=None, weights=None):
     """Join each net's met2 bars and label every port.
 
     Bars of one net that face each other across free space are joined by a met2 link. The rest are joined by met3
@@ -92,9 +95,11 @@ def route(cell, pins, ports, mirror=None, axis=0, tries=100, seed=1):
     With a mirror map, which names each net's twin on the other side of the vertical line x = axis (a net missing
     from it is its own twin), the bars must be mirror images of each other. The router then plans the left half,
     draws its mirror image on the right with the nets swapped, and joins each twin pair across the axis with two
-    bridges, the only wires whose mirror images differ. Nets are planned greedily; when one finds no room, the plan
-    starts again with the nets in another order, drawn from a fixed seed, up to tries times, and the shortest plan
-    wins.
+    bridges, the only wires whose mirror images differ. centred, as (net, y), puts that net's bridge one track below
+    y and its twin's one track above, so that the two are point images of each other about (axis, y); give a y where
+    the surroundings are alike above and below. Nets are planned greedily; when one finds no room, the plan starts
+    again with the nets in another order, drawn from a fixed seed, up to tries times, and the plan with the least
+    wire wins, each net's wire counted weights[net] times (once by default).
     """
     by_net = {}
     for pin in pins:
@@ -121,7 +126,7 @@ def route(cell, pins, ports, mirror=None, axis=0, tries=100, seed=1):
     best, failed = None, None
     for _ in range(tries):
         try:
-            plan = _Plan(half, by_net, obstacles, ports, mirror, axis)
+            plan = _Plan(half, by_net, obstacles, ports, mirror, axis, centred, weights)
             plan.make(nets)
         except RoutingError as error:
             failed = failed or error
@@ -154,9 +159,10 @@ def _check_mirrored(by_net, mirror, axis):
 class _Plan:
     """Links, stretches, spines and bridges of one half, or of a whole cell without a mirror map."""
 
-    def __init__(self, pins, own, obstacles, ports, mirror, axis):
+    def __init__(self, pins, own, obstacles, ports, mirror, axis, centred=None, weights=None):
         self.pins, self.own, self.obstacles = pins, own, obstacles
-        self.ports, self.mirror, self.axis = ports, mirror, axis
+        self.ports, self.mirror, self.axis, self.centred = ports, mirror, axis, centred
+        self.weights = weights or {}
         self.links, self.stretches, self.spines, self.vias, self.bridges, self.crossing = [], [], [], [], [], []
         self.landed = {}
 
@@ -164,9 +170,13 @@ class _Plan:
         return self.mirror[net] if self.mirror is not None else net
 
     def length(self):
-        return (sum(box.height for _, box in self.links) + sum(box.width for _, box in self.stretches)
-                + sum(spine.y1 - spine.y0 for spine in self.spines)
-                + sum(bridge.right - bridge.left for bridge in self.bridges + self.crossing))
+        """Wire of the plan, each net's counted by its weight."""
+        def weight(net):
+            return self.weights.get(net, 1)
+        return (sum(weight(net) * box.height for net, box in self.links)
+                + sum(weight(net) * box.width for net, box in self.stretches)
+                + sum(weight(spine.net) * (spine.y1 - spine.y0) for spine in self.spines)
+                + sum(weight(bridge.net) * (bridge.right - bridge.left) for bridge in self.bridges + self.crossing))
 
     def make(self, nets):
         """Plan the nets in this order, or raise a RoutingError."""
@@ -187,6 +197,8 @@ class _Plan:
         for net in nets:
             self._bridges(net)
         if self.mirror is not None:
+            if self.centred is not None:
+                self._centred_crossing(*self.centred)
             for net in nets:
                 self._cross(net)
 
@@ -228,7 +240,8 @@ class _Plan:
                 stop = min(stop, limit - LINK // 2 - R["m2.2"] // 2)
             middle = tech.snap((start + stop) // 2)
             options += sorted(range(_step_up(start), stop + 1, STEP), key=lambda x: (abs(x - middle), x))
-            others = self._metal2(net)
+            others = self._metal2(net) + [other for other in self.obstacles if other in self.own[net]
+                                          and not _near(other, lower, 0) and not _near(other, upper, 0)]
             for x in options:
                 box = Box(x - LINK // 2, lower.y0, x + LINK // 2, upper.y1)
                 if all(not _near(box, other, R["m2.2"]) for other in others):
@@ -242,7 +255,9 @@ class _Plan:
         limit = self._limit(net, box)
         if limit is not None:
             high = min(high, max(box.x1, limit))
-        for other in self._metal2(net):
+        # Keep clear of the net's own other met2 too, which a stretch would come near without touching
+        own = [other for other in self.obstacles if other in self.own[net] and not _near(other, box, 0)]
+        for other in self._metal2(net) + own:
             if other.y0 < box.y1 + R["m2.2"] and box.y0 < other.y1 + R["m2.2"]:
                 if other.x1 <= box.x0:
                     low = max(low, other.x1 + R["m2.2"])
@@ -293,12 +308,13 @@ class _Plan:
         return [piece for piece in pieces if not piece & touched] + [joined]
 
     def _best_spine(self, net, bars, pieces, single):
-        """The spine that joins the most pieces with the least wire, as (spine, bars landed on), or None.
+        """The spine with the least wire for each piece that it joins, as (spine, bars landed on), or None.
 
         Between two neighbouring ends of landing ranges the bars that a spine can land on stay the same, so each
         such stretch of x is searched from the middle of the run outwards, and the first x that fits stands for it.
         """
         best = None
+        crossing = self.mirror is not None and self._crosses(net)
         for low, high in self._intervals(net, bars):
             landed = sorted([bar for bar in bars if bar[2] <= low and high <= bar[3]],
                             key=lambda bar: bar[0].centre[1])
@@ -311,15 +327,26 @@ class _Plan:
                         continue
                     y0, y1 = _span(run[0][0].centre[1], run[-1][0].centre[1])
                     middle = sum(bar[0].centre[0] for bar in run) // len(run)
-                    for x in sorted(range(low, high + 1, STEP), key=lambda x: (abs(x - middle), x)):
-                        stretch = sum(max(0, bar[0].x0 - (x - LANDING)) + max(0, x + LANDING - bar[0].x1)
-                                      for bar in run)
-                        score = (-joined, y1 - y0 + stretch, abs(x - middle))
-                        if best is not None and score >= best[0]:
-                            break
+
+                    # Try x in order of the met2 that stretches would add, which is convex in x
+                    def stretch(x):
+                        return sum(max(0, bar[0].x0 - (x - LANDING)) + max(0, x + LANDING - bar[0].x1)
+                                   for bar in run)
+
+                    # Count the part of a crossing bridge that a spine far from the axis adds
+                    def cost(x):
+                        return stretch(x) + (abs(self.axis - x) if crossing else 0)
+
+                    options = sorted(range(low, high + 1, STEP), key=lambda x: (cost(x), abs(x - middle), x))
+                    if best is not None and ((y1 - y0 + cost(options[0])) / max(1, joined - 1), -joined) > \
+                            best[0][:2]:
+                        continue
+                    for x in options:
                         spine = Spine(net, x, y0, y1)
                         if self._spine_fits(spine, run):
-                            best = (score, spine, run)
+                            score = ((y1 - y0 + cost(x)) / max(1, joined - 1), -joined, abs(x - middle))
+                            if best is None or score < best[0]:
+                                best = (score, spine, run)
                             break
         return None if best is None else best[1:]
 
@@ -359,7 +386,9 @@ class _Plan:
         if self.mirror is not None:
             placed.append(spine.mirrored(self.axis, self.twin(spine.net)))
         for other in placed:
-            if abs(other.x - spine.x) < self._apart(spine.net, other.net) * SPINE_PITCH \
+            # Spines of one net either share their x or keep the pitch too, or their met3 would come too close
+            apart = self._apart(spine.net, other.net) or (1 if other.x != spine.x else 0)
+            if abs(other.x - spine.x) < apart * SPINE_PITCH \
                     and spine.y0 < other.y1 + R["m3.2"] and other.y0 < spine.y1 + R["m3.2"]:
                 return False
         others = [box for other, box in self.stretches if other != spine.net]
@@ -387,38 +416,96 @@ class _Plan:
 
     def _bridges(self, net):
         """Join spines of one net that share no bar by met4 bridges."""
-        spines = [spine for spine in self.spines if spine.net == net]
+        indices = [index for index, spine in enumerate(self.spines) if spine.net == net]
         pieces = []
-        for spine in spines:
-            touching = [piece for piece in pieces if any(self.landed[spine] & self.landed[other] for other in piece)]
+        for index in indices:
+            touching = [piece for piece in pieces
+                        if any(self.landed[self.spines[index]] & self.landed[self.spines[other]] for other in piece)]
             pieces = [piece for piece in pieces if piece not in touching]
-            pieces.append([spine] + [other for piece in touching for other in piece])
+            pieces.append([index] + [other for piece in touching for other in piece])
         while len(pieces) > 1:
             choice = None
             for first in pieces[0]:
-                for other in [spine for piece in pieces[1:] for spine in piece]:
-                    bridge = self._bridge_between(net, first, other)
-                    if bridge is not None and (choice is None or bridge.right - bridge.left < choice.right - choice.left):
-                        choice = bridge
+                for other in [index for piece in pieces[1:] for index in piece]:
+                    trial = _Trial(self)
+                    bridge = trial.plan._bridge_between(net, trial.plan.spines[first], trial.plan.spines[other])
+                    if bridge is not None and (choice is None or bridge.right - bridge.left <
+                                               choice[1].right - choice[1].left):
+                        choice = (trial, bridge, first, other)
             if choice is None:
                 raise RoutingError(f"{net}: no room for a met4 bridge between its spines")
-            self.bridges.append(choice)
-            ends = {choice.left, choice.right}
-            joined = [piece for piece in pieces if any(spine.x in ends for spine in piece)]
+            trial, bridge, first, other = choice
+            trial.keep()
+            self.bridges.append(bridge)
+            joined = [piece for piece in pieces if first in piece or other in piece]
             pieces = [piece for piece in pieces if piece not in joined]
-            pieces.append([spine for piece in joined for spine in piece])
+            pieces.append([index for piece in joined for index in piece])
 
     def _bridge_between(self, net, first, second):
-        """A met4 bridge from one spine to another at a height that both span, or None."""
-        low = max(first.y0, second.y0) + END
-        high = min(first.y1, second.y1) - END
-        left, right = sorted((first.x, second.x))
-        middle = tech.snap((low + high) // 2)
-        for y in sorted(range(_step_up(low), high + 1, STEP), key=lambda y: (abs(y - middle), y)):
-            bridge = Bridge(net, y, left, right)
-            if self._bridge_fits(bridge):
+        """A met4 bridge from one spine to another, lengthening either spine where met3 allows, or None."""
+        found = self._reach_height(first, second, lambda y: Bridge(net, y, *sorted((first.x, second.x))),
+                                   self._bridge_fits)
+        return None if found is None else found
+
+    def _reach_height(self, first, second, make, fits):
+        """The bridge at the height that needs the least lengthening of two spines, with the spines lengthened.
+
+        make(y) gives the bridge at y and fits(bridge) says whether it keeps its spacing. Lengthened spines replace
+        the first and second in the plan; second may be the mirror image of a planned spine.
+        """
+        low = min(first.y0, second.y0) + END
+        high = max(first.y1, second.y1) - END
+        middle = tech.snap((max(first.y0, second.y0) + min(first.y1, second.y1)) // 2)
+
+        def extra(spine, y):
+            return max(0, spine.y0 - (y - END)) + max(0, y + END - spine.y1)
+
+        heights = sorted(range(_step_up(low), high + 1, STEP),
+                         key=lambda y: (extra(first, y) + extra(second, y), abs(y - middle), y))
+        for y in heights:
+            bridge = make(y)
+            if fits(bridge) and self._lengthen_both(first, second, y):
                 return bridge
         return None
+
+    def _lengthen_both(self, first, second, y):
+        """Lengthen the planned spines behind two spines to carry a via3 at y, one after the other, or neither."""
+        spines = []
+        for spine in (self._planned(first), self._planned(second)):
+            if spine not in spines:
+                spines.append(spine)
+        done = []
+        for spine in spines:
+            longer = self._lengthened(spine, y)
+            if longer is None:
+                for old, new in reversed(done):
+                    self._replace(new, old)
+                return False
+            self._replace(spine, longer)
+            done.append((spine, longer))
+        return True
+
+    def _lengthened(self, spine, y):
+        """The spine, or its planned original when it is a mirror image, lengthened to carry a via3 at y, or None."""
+        planned = self._planned(spine)
+        low, high = min(planned.y0, y - END), max(planned.y1, y + END)
+        if (low, high) == (planned.y0, planned.y1):
+            return planned
+        longer = Spine(planned.net, planned.x, low, high)
+        return longer if self._spine_fits(longer, []) else None
+
+    def _planned(self, spine):
+        """The spine of the plan that is this spine or whose mirror image it is."""
+        if spine in self.spines:
+            return spine
+        return next(planned for planned in self.spines
+                    if planned.mirrored(self.axis, self.twin(planned.net)) == spine)
+
+    def _replace(self, old, new):
+        old = self._planned(old)
+        if old != new:
+            self.spines[self.spines.index(old)] = new
+            self.landed[new] = self.landed.pop(old)
 
     def _bridge_fits(self, bridge, crossing=False):
         """Whether a bridge keeps the met4 spacing to every bridge of another net, mirror images included.
@@ -429,9 +516,9 @@ class _Plan:
         if self.mirror is not None and not crossing:
             placed.append(bridge.mirrored(self.axis, self.twin(bridge.net)))
         for other in placed:
-            apart = self._apart(bridge.net, other.net)
-            if crossing and other.net != bridge.net:
-                apart = TWIN_SPACING
+            apart = self._apart(bridge.net, other.net) or (1 if other.y != bridge.y else 0)
+            if crossing and other.net not in (bridge.net, self.twin(bridge.net)):
+                apart = CROSSING_SPACING
             if abs(other.y - bridge.y) < apart * BRIDGE_PITCH \
                     and bridge.x0 < other.x1 + R["m4.2"] and other.x0 < bridge.x1 + R["m4.2"]:
                 return False
@@ -446,10 +533,31 @@ class _Plan:
             return twin in self.groups
         return not any(box.x1 >= self.axis for group in self.groups[net] for box in group)
 
+    def _centred_crossing(self, net, y):
+        """Bridges of a twin pair one track either side of y, point images of each other about (axis, y)."""
+        twin = self.twin(net)
+        if twin == net or not self._crosses(net):
+            raise RoutingError(f"{net}: centred, but it has no twin to cross with")
+        low, high = tech.snap(y - BRIDGE_PITCH, up=False), tech.snap(y + BRIDGE_PITCH)
+        for one, other, at in ((net, twin, low), (twin, net, high)):
+            lefts = [spine for spine in self.spines if spine.net == one]
+            rights = [spine.mirrored(self.axis, one) for spine in self.spines if spine.net == other]
+            pairs = sorted(((left, right) for left in lefts for right in rights),
+                           key=lambda pair: pair[1].x - pair[0].x)
+            for left, right in pairs:
+                bridge = Bridge(one, at, left.x, right.x)
+                if self._bridge_fits(bridge, crossing=True) and self._lengthen_both(left, right, at):
+                    self.crossing.append(bridge)
+                    break
+            else:
+                raise RoutingError(f"{one}: no spine pair can reach {at} nm for its crossing")
+
     def _cross(self, net):
         """Join a net's left half to its right half, which is the mirror image of its twin's left half."""
         twin = self.twin(net)
         if not self._crosses(net) or (twin != net and net > twin):
+            return
+        if any(bridge.net in (net, twin) for bridge in self.crossing):
             return
         self._crossing_bridge(net, twin)
         if twin != net:
@@ -461,22 +569,14 @@ class _Plan:
         rights = [spine.mirrored(self.axis, net) for spine in self.spines if spine.net == twin]
         if not lefts or not rights:
             raise RoutingError(f"{net}: no spine to carry it across the axis")
-        best = None
-        for left in lefts:
-            for right in rights:
-                low = max(left.y0, right.y0) + END
-                high = min(left.y1, right.y1) - END
-                middle = tech.snap((low + high) // 2)
-                for y in sorted(range(_step_up(low), high + 1, STEP), key=lambda y: (abs(y - middle), y)):
-                    bridge = Bridge(net, y, left.x, right.x)
-                    if self._bridge_fits(bridge, crossing=True):
-                        score = (bridge.right - bridge.left, abs(y - middle))
-                        if best is None or score < best[0]:
-                            best = (score, bridge)
-                        break
-        if best is None:
-            raise RoutingError(f"{net}: no room for a met4 bridge across the axis")
-        self.crossing.append(best[1])
+        pairs = sorted(((left, right) for left in lefts for right in rights), key=lambda pair: pair[1].x - pair[0].x)
+        for left, right in pairs:
+            bridge = self._reach_height(left, right, lambda y: Bridge(net, y, left.x, right.x),
+                                        lambda bridge: self._bridge_fits(bridge, crossing=True))
+            if bridge is not None:
+                self.crossing.append(bridge)
+                return
+        raise RoutingError(f"{net}: no room for a met4 bridge across the axis")
 
     # Drawing
 
@@ -518,6 +618,21 @@ class _Plan:
                 box = self.own[port][0]
                 x, y = tech.snap(box.centre[0]), tech.snap(box.centre[1])
                 cell.pin(port, "met2", Box(x - 150, y - 130, x + 150, y + 130))
+
+
+class _Trial:
+    """A copy of a plan's spines that a search may lengthen, kept only when chosen."""
+
+    def __init__(self, plan):
+        self.original = plan
+        self.plan = plan.__class__.__new__(plan.__class__)
+        self.plan.__dict__.update(plan.__dict__)
+        self.plan.spines = list(plan.spines)
+        self.plan.landed = dict(plan.landed)
+
+    def keep(self):
+        self.original.spines = self.plan.spines
+        self.original.landed = self.plan.landed
 
 
 def _group_of(groups, box):

@@ -19,8 +19,12 @@ MIRRORED = {"XP": "XN", "XN": "XP", "DP": "DN", "DN": "DP", "OUTP": "OUTN", "OUT
             "MIDN": "MIDP", "INP": "INN", "INN": "INP"}
 
 # Clearance from the rows to the inside of a ring, and from the p tap ring to the nwell of the n tap ring, in nm
-RING_CLEARANCE = 400
-WELL_GAP = 300
+RING_CLEARANCE = 300
+WELL_GAP = 200
+
+# Weights of the nets' wire when the router compares plans: XP and XN set the regeneration time constant, and
+# DP and DN the offset and the discharge
+WEIGHTS = {"XP": 4, "XN": 4, "DP": 2, "DN": 2}
 
 # Extra room between the core and the RS latch rows, for the spines of the nets that cross between the bands
 SPINE_ROOM = 700
@@ -56,6 +60,7 @@ class Row:
     gate_up: tuple = ()
     inner: tuple = ()
     mirror: str = None
+    window: bool = False
 
     def body(self):
         return "VSS" if "nfet" in self.model else "VDD"
@@ -80,12 +85,12 @@ def rows(sizes):
     # cross-coupled devices on the side away from the other half's drain bar
     return [
         ("tail", Row("tail", nfet, tail, tail_columns, ["STROBE"] * sizes.tail_fingers, up=("TAIL",))),
-        ("cross", Row("cross_p_n", nfet, cross_n, ["DP", "XP", "DP", "XP", "DP"], ["XN"] * 4, (),
-                      ("XN",), mirror="cross_n_n")),
+        ("cross", Row("cross_p_n", nfet, cross_n, ["DP", "XP", "DP", "XP", "DP"], ["XN"] * 4, ("XP",),
+                      ("XN",), mirror="cross_n_n", window=True)),
         ("cross", Row("nand_p_n", nfet, sizes.nand_n_width, ["OUTP", "MIDP", "VSS"], ["OUTN", "XP"],
                       ("VSS", "OUTP"), ("XP",), ("MIDP",), "nand_n_n")),
         ("p", Row("load_p", pfet, cross_p, ["DP", "VDD", "XP", "VDD", "XP", "VDD"],
-                  ["STROBE", "STROBE", "STROBE", "XN", "XN"], ("VDD",), ("XN",), mirror="load_n")),
+                  ["STROBE", "STROBE", "STROBE", "XN", "XN"], ("VDD",), (), mirror="load_n")),
         ("p", Row("nand_p_p", pfet, sizes.nand_p_width, ["OUTP", "VDD", "OUTP"], ["OUTN", "XP"], ("VDD",),
                   ("OUTN",), mirror="nand_n_p")),
     ]
@@ -113,7 +118,8 @@ def latch(name="latch", sizes=None, kit=tech.KIT):
     centre_nets = {pair_cell.name: pair_nets}
     for region, row in rows(sizes):
         row_cell = finger_row(f"{name}_{row.name}", row.model, row.finger_width, sizes.length, row.columns,
-                              row.gates, up=row.up, gate_up=row.gate_up, inner=row.inner, kit=kit)
+                              row.gates, up=row.up, gate_up=row.gate_up, inner=row.inner, window=row.window,
+                              kit=kit)
         copies = [(row.name, None)] + ([(row.mirror, MIRRORED)] if row.mirror else [])
         for copy, nets in copies:
             swap = (lambda net: nets.get(net, net)) if nets else (lambda net: net)
@@ -158,5 +164,7 @@ def latch(name="latch", sizes=None, kit=tech.KIT):
     # Route every net, the left half mirrored on the right
     pins = [Pin(terminal.port, terminal.box, placement.name if "ring" in placement.name else None)
             for placement in cell.placements for terminal in placement.terminals()]
-    route(cell, pins, PORTS, mirror=MIRRORED)
+    # Cross XP and XN in the middle of the gap between the rings, where the ring sides are alike above and below
+    middle = tech.snap((ring_top + well_bottom + tech.RULES["difftap.10"]) // 2)
+    route(cell, pins, PORTS, mirror=MIRRORED, centred=("XP", middle), weights=WEIGHTS)
     return circuit, cell

@@ -29,6 +29,9 @@ BAR_MIN_LENGTH = 600
 # Npc spacing
 NPC_SPACE = 270
 
+# Longest stretch of a gate bar that carries contacts and metal
+GATE_WINDOW = 600
+
 # Poly pad that ties a dummy gate to its outer column
 PAD_BOTTOM = 160
 PAD_TOP = 490
@@ -77,7 +80,7 @@ def pack_tracks(spans):
 
 
 def finger_row(name, model, finger_width, length, columns, gates, up=(), gate_up=(), dummies=False,
-               body=None, inner=(), kit=tech.KIT):
+               body=None, inner=(), window=False, kit=tech.KIT):
     """Draw one row of gate fingers on shared diffusion.
 
     columns holds the net of each source or drain column, left to right, and gates the net of each finger.
@@ -85,7 +88,9 @@ def finger_row(name, model, finger_width, length, columns, gates, up=(), gate_up
     the rest below. Nets whose bars keep the met2 spacing share a track. Each run of neighbouring fingers on one
     gate net is joined by a poly bar, above for nets in gate_up and below for the rest, contacted up to a met2
     bar over the run. Runs of different nets may share a side where they do not interleave.
-    Columns on nets in inner (series nodes inside the row) are left without contacts or bars.
+    Columns on nets in inner (series nodes inside the row) are left without contacts or bars. With window, a gate
+    run longer than GATE_WINDOW carries contacts and metal only in its middle, which keeps the gate's wiring
+    capacitance small.
     dummies adds a finger at each end whose gate and outer column are tied to the outer column's net.
     body adds a contacted tap at the right end on that net.
     """
@@ -233,7 +238,7 @@ def finger_row(name, model, finger_width, length, columns, gates, up=(), gate_up
             cell.rect("poly", x0, -endcap, x1, width + PAD_TOP)
             _dummy_pad(cell, column_x[-1], x0, width, left=False)
     for side, centre in ((False, low_centre), (True, high_centre)):
-        npcs = [_gate_bar(cell, net, x0, x1, centre) for net, _, _, x0, x1 in runs[side]]
+        npcs = [_gate_bar(cell, net, x0, x1, centre, window) for net, _, _, x0, x1 in runs[side]]
         _join_npc(cell, npcs)
 
     # Add the body tap
@@ -268,10 +273,16 @@ def _bar(cell, net, x0, x1, y):
     return box
 
 
-def _gate_bar(cell, net, x0, x1, centre):
-    """Poly bar joining one run of a net's fingers, contacted up to a met2 bar over the run; returns its npc."""
+def _gate_bar(cell, net, x0, x1, centre, window=False):
+    """Poly bar joining one run of a net's fingers, contacted up to a met2 bar; returns its npc.
+
+    With window, only GATE_WINDOW nm in the middle of a longer run carries contacts and metal.
+    """
     half = R["licon.1"] // 2
     cell.rect("poly", x0, centre - GATE_BAR // 2, x1, centre + GATE_BAR // 2)
+    if window and x1 - x0 > GATE_WINDOW:
+        middle = (x0 + x1) // 2
+        x0, x1 = tech.snap(middle - GATE_WINDOW // 2, up=False), tech.snap(middle + GATE_WINDOW // 2)
     licons = _contacts(x0, x1, R["licon.1"], LICON_PITCH, R["licon.8a"])
     for x in licons:
         cell.rect("licon", x - half, centre - half, x + half, centre + half)
