@@ -19,7 +19,8 @@ VIA1_PITCH = R["via.1a"] + R["via.2"] + 20
 
 # Metal of the columns and bars
 STRIPE = 260
-BAR = 320
+STRIPE_NARROW = R["ct.1"] + 2 * R["m1.4"]
+BAR = 280
 TRACK_FIRST = 300
 TRACK_PITCH = 480
 GATE_BAR = 330
@@ -199,7 +200,8 @@ def finger_row(name, model, finger_width, length, columns, gates, up=(), gate_up
         reach_y = R["via.1a"] // 2 + R["via.5a"]
         bottom = min(stripe_bottom, y - reach_y)
         top = max(stripe_top, y + reach_y)
-        cell.rect("met1", x - STRIPE // 2, bottom, x + STRIPE // 2, top)
+        cell.rect("met1", x - STRIPE_NARROW // 2, bottom, x + STRIPE_NARROW // 2, top)
+        cell.rect("met1", x - STRIPE // 2, y - reach_y, x + STRIPE // 2, y + reach_y)
         cell.rect("via1", x - R["via.1a"] // 2, y - R["via.1a"] // 2, x + R["via.1a"] // 2, y + R["via.1a"] // 2)
 
     # Draw column bars
