@@ -24,7 +24,7 @@ BRIDGE_PITCH = BRIDGE + R["m4.2"]
 # Pitches between spines of twin nets, and between a crossing bridge and the bridges of nets other than its
 # twin. A crossing bridge keeps a free track to those, since its twin's bridge has other neighbours and the
 # halves would no longer couple equally.
-TWIN_SPACING = 1
+TWIN_SPACING = 2
 CROSSING_SPACING = 2
 STEP = 10
 

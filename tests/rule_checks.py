@@ -50,6 +50,50 @@ def too_close(cell, name, rule):
     return [f"{name} below {rule}: {place}" for place in _where(layer(cell, name).space_check(R[rule]))]
 
 
+# Width and spacing rules of the routing layers
+METAL_RULES = {"met2": ("m2.1", "m2.2"), "met3": ("m3.1", "m3.2"), "met4": ("m4.1", "m4.2")}
+
+
+def spacing_problems(cell, layers=("met2", "met3", "met4")):
+    """Places where a routing layer of the whole cell is too narrow or too close to itself, whatever its nets."""
+    unknown = [name for name in layers if name not in METAL_RULES]
+    if unknown or not layers:
+        raise ValueError(f"layers: no width and spacing rules for {unknown or 'an empty list'}")
+    found = []
+    for name in layers:
+        width, spacing = METAL_RULES[name]
+        found += too_narrow(cell, name, width) + too_close(cell, name, spacing)
+    return found
+
+
+def mirror_mismatch(cell, axis=0, layers=None):
+    """Layers whose shapes differ from their mirror image about the vertical line x = axis, with a few places.
+
+    Compares geometry only, instances included. A cell with nothing on any of the layers raises, since a check
+    that compares nothing would pass any cell.
+    """
+    layers = list(tech.LAYERS) if layers is None else list(layers)
+    unknown = [name for name in layers if name not in tech.LAYERS]
+    if unknown or not layers:
+        raise ValueError(f"layers: unknown layers {unknown or 'in an empty list'}")
+    if 2 * axis != int(2 * axis):
+        raise ValueError(f"axis: {axis} nm is not on a half nm, so no mirror image is on the database grid")
+
+    # Reflect each layer about the axis and keep what the two do not share
+    reflection = db.Trans(db.Trans.M90, db.Vector(int(2 * axis), 0))
+    found, drawn = [], False
+    for name in layers:
+        shapes = layer(cell, name)
+        drawn = drawn or not shapes.is_empty()
+        difference = shapes ^ shapes.transformed(reflection)
+        if not difference.is_empty():
+            places = ", ".join(str(polygon.bbox()) for polygon in list(difference.each())[:3])
+            found.append(f"{name} is no mirror image at {places}")
+    if not drawn:
+        raise ValueError(f"cell {cell.name} has nothing on {', '.join(layers)} to compare")
+    return found
+
+
 def not_enclosed(outer, inner, distance, label):
     """Inner shapes outside the outer region, or enclosed by less than distance."""
     found = [f"{label}: {polygon.bbox()} is not covered" for polygon in (inner - outer).each()]

@@ -1,211 +1,474 @@
-"""Channel router tests."""
+"""Spine router tests."""
 
 import pytest
 
 from chutile import tech
 from chutile.layout import Box, Cell
-from chutile.route import PITCH, TRACK, RoutingError, Pin, route
+from chutile.route import RoutingError, Pin, route
 
-from rule_checks import region, routed_nets, separations
+from rule_checks import (METAL_RULES, mirror_mismatch, not_enclosed, region, routed_nets, separations,
+                         spacing_problems)
 
+R = tech.RULES
 BAR = 320
 
-# Met2 enclosure of via2 at the bar's sides and ends
-SIDES = tech.RULES["via2.4"]
-ENDS = tech.RULES["via2.4a"]
+# Met2 enclosure of via2 across the bar and along it
+SIDES = R["via2.4"]
+ENDS = R["via2.4a"]
 
-# Two rows of bars with a channel between them. A and B have a bar in each row, C has one bar.
-CHANNEL = (420, 420 + 2 * PITCH)
-BOTTOM, TOP = 0, CHANNEL[1] + 100
-BARS = [("A", 0, 3000, BOTTOM, True), ("B", 3500, 6500, BOTTOM, True), ("C", 7000, 8000, BOTTOM, True),
-        ("B", 0, 3000, TOP, False), ("A", 3500, 6500, TOP, False)]
+# Bars of the plain cell as (net, x0, x1, y). A joins across a 500 nm gap by stretches and one spine, D by a met2
+# link, F by a spine over H's bar between its two, E by two spines and a met4 bridge. C is a single bar that is no
+# port and P a single bar that is.
+PLAIN = [("A", 0, 3000, 0), ("A", 3500, 6500, 2000),
+         ("C", 7000, 8000, 0),
+         ("D", 9000, 10500, 0), ("D", 9000, 10500, 1200),
+         ("F", 12000, 14000, 0), ("H", 12000, 14000, 1000), ("F", 12000, 14000, 2000),
+         ("E", 16000, 17000, 0), ("E", 24000, 25000, 2000),
+         ("P", 27000, 28000, 0)]
+PLAIN_PORTS = ["A", "D", "E", "F", "P"]
 
-# Three rows with two channels. A and B reach both channels, so each needs a trunk.
-MIDDLE = 420 + 2 * PITCH + 100
-THREE_ROWS = [("A", 0, 3000, 0, True), ("B", 3500, 6500, 0, True),
-              ("B", 0, 3000, MIDDLE, False), ("A", 3500, 6500, MIDDLE, True),
-              ("A", 0, 3000, 2 * MIDDLE, False), ("B", 3500, 6500, 2 * MIDDLE, False)]
-THREE_CHANNELS = [(420, 420 + 2 * PITCH), (MIDDLE + 420, MIDDLE + 420 + 2 * PITCH)]
+# Left half of the mirrored cell. A stays on the left and its twin B on the right. P on the left joins the image of
+# N's bar on the right and N the image of P's, as the cross-coupled nodes of a latch do. S straddles the axis and is
+# its own twin.
+TWINS = {"A": "B", "B": "A", "P": "N", "N": "P"}
+LEFT = [("A", -16000, -13000, 0), ("A", -6000, -3500, 2000),
+        ("P", -8000, -5000, 4000), ("N", -4500, -1500, 8000)]
+STRADDLING = [("S", -1500, 1500, 0), ("S", -1500, 1500, 10000)]
+MIRRORED_PORTS = ["A", "B", "P", "N", "S"]
+
+# Height about which the crossings of P and N are centred
+CENTRE = 6000
+
+# The same cell with N's bar and the top bar of S 2000 nm lower, which leaves 2300 nm of height for the two crossings
+TIGHT = [("A", -16000, -13000, 0), ("A", -6000, -3500, 2000),
+         ("P", -8000, -5000, 4000), ("N", -4500, -1500, 6000)]
+TIGHT_STRADDLING = [("S", -1500, 1500, 0), ("S", -1500, 1500, 8000)]
+
+# Two rows whose nets swap sides, the case of the old channel router
+SWAPPED = [("A", 0, 3000, 0), ("B", 3500, 6500, 0), ("B", 0, 3000, 2000), ("A", 3500, 6500, 2000)]
 
 
-def _routed(bars, channels, ports):
-    """A cell with the bars, routed."""
-    cell = Cell("channel")
-    pins = []
-    for net, x0, x1, y0, up in bars:
-        pins.append(Pin(net, cell.rect("met2", x0, y0, x1, y0 + BAR), up))
-    route(cell, pins, channels, ports)
+def _image(bar):
+    net, x0, x1, y = bar
+    return (TWINS.get(net, net), -x1, -x0, y)
+
+
+MIRRORED = LEFT + [_image(bar) for bar in LEFT] + STRADDLING
+TIGHT_MIRRORED = TIGHT + [_image(bar) for bar in TIGHT] + TIGHT_STRADDLING
+
+# Layers that the crossings leave as mirror images. The via3 under a crossing bridge differ along with it.
+MIRRORED_LAYERS = [name for name in tech.LAYERS if name not in ("met4", "via3")]
+
+
+def _routed(bars, ports, **options):
+    """A cell with the bars, routed, and the bars as (net, box)."""
+    cell = Cell("router")
+    pins = [Pin(net, cell.rect("met2", x0, y, x1, y + BAR)) for net, x0, x1, y in bars]
+    route(cell, pins, ports, **options)
     return cell, [(pin.net, pin.box) for pin in pins]
 
 
-@pytest.fixture(scope="module")
-def two_rows():
-    return _routed(BARS, [CHANNEL], ["A", "B"])
+def _probe(*shapes):
+    """A cell of bare shapes given as (layer, x0, y0, x1, y1)."""
+    cell = Cell("probe")
+    for name, x0, y0, x1, y1 in shapes:
+        cell.rect(name, x0, y0, x1, y1)
+    return cell
+
+
+def _crossings(cell, bars, nets=("P", "N")):
+    """Met4 of the given nets that spans the axis and is not its own mirror image."""
+    traced, _, _ = routed_nets(cell, bars)
+    return {net: [box for box in traced[net].get("met4", [])
+                  if box.x0 < 0 < box.x1 and box.x0 != -box.x1] for net in nets}
+
+
+def _without(cell, bridges):
+    """A copy of the cell's shapes without the given met4 bridges and the via3 under them."""
+    copy = Cell(f"{cell.name}_without")
+    for name in tech.LAYERS:
+        for box in cell.boxes(name):
+            if name == "met4" and box in bridges:
+                continue
+            if name == "via3" and any(region([box]) & region([bridge]) for bridge in bridges):
+                continue
+            copy.rect(name, box.x0, box.y0, box.x1, box.y1)
+    return copy
 
 
 @pytest.fixture(scope="module")
-def three_rows():
-    return _routed(THREE_ROWS, THREE_CHANNELS, ["A"])
+def plain():
+    print("routing the plain cell")
+    return _routed(PLAIN, PLAIN_PORTS)
 
 
-# Draw stubs, vias and tracks
-def test_draws_every_layer(two_rows):
-    cell, _ = two_rows
+@pytest.fixture(scope="module")
+def mirrored():
+    print("routing the mirrored cell")
+    return _routed(MIRRORED, MIRRORED_PORTS, mirror=TWINS)
+
+
+@pytest.fixture(scope="module")
+def centred():
+    print(f"routing the mirrored cell with P and N crossing about {CENTRE} nm")
+    return _routed(MIRRORED, MIRRORED_PORTS, mirror=TWINS, centred=("P", CENTRE))
+
+
+CASES = ["plain", "mirrored", "centred"]
+PORTS = {"plain": PLAIN_PORTS, "mirrored": MIRRORED_PORTS, "centred": MIRRORED_PORTS}
+
+
+# Draw links, spines, vias and bridges
+@pytest.mark.parametrize("case", CASES)
+def test_draws_every_layer(case, request):
+    cell, _ = request.getfixturevalue(case)
     for name in ("met3", "via2", "via3", "met4"):
         assert cell.boxes(name), f"no {name}"
 
 
 # Join each net's bars and no two nets
-@pytest.mark.parametrize("case", ["two_rows", "three_rows"])
+@pytest.mark.parametrize("case", CASES)
 def test_nets_joined_and_apart(case, request):
     cell, bars = request.getfixturevalue(case)
     nets, shorts, opens = routed_nets(cell, bars)
     assert shorts == []
     assert opens == []
-    assert {"A", "B"} <= set(nets)
+    assert {net for net, _ in bars} <= set(nets)
 
 
-# Keep stubs and trunks of different nets apart on met3 and tracks on met4
-@pytest.mark.parametrize("case", ["two_rows", "three_rows"])
-@pytest.mark.parametrize("name, rule", [("met3", "m3.2"), ("met4", "m4.2")])
-def test_nets_keep_spacing(case, name, rule, request):
+# Join two nets whose bars swap sides between two rows
+@pytest.mark.xfail(strict=True, reason="the router puts the spines of A and B on their left bars at one x (1500 nm), "
+                   "so B's spine cannot be lengthened past A's to reach a met4 bridge, and route() raises "
+                   "'B: no room for a met4 bridge between its spines' although the case has room")
+def test_swapped_rows():
+    print("routing two rows whose nets swap sides")
+    cell, bars = _routed(SWAPPED, ["A", "B"])
+    _, shorts, opens = routed_nets(cell, bars)
+    assert shorts == [] and opens == []
+
+
+# Join D's stacked bars by a met2 link
+def test_link(plain):
+    cell, bars = plain
+    nets, _, _ = routed_nets(cell, bars)
+    own = [box for net, box in bars if net == "D"]
+    links = [box for box in nets["D"]["met2"] if box not in own]
+    assert len(links) == 1
+    link, lower, upper = links[0], own[0], own[1]
+    assert link.y0 <= lower.y1 and upper.y0 <= link.y1, f"link {link} does not reach both bars"
+    assert max(lower.x0, upper.x0) <= link.x0 and link.x1 <= min(lower.x1, upper.x1)
+    assert "via2" not in nets["D"] and len(nets["D"]["met3"]) == 1
+
+
+# Stretch A's bars along their tracks to one spine
+def test_stretches(plain):
+    cell, bars = plain
+    nets, _, _ = routed_nets(cell, bars)
+    own = [box for net, box in bars if net == "A"]
+    stretches = [box for box in nets["A"]["met2"] if box not in own]
+    assert len(stretches) == 2
+    for stretch in stretches:
+        assert any(stretch.y0 == bar.y0 and stretch.y1 == bar.y1 and (stretch.x1 == bar.x0 or stretch.x0 == bar.x1)
+                   for bar in own), f"stretch {stretch} is off the tracks of A's bars"
+    assert len(nets["A"]["met3"]) == 1 and "met4" not in nets["A"]
+
+
+# Run F's spine over H's bar without a via on it
+def test_spine_over_other_bar(plain):
+    cell, bars = plain
+    nets, _, _ = routed_nets(cell, bars)
+    between = next(box for net, box in bars if net == "H")
+    assert any(spine.y0 < between.y0 and between.y1 < spine.y1 for spine in nets["F"]["met3"])
+    assert (region(cell.boxes("via2")) & region([between])).is_empty()
+    assert set(nets["H"]) == {"met2"}
+
+
+# Bridge E's far bars on met4
+def test_bridge(plain):
+    cell, bars = plain
+    nets, _, _ = routed_nets(cell, bars)
+    assert len(nets["E"]["met3"]) == 2
+    assert len(nets["E"]["met4"]) == 1
+
+
+# Keep each layer's wires of different nets apart
+@pytest.mark.parametrize("case", CASES)
+@pytest.mark.parametrize("name", ["met2", "met3", "met4"])
+def test_nets_keep_spacing(case, name, request):
     cell, bars = request.getfixturevalue(case)
     nets, _, _ = routed_nets(cell, bars)
-    assert separations(nets, name, rule) == []
+    assert separations(nets, name, METAL_RULES[name][1]) == []
 
 
-# Check that the separation check catches stubs just too close
+# Keep width and spacing on each layer as a whole
+@pytest.mark.parametrize("case", CASES)
+def test_layers_keep_spacing(case, request):
+    cell, _ = request.getfixturevalue(case)
+    assert spacing_problems(cell) == []
+
+
+# Land every via2 on a bar or its stretch, under met3
+@pytest.mark.parametrize("case", CASES)
+def test_via2_on_bars(case, request):
+    cell, bars = request.getfixturevalue(case)
+    nets, _, _ = routed_nets(cell, bars)
+    for cut in cell.boxes("via2"):
+        assert cut.width == cut.height == R["via2.1a"], f"via2 {cut}"
+        wanted = region([Box(cut.x0 - ENDS, cut.y0 - SIDES, cut.x1 + ENDS, cut.y1 + SIDES)])
+        tracks = [region([bar] + [box for box in nets[net]["met2"] if (box.y0, box.y1) == (bar.y0, bar.y1)])
+                  for net, bar in bars]
+        assert any((wanted - track).is_empty() for track in tracks), f"via2 {cut} is off every bar"
+    assert not_enclosed(region(cell.boxes("met3")), region(cell.boxes("via2")), R["m3.4"], "m3.4") == []
+
+
+# Put every via3 between met3 and met4
+@pytest.mark.parametrize("case", CASES)
+def test_via3_between_met3_and_met4(case, request):
+    cell, _ = request.getfixturevalue(case)
+    cuts = region(cell.boxes("via3"))
+    for cut in cell.boxes("via3"):
+        assert cut.width == cut.height == R["via3.1"], f"via3 {cut}"
+    assert not_enclosed(region(cell.boxes("met3")), cuts, R["via3.4"], "via3.4") == []
+    assert not_enclosed(region(cell.boxes("met4")), cuts, R["m4.3"], "m4.3") == []
+
+
+# Label each port once on metal of its own net
+@pytest.mark.parametrize("case", CASES)
+def test_ports_labelled(case, request):
+    cell, bars = request.getfixturevalue(case)
+    nets, _, _ = routed_nets(cell, bars)
+    labelled = [port for port, _, _ in cell.labels]
+    assert sorted(labelled) == sorted(PORTS[case])
+    for port, name, box in cell.labels:
+        assert (region([box]) - region(nets[port].get(name, []))).is_empty(), f"label {port} is off its {name}"
+
+
+# Label a single-bar port on its bar
+def test_single_bar_port_on_met2(plain):
+    cell, bars = plain
+    bar = next(box for net, box in bars if net == "P")
+    (name, box), = [(name, box) for port, name, box in cell.labels if port == "P"]
+    assert name == "met2"
+    assert (region([box]) - region([bar])).is_empty()
+
+
+# Leave a single bar that is no port unrouted
+def test_single_bar_unrouted(plain):
+    cell, bars = plain
+    nets, _, _ = routed_nets(cell, bars)
+    bar = next(box for net, box in bars if net == "C")
+    assert nets["C"] == {"met2": [bar]}
+    assert (region(cell.boxes("via2")) & region([bar])).is_empty()
+    assert "C" not in [port for port, _, _ in cell.labels]
+
+
+# Draw the mirrored cells as their own mirror images but for met4 and via3
+@pytest.mark.parametrize("case", ["mirrored", "centred"])
+def test_mirror_image(case, request):
+    cell, _ = request.getfixturevalue(case)
+    assert mirror_mismatch(cell, layers=MIRRORED_LAYERS) == []
+
+
+# Cross each twin pair by two bridges, the only wires that break the mirror
+@pytest.mark.parametrize("case", ["mirrored", "centred"])
+def test_mirror_broken_only_by_crossings(case, request):
+    cell, bars = request.getfixturevalue(case)
+    crossings = _crossings(cell, bars)
+    assert [len(crossings[net]) for net in ("P", "N")] == [1, 1], crossings
+    removed = [box for found in crossings.values() for box in found]
+    assert any(entry.startswith("met4 ") for entry in mirror_mismatch(cell, layers=["met4"]))
+    assert mirror_mismatch(_without(cell, removed)) == []
+
+
+# Cross P and N where their bars leave 2300 nm of height, without centring
+@pytest.mark.xfail(strict=True, reason="the router puts N's crossing bridge in the middle of the height between "
+                   "the bars (5160 nm), finds no height two twin pitches (1280 nm) away for P's, and raises "
+                   "'P: no room for a met4 bridge across the axis', although centred=('P', 5000) routes the same "
+                   "bars with the bridges at 4360 and 5640 nm")
+def test_tight_crossings():
+    print("routing the mirrored cell with little height for the crossings")
+    cell, bars = _routed(TIGHT_MIRRORED, MIRRORED_PORTS, mirror=TWINS)
+    _, shorts, opens = routed_nets(cell, bars)
+    assert shorts == [] and opens == []
+    assert mirror_mismatch(cell, layers=MIRRORED_LAYERS) == []
+
+
+# Route the tight cell with its crossings centred
+def test_tight_crossings_centred():
+    print("routing the mirrored cell with little height for the crossings, centred")
+    cell, bars = _routed(TIGHT_MIRRORED, MIRRORED_PORTS, mirror=TWINS, centred=("P", 5000))
+    _, shorts, opens = routed_nets(cell, bars)
+    assert shorts == [] and opens == []
+    assert mirror_mismatch(cell, layers=MIRRORED_LAYERS) == []
+    assert spacing_problems(cell) == []
+
+
+# Flag a routed cell with one bar 50 nm off the mirror, on either side
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_off_mirror_flagged(side):
+    moved = list(MIRRORED)
+    index = 1 if side == "left" else len(LEFT) + 1
+    net, x0, x1, y = moved[index]
+    moved[index] = (net, x0 - 50, x1 - 50, y)
+    print(f"routing the mirrored cell with a bar moved on the {side}, without a mirror map")
+    cell, bars = _routed(moved, MIRRORED_PORTS, tries=20)
+    _, shorts, opens = routed_nets(cell, bars)
+    assert shorts == [] and opens == []
+    found = mirror_mismatch(cell)
+    assert any(entry.startswith("met2 ") for entry in found), found
+
+
+# Centre the crossings of P and N as point images about the axis
+def test_centred_crossings(centred):
+    cell, bars = centred
+    crossings = _crossings(cell, bars)
+    (low,), (high,) = crossings["P"], crossings["N"]
+    assert high == Box(-low.x1, 2 * CENTRE - low.y1, -low.x0, 2 * CENTRE - low.y0)
+    assert low.y1 < CENTRE < high.y0
+
+
+# Refuse a port with no bar
+def test_refuses_port_without_bar():
+    with pytest.raises(RoutingError, match="ports G have no bar"):
+        _routed(PLAIN, PLAIN_PORTS + ["G"])
+
+
+# Bars of A with H's bar between them, so that A needs a via2 on each
+def _two_bars(height=BAR, length=3000):
+    cell = Cell("limits")
+    pins = [Pin("A", cell.rect("met2", 0, 0, 3000, BAR)),
+            Pin("H", cell.rect("met2", 0, 1000, 3000, 1000 + BAR)),
+            Pin("A", cell.rect("met2", 0, 2000, length, 2000 + height))]
+    return cell, pins
+
+
+# Refuse a bar just too narrow for a via2, and accept one just wide enough
+@pytest.mark.parametrize("height", [275, 280])
+def test_bar_height_limit(height):
+    cell, pins = _two_bars(height=height)
+    if height < R["via2.1a"] + 2 * SIDES:
+        with pytest.raises(RoutingError, match="^A: bar .* too narrow for a via2"):
+            route(cell, pins, ["A"])
+    else:
+        route(cell, pins, ["A"])
+        assert len(cell.boxes("via2")) == 2
+        assert routed_nets(cell, [(pin.net, pin.box) for pin in pins])[1:] == ([], [])
+
+
+# Refuse a bar just too short for a via2, and accept one just long enough
+@pytest.mark.parametrize("length", [365, 370])
+def test_bar_length_limit(length):
+    cell, pins = _two_bars(length=length)
+    if length < R["via2.1a"] + 2 * ENDS:
+        with pytest.raises(RoutingError, match="^A: bar .* too short for a via2"):
+            route(cell, pins, ["A"])
+    else:
+        route(cell, pins, ["A"])
+        assert len(cell.boxes("via2")) == 2
+        assert routed_nets(cell, [(pin.net, pin.box) for pin in pins])[1:] == ([], [])
+
+
+# Refuse mirrored bars that are not mirror images, moved on either side
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_refuses_bars_off_mirror(side):
+    moved = list(MIRRORED)
+    index = 1 if side == "left" else len(LEFT) + 1
+    net, x0, x1, y = moved[index]
+    moved[index] = (net, x0 - 50, x1 - 50, y)
+    with pytest.raises(RoutingError, match=r"^(A: bar .* no mirror image on B|B: bar .* no mirror image on A)"):
+        _routed(moved, MIRRORED_PORTS, mirror=TWINS)
+
+
+# Pass a probe that is its own mirror image
+def test_mirror_check_passes():
+    cell = _probe(("met2", -1000, 0, -500, 300), ("met2", 500, 0, 1000, 300), ("via2", -100, 50, 100, 250))
+    assert mirror_mismatch(cell) == []
+
+
+# Flag a probe with one box moved by 5 nm, on either side
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_mirror_check_flags(side):
+    left, right = (-1005, 0, -505, 300), (500, 0, 1000, 300)
+    if side == "right":
+        left, right = (-1000, 0, -500, 300), (505, 0, 1005, 300)
+    cell = _probe(("met2", *left), ("met2", *right), ("met3", -200, 0, 200, 300))
+    found = mirror_mismatch(cell)
+    assert len(found) == 1 and found[0].startswith("met2 "), found
+
+
+# Mirror about an axis other than x = 0
+def test_mirror_check_axis():
+    cell = _probe(("met3", 0, 0, 400, 300), ("met3", 600, 0, 1000, 300))
+    assert mirror_mismatch(cell, axis=500) == []
+    assert mirror_mismatch(cell, axis=505)
+
+
+# Refuse an unknown layer, an empty list and a cell with nothing to compare
+@pytest.mark.parametrize("cell, layers", [(_probe(("met2", 0, 0, 300, 300)), ["metal9"]),
+                                          (_probe(("met2", 0, 0, 300, 300)), []),
+                                          (_probe(("met2", 0, 0, 300, 300)), ["met3"])],
+                         ids=["unknown", "empty", "nothing"])
+def test_mirror_check_refuses(cell, layers):
+    with pytest.raises(ValueError, match="^(layers|cell)"):
+        mirror_mismatch(cell, layers=layers)
+
+
+# Flag met3 shapes just too close, and pass them at the rule
+@pytest.mark.parametrize("gap, flagged", [(295, True), (300, False)])
+def test_spacing_check_flags(gap, flagged):
+    cell = _probe(("met3", 0, 0, 340, 1000), ("met3", 340 + gap, 500, 680 + gap, 1500))
+    found = spacing_problems(cell)
+    assert bool(found) == flagged, found
+    assert all("m3.2" in entry for entry in found)
+
+
+# Flag a met3 box just too narrow, and pass one at the rule
+@pytest.mark.parametrize("width, flagged", [(295, True), (300, False)])
+def test_width_check_flags(width, flagged):
+    cell = _probe(("met3", 0, 0, width, 1000))
+    found = spacing_problems(cell)
+    assert bool(found) == flagged, found
+    assert all("m3.1" in entry for entry in found)
+
+
+# Flag met4 just too close and met2 just too narrow, on their own rules
+def test_spacing_check_other_layers():
+    cell = _probe(("met4", 0, 0, 340, 1000), ("met4", 635, 0, 975, 1000), ("met2", 0, 2000, 135, 3000))
+    found = spacing_problems(cell)
+    assert [entry.split(":")[0] for entry in found] == ["met2 below m2.1", "met4 below m4.2"]
+
+
+# Refuse a layer with no width and spacing rules
+@pytest.mark.parametrize("layers", [("met3", "poly"), ()], ids=["unknown", "empty"])
+def test_spacing_check_refuses(layers):
+    with pytest.raises(ValueError, match="^layers"):
+        spacing_problems(_probe(("met3", 0, 0, 340, 1000)), layers=layers)
+
+
+# Flag stubs of two nets just too close
 @pytest.mark.parametrize("gap, flagged", [(295, True), (300, False)])
 def test_separation_check_flags(gap, flagged):
     nets = {"A": {"met3": [Box(0, 0, 340, 1000)]}, "B": {"met3": [Box(340 + gap, 500, 680 + gap, 1500)]}}
     assert bool(separations(nets, "met3", "m3.2")) == flagged
 
 
-# Land every via2 on a bar and every via3 on a track
-def test_vias_land(two_rows):
-    cell, bars = two_rows
-    met2, met3, met4 = (region(cell.boxes(name)) for name in ("met2", "met3", "met4"))
-    for cut in cell.boxes("via2"):
-        assert any(bar.x0 + ENDS <= cut.x0 and cut.x1 <= bar.x1 - ENDS and bar.y0 + SIDES <= cut.y0
-                   and cut.y1 <= bar.y1 - SIDES for _, bar in bars), f"via2 {cut} is off every bar"
-        assert (region([cut]) - met3).is_empty()
-    for cut in cell.boxes("via3"):
-        assert (region([cut]) - met3).is_empty() and (region([cut]) - met4).is_empty(), f"via3 {cut}"
-    assert (region(cell.boxes("via2")) - met2).is_empty()
+# Trace a stretch and a link into the net of the bars they touch
+def test_trace_merges_links_and_stretches():
+    cell = _probe(("met2", 0, 0, 1000, 320), ("met2", 1000, 0, 1400, 320), ("met2", 1100, 1000, 2000, 1320),
+                  ("met2", 1100, 0, 1400, 1320), ("met2", 5000, 0, 6000, 320))
+    bars = [("A", Box(0, 0, 1000, 320)), ("A", Box(1100, 1000, 2000, 1320)), ("B", Box(5000, 0, 6000, 320))]
+    nets, shorts, opens = routed_nets(cell, bars)
+    assert shorts == [] and opens == []
+    assert len(nets["A"]["met2"]) == 4 and len(nets["B"]["met2"]) == 1
 
 
-# Fit the tracks in their channel
-def test_tracks_in_channel(two_rows):
-    cell, _ = two_rows
-    tracks = cell.boxes("met4")
-    assert len(tracks) == 2
-    for track in tracks:
-        assert CHANNEL[0] <= track.y0 and track.y1 <= CHANNEL[1], track
-        assert track.height == TRACK
-
-
-# Leave a single bar that is no port unrouted
-def test_single_bar_unrouted(two_rows):
-    cell, bars = two_rows
-    bar = next(box for net, box in bars if net == "C")
-    assert not any(cut.x0 < bar.x1 and bar.x0 < cut.x1 and cut.y0 < bar.y1 and bar.y0 < cut.y1
-                   for cut in cell.boxes("via2"))
-
-
-# Label each port on its own track
-@pytest.mark.parametrize("case, ports", [("two_rows", ["A", "B"]), ("three_rows", ["A"])],
-                         ids=["two_rows", "three_rows"])
-def test_ports_labelled(case, ports, request):
-    cell, bars = request.getfixturevalue(case)
-    nets, _, _ = routed_nets(cell, bars)
-    labels = {port: (name, box) for port, name, box in cell.labels}
-    assert sorted(labels) == sorted(ports)
-    for port, (name, box) in labels.items():
-        assert name == "met4"
-        assert (region([box]) - region(nets[port]["met4"])).is_empty(), f"label {port} is off its track"
-
-
-# Draw trunks outside the frame for nets in two channels
-def test_trunks_outside(three_rows):
-    cell, bars = three_rows
-    frame_x0 = min(box.x0 for _, box in bars)
-    frame_x1 = max(box.x1 for _, box in bars)
-    trunks = [box for box in cell.boxes("met3") if box.x1 <= frame_x0 or box.x0 >= frame_x1]
-    assert len(trunks) == 2
-
-
-# Take the nearest channel on the bar's side, whatever the channel order
-@pytest.mark.parametrize("up", [True, False], ids=["up", "down"])
-@pytest.mark.parametrize("reverse", [False, True], ids=["near-first", "far-first"])
-def test_nearest_channel(up, reverse):
-    cell = Cell("channel")
-    bar = cell.rect("met2", 0, 0, 3000, BAR)
-    near, far = ((420, 1820), (3000, 4400)) if up else ((-1500, -100), (-4080, -2680))
-    channels = [far, near] if reverse else [near, far]
-    route(cell, [Pin("A", bar, up)], channels, ["A"])
-    tracks = cell.boxes("met4")
-    assert len(tracks) == 1
-    assert near[0] <= tracks[0].y0 and tracks[0].y1 <= near[1], tracks[0]
-
-
-# Refuse a port with no bar
-def test_refuses_port_without_bar():
-    with pytest.raises(RoutingError, match="ports D have no bar"):
-        _routed(BARS, [CHANNEL], ["A", "D"])
-
-
-# Refuse a bar just too narrow for a via2, and accept one just wide enough
-@pytest.mark.parametrize("height", [275, 280])
-def test_bar_height_limit(height):
-    cell = Cell("channel")
-    pins = [Pin("A", cell.rect("met2", 0, 0, 3000, height), True),
-            Pin("A", cell.rect("met2", 0, TOP, 3000, TOP + BAR), False)]
-    if height < tech.RULES["via2.1a"] + 2 * tech.RULES["via2.4"]:
-        with pytest.raises(RoutingError, match="^A: .*too narrow"):
-            route(cell, pins, [CHANNEL], ["A"])
-    else:
-        route(cell, pins, [CHANNEL], ["A"])
-        assert len(cell.boxes("via2")) == 2
-
-
-# Refuse a bar just too short for a via2 landing, and accept one just long enough
-@pytest.mark.parametrize("length", [365, 370])
-def test_bar_length_limit(length):
-    cell = Cell("channel")
-    pins = [Pin("A", cell.rect("met2", 0, 0, length, BAR), True),
-            Pin("A", cell.rect("met2", 0, TOP, 3000, TOP + BAR), False)]
-    if length < tech.RULES["via2.1a"] + 2 * tech.RULES["via2.4a"]:
-        with pytest.raises(RoutingError, match="^A: no room"):
-            route(cell, pins, [CHANNEL], ["A"])
-    else:
-        route(cell, pins, [CHANNEL], ["A"])
-        assert len(cell.boxes("via2")) == 2
-
-
-# Refuse a bar with no channel on its side, both ways
-@pytest.mark.parametrize("up, channel, side", [(True, (-1500, -100), "above"), (False, (420, 1820), "below")],
-                         ids=["up", "down"])
-def test_refuses_bar_without_channel(up, channel, side):
-    cell = Cell("channel")
-    pins = [Pin("A", cell.rect("met2", 0, 0, 3000, BAR), up)]
-    with pytest.raises(RoutingError, match=f"^A: no channel {side}"):
-        route(cell, pins, [channel], ["A"])
-
-
-# Refuse a channel just too low for its tracks, and accept one just high enough
-@pytest.mark.parametrize("height, fits", [(PITCH // 2 + PITCH + TRACK // 2 - 5, False),
-                                          (PITCH // 2 + PITCH + TRACK // 2, True)], ids=["too-low", "just-high"])
-def test_channel_height_limit(height, fits):
-    cell = Cell("channel")
-    top = CHANNEL[0] + height + 100
-    pins = [Pin("A", cell.rect("met2", 0, 0, 3000, BAR), True),
-            Pin("B", cell.rect("met2", 3500, 0, 6500, BAR), True),
-            Pin("B", cell.rect("met2", 0, top, 3000, top + BAR), False),
-            Pin("A", cell.rect("met2", 3500, top, 6500, top + BAR), False)]
-    channels = [(CHANNEL[0], CHANNEL[0] + height)]
-    if fits:
-        route(cell, pins, channels, ["A", "B"])
-        assert len(cell.boxes("met4")) == 2
-    else:
-        with pytest.raises(RoutingError, match="too low for 2 tracks"):
-            route(cell, pins, channels, ["A", "B"])
+# Flag a stretch that reaches another net's bar, and bars left apart
+def test_trace_flags_short_and_open():
+    cell = _probe(("met2", 0, 0, 1000, 320), ("met2", 1000, 0, 1500, 320), ("met2", 1500, 0, 2500, 320),
+                  ("met2", 0, 2000, 1000, 2320))
+    bars = [("A", Box(0, 0, 1000, 320)), ("B", Box(1500, 0, 2500, 320)), ("C", Box(0, 2000, 1000, 2320)),
+            ("C", Box(1500, 2000, 2500, 2320))]
+    cell.rect("met2", 1500, 2000, 2500, 2320)
+    _, shorts, opens = routed_nets(cell, bars)
+    assert shorts and all("joins A, B" in entry for entry in shorts)
+    assert opens == ["C"]

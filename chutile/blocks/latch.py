@@ -19,15 +19,15 @@ MIRRORED = {"XP": "XN", "XN": "XP", "DP": "DN", "DN": "DP", "OUTP": "OUTN", "OUT
             "MIDN": "MIDP", "INP": "INN", "INN": "INP"}
 
 # Clearance from the rows to the inside of a ring, and from the p tap ring to the nwell of the n tap ring, in nm
-RING_CLEARANCE = 300
-WELL_GAP = 200
+RING_CLEARANCE = 250
+WELL_GAP = 150
 
 # Weights of the nets' wire when the router compares plans: XP and XN set the regeneration time constant, and
 # DP and DN the offset and the discharge
 WEIGHTS = {"XP": 4, "XN": 4, "DP": 2, "DN": 2}
 
 # Extra room between the core and the RS latch rows, for the spines of the nets that cross between the bands
-SPINE_ROOM = 700
+SPINE_ROOM = 600
 
 
 @dataclass
@@ -89,8 +89,8 @@ def rows(sizes):
                       ("XN",), mirror="cross_n_n", window=True)),
         ("cross", Row("nand_p_n", nfet, sizes.nand_n_width, ["OUTP", "MIDP", "VSS"], ["OUTN", "XP"],
                       ("VSS", "OUTP"), ("XP",), ("MIDP",), "nand_n_n")),
-        ("p", Row("load_p", pfet, cross_p, ["DP", "VDD", "XP", "VDD", "XP", "VDD"],
-                  ["STROBE", "STROBE", "STROBE", "XN", "XN"], ("VDD",), (), mirror="load_n")),
+        ("p", Row("load_p", pfet, cross_p, ["VDD", "XP", "VDD", "XP", "VDD", "DP"],
+                  ["XN", "XN", "STROBE", "STROBE", "STROBE"], ("VDD",), (), mirror="load_n")),
         ("p", Row("nand_p_p", pfet, sizes.nand_p_width, ["OUTP", "VDD", "OUTP"], ["OUTN", "XP"], ("VDD",),
                   ("OUTN",), mirror="nand_n_p")),
     ]

@@ -147,6 +147,11 @@ def finger_row(name, model, finger_width, length, columns, gates, up=(), gate_up
         x0, x1 = _grown(gate_x[first], gate_x[last] + length, R["licon.1"] + 2 * R["licon.8a"])
         runs[net in gate_up].append((net, first, last, x0, x1))
     for side, found in runs.items():
+        order = [net for net, _, _, _, _ in found]
+        for index, net in enumerate(order):
+            if net in order[index + 1:] and any(other != net for other in order[index:order.index(net, index + 1)]):
+                raise ValueError(f"gates: the runs of {net} {'above' if side else 'below'} the row interleave with "
+                                 "another net's; contact one of them on the other side")
         for (net, _, _, _, x1), (other, _, _, x0, _) in zip(found, found[1:]):
             if x0 - x1 < R["poly.2"]:
                 raise ValueError(f"gates: the runs of {net} and {other} {'above' if side else 'below'} the row are "
