@@ -24,7 +24,7 @@ BRIDGE_PITCH = BRIDGE + R["m4.2"]
 # Pitches between spines of twin nets, and between a crossing bridge and the bridges of nets other than its
 # twin. A crossing bridge keeps a free track to those, since its twin's bridge has other neighbours and the
 # halves would no longer couple equally.
-TWIN_SPACING = 2
+TWIN_SPACING = 1
 CROSSING_SPACING = 2
 STEP = 10
 
@@ -282,12 +282,17 @@ class _Plan:
                 break
             pieces = self._add_spine(net, choice, pieces)
 
-        # Give each piece left unjoined a spine of its own, for the bridges
+        # Give each piece left unjoined a spine of its own, for the bridges. Such a spine keeps the net's whole
+        # height free of other nets' met3, so that a bridge from another piece can always reach it
+        height = None
+        if len(pieces) > 1:
+            height = _span(min(box.centre[1] for box, _, _, _ in bars), max(box.centre[1] for box, _, _, _ in bars))
         for piece in list(pieces):
             if len(pieces) > 1 or (wanted and not any(spine.net == net for spine in self.spines)):
                 if any(self.landed[spine] & piece for spine in self.spines if spine.net == net):
                     continue
-                choice = self._best_spine(net, [bar for bar in bars if bar[1] in piece], [piece], single=True)
+                choice = self._best_spine(net, [bar for bar in bars if bar[1] in piece], [piece], single=True,
+                                          height=height)
                 if choice is None:
                     raise RoutingError(f"{net}: no room for a spine over its bars")
                 self._add_spine(net, choice, [piece])
@@ -307,7 +312,7 @@ class _Plan:
         joined = set().union(*[piece for piece in pieces if piece & touched])
         return [piece for piece in pieces if not piece & touched] + [joined]
 
-    def _best_spine(self, net, bars, pieces, single):
+    def _best_spine(self, net, bars, pieces, single, height=None):
         """The spine with the least wire for each piece that it joins, as (spine, bars landed on), or None.
 
         Between two neighbouring ends of landing ranges the bars that a spine can land on stay the same, so each
@@ -326,6 +331,8 @@ class _Plan:
                     if joined < 2 and not single:
                         continue
                     y0, y1 = _span(run[0][0].centre[1], run[-1][0].centre[1])
+                    if height is not None:
+                        y0, y1 = min(y0, height[0]), max(y1, height[1])
                     middle = sum(bar[0].centre[0] for bar in run) // len(run)
 
                     # Try x in order of the met2 that stretches would add, which is convex in x

@@ -172,11 +172,12 @@ def _overlap(first, second):
     return first.x0 < second.x1 and second.x0 < first.x1 and first.y0 < second.y1 and second.y0 < first.y1
 
 
-def routed_nets(cell, bars):
+def routed_nets(cell, bars, joined=()):
     """Trace the met2 to met4 shapes from bars given as (net, box).
 
-    Returns the shapes of each net as {net: {layer: [box]}}, the shapes that join two nets, and the nets whose
-    bars fall into more than one group. Shapes that no bar reaches are left out.
+    joined lists groups of bars that their own cell joins below met2, as the pads of a guard ring are. Returns the
+    shapes of each net as {net: {layer: [box]}}, the shapes that join two nets, and the nets whose bars fall into
+    more than one group. Shapes that no bar reaches are left out.
     """
     shapes = [(name, box) for name in ("met2", "met3", "met4") for box in cell.boxes(name)]
     parent = list(range(len(shapes)))
@@ -203,6 +204,13 @@ def routed_nets(cell, bars):
                       if name in (below, above) and _overlap(box, cut)]
             for index in landed[1:]:
                 join(landed[0], index)
+
+    # Join the bars that their cell joins
+    for group in joined:
+        landed = [index for index, (name, box) in enumerate(shapes)
+                  if name == "met2" and any(_overlap(box, bar) for bar in group)]
+        for index in landed[1:]:
+            join(landed[0], index)
 
     # Name each group by the bars in it
     names, groups = {}, {}

@@ -65,6 +65,12 @@ def bars_of(circuit, cell):
     return bars
 
 
+def ring_pads(cell):
+    """The met2 pads of each guard ring, which the ring joins through its tap and met1."""
+    return [[terminal.box for terminal in placement.terminals()] for placement in cell.placements
+            if "ring" in placement.cell.name]
+
+
 # Build the latch
 def test_builds(built_latch):
     circuit, cell = built_latch
@@ -122,7 +128,7 @@ def test_pin_labels(built_latch):
     for port, name, box in cell.labels:
         labels.setdefault(port, []).append((name, box))
     assert sorted(labels) == sorted(PORTS)
-    nets, _, _ = routed_nets(cell, bars_of(circuit, cell))
+    nets, _, _ = routed_nets(cell, bars_of(circuit, cell), ring_pads(cell))
     for port, found in labels.items():
         for name, box in found:
             assert name in tech.LABELS, f"{port} is labelled on {name}"
@@ -132,7 +138,7 @@ def test_pin_labels(built_latch):
 # Route without shorts or opens
 def test_routing_joins_nets(built_latch):
     circuit, cell = built_latch
-    _, shorts, opens = routed_nets(cell, bars_of(circuit, cell))
+    _, shorts, opens = routed_nets(cell, bars_of(circuit, cell), ring_pads(cell))
     assert shorts == []
     assert opens == []
 

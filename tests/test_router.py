@@ -12,6 +12,9 @@ from rule_checks import (METAL_RULES, mirror_mismatch, not_enclosed, region, rou
 R = tech.RULES
 BAR = 320
 
+# Net orders that each route tries, fewer than the router's default to keep the file fast
+TRIES = 40
+
 # Met2 enclosure of via2 across the bar and along it
 SIDES = R["via2.4"]
 ENDS = R["via2.4a"]
@@ -39,9 +42,8 @@ MIRRORED_PORTS = ["A", "B", "P", "N", "S"]
 # Height about which the crossings of P and N are centred
 CENTRE = 6000
 
-# The same cell with N's bar and the top bar of S 2000 nm lower, which leaves 2300 nm of height for the two crossings
-TIGHT = [("A", -16000, -13000, 0), ("A", -6000, -3500, 2000),
-         ("P", -8000, -5000, 4000), ("N", -4500, -1500, 6000)]
+# The same bars with N's and the top bar of S 2000 nm lower, which leaves 2300 nm of height for the two crossings
+TIGHT = LEFT[:3] + [("N", -4500, -1500, 6000)]
 TIGHT_STRADDLING = [("S", -1500, 1500, 0), ("S", -1500, 1500, 8000)]
 
 # Two rows whose nets swap sides, the case of the old channel router
@@ -64,7 +66,7 @@ def _routed(bars, ports, **options):
     """A cell with the bars, routed, and the bars as (net, box)."""
     cell = Cell("router")
     pins = [Pin(net, cell.rect("met2", x0, y, x1, y + BAR)) for net, x0, x1, y in bars]
-    route(cell, pins, ports, **options)
+    route(cell, pins, ports, **{"tries": TRIES, **options})
     return cell, [(pin.net, pin.box) for pin in pins]
 
 
@@ -90,7 +92,7 @@ def _without(cell, bridges):
         for box in cell.boxes(name):
             if name == "met4" and box in bridges:
                 continue
-            if name == "via3" and any(region([box]) & region([bridge]) for bridge in bridges):
+            if name == "via3" and not (region([box]) & region(bridges)).is_empty():
                 continue
             copy.rect(name, box.x0, box.y0, box.x1, box.y1)
     return copy
@@ -137,9 +139,6 @@ def test_nets_joined_and_apart(case, request):
 
 
 # Join two nets whose bars swap sides between two rows
-@pytest.mark.xfail(strict=True, reason="the router puts the spines of A and B on their left bars at one x (1500 nm), "
-                   "so B's spine cannot be lengthened past A's to reach a met4 bridge, and route() raises "
-                   "'B: no room for a met4 bridge between its spines' although the case has room")
 def test_swapped_rows():
     print("routing two rows whose nets swap sides")
     cell, bars = _routed(SWAPPED, ["A", "B"])
@@ -281,10 +280,6 @@ def test_mirror_broken_only_by_crossings(case, request):
 
 
 # Cross P and N where their bars leave 2300 nm of height, without centring
-@pytest.mark.xfail(strict=True, reason="the router puts N's crossing bridge in the middle of the height between "
-                   "the bars (5160 nm), finds no height two twin pitches (1280 nm) away for P's, and raises "
-                   "'P: no room for a met4 bridge across the axis', although centred=('P', 5000) routes the same "
-                   "bars with the bridges at 4360 and 5640 nm")
 def test_tight_crossings():
     print("routing the mirrored cell with little height for the crossings")
     cell, bars = _routed(TIGHT_MIRRORED, MIRRORED_PORTS, mirror=TWINS)
@@ -311,7 +306,7 @@ def test_off_mirror_flagged(side):
     net, x0, x1, y = moved[index]
     moved[index] = (net, x0 - 50, x1 - 50, y)
     print(f"routing the mirrored cell with a bar moved on the {side}, without a mirror map")
-    cell, bars = _routed(moved, MIRRORED_PORTS, tries=20)
+    cell, bars = _routed(moved, MIRRORED_PORTS)
     _, shorts, opens = routed_nets(cell, bars)
     assert shorts == [] and opens == []
     found = mirror_mismatch(cell)
@@ -333,8 +328,8 @@ def test_refuses_port_without_bar():
         _routed(PLAIN, PLAIN_PORTS + ["G"])
 
 
-# Bars of A with H's bar between them, so that A needs a via2 on each
 def _two_bars(height=BAR, length=3000):
+    """Two bars of A with H's bar between them, so that A needs a via2 on each."""
     cell = Cell("limits")
     pins = [Pin("A", cell.rect("met2", 0, 0, 3000, BAR)),
             Pin("H", cell.rect("met2", 0, 1000, 3000, 1000 + BAR)),
@@ -348,9 +343,9 @@ def test_bar_height_limit(height):
     cell, pins = _two_bars(height=height)
     if height < R["via2.1a"] + 2 * SIDES:
         with pytest.raises(RoutingError, match="^A: bar .* too narrow for a via2"):
-            route(cell, pins, ["A"])
+            route(cell, pins, ["A"], tries=TRIES)
     else:
-        route(cell, pins, ["A"])
+        route(cell, pins, ["A"], tries=TRIES)
         assert len(cell.boxes("via2")) == 2
         assert routed_nets(cell, [(pin.net, pin.box) for pin in pins])[1:] == ([], [])
 
@@ -361,9 +356,9 @@ def test_bar_length_limit(length):
     cell, pins = _two_bars(length=length)
     if length < R["via2.1a"] + 2 * ENDS:
         with pytest.raises(RoutingError, match="^A: bar .* too short for a via2"):
-            route(cell, pins, ["A"])
+            route(cell, pins, ["A"], tries=TRIES)
     else:
-        route(cell, pins, ["A"])
+        route(cell, pins, ["A"], tries=TRIES)
         assert len(cell.boxes("via2")) == 2
         assert routed_nets(cell, [(pin.net, pin.box) for pin in pins])[1:] == ([], [])
 
@@ -404,13 +399,19 @@ def test_mirror_check_axis():
 
 
 # Refuse an unknown layer, an empty list and a cell with nothing to compare
-@pytest.mark.parametrize("cell, layers", [(_probe(("met2", 0, 0, 300, 300)), ["metal9"]),
-                                          (_probe(("met2", 0, 0, 300, 300)), []),
-                                          (_probe(("met2", 0, 0, 300, 300)), ["met3"])],
+@pytest.mark.parametrize("layers, message", [(["metal9"], "^layers: unknown layers"),
+                                             ([], "^layers: unknown layers in an empty list"),
+                                             (["met3"], "^cell probe has nothing on met3")],
                          ids=["unknown", "empty", "nothing"])
-def test_mirror_check_refuses(cell, layers):
-    with pytest.raises(ValueError, match="^(layers|cell)"):
-        mirror_mismatch(cell, layers=layers)
+def test_mirror_check_refuses(layers, message):
+    with pytest.raises(ValueError, match=message):
+        mirror_mismatch(_probe(("met2", 0, 0, 300, 300)), layers=layers)
+
+
+# Refuse an axis whose mirror image is off the database grid
+def test_mirror_check_refuses_axis():
+    with pytest.raises(ValueError, match="^axis"):
+        mirror_mismatch(_probe(("met2", 0, 0, 300, 300)), axis=0.25)
 
 
 # Flag met3 shapes just too close, and pass them at the rule
@@ -465,10 +466,9 @@ def test_trace_merges_links_and_stretches():
 # Flag a stretch that reaches another net's bar, and bars left apart
 def test_trace_flags_short_and_open():
     cell = _probe(("met2", 0, 0, 1000, 320), ("met2", 1000, 0, 1500, 320), ("met2", 1500, 0, 2500, 320),
-                  ("met2", 0, 2000, 1000, 2320))
+                  ("met2", 0, 2000, 1000, 2320), ("met2", 1500, 2000, 2500, 2320))
     bars = [("A", Box(0, 0, 1000, 320)), ("B", Box(1500, 0, 2500, 320)), ("C", Box(0, 2000, 1000, 2320)),
             ("C", Box(1500, 2000, 2500, 2320))]
-    cell.rect("met2", 1500, 2000, 2500, 2320)
     _, shorts, opens = routed_nets(cell, bars)
     assert shorts and all("joins A, B" in entry for entry in shorts)
     assert opens == ["C"]

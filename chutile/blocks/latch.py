@@ -27,7 +27,7 @@ WELL_GAP = 150
 WEIGHTS = {"XP": 4, "XN": 4, "DP": 2, "DN": 2}
 
 # Extra room between the core and the RS latch rows, for the spines of the nets that cross between the bands
-SPINE_ROOM = 600
+SPINE_ROOM = 500
 
 
 @dataclass
