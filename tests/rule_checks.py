@@ -3,6 +3,7 @@
 import klayout.db as db
 
 from chutile import tech
+from chutile.layout import Cell
 
 R = tech.RULES
 
@@ -240,3 +241,23 @@ def separations(nets, name, rule):
             for place in _where(regions[first].separation_check(regions[second], R[rule])):
                 found.append(f"{name} of {first} and {second} below {rule}: {place}")
     return found
+
+
+def crossing_bridges(cell, bars, nets, joined=(), axis=0):
+    """Met4 of the given nets that spans the axis and is not its own mirror image, as {net: [box]}."""
+    traced, _, _ = routed_nets(cell, bars, joined)
+    return {net: [box for box in traced.get(net, {}).get("met4", [])
+                  if box.x0 < axis < box.x1 and box.x0 - axis != axis - box.x1] for net in nets}
+
+
+def without_bridges(cell, bridges):
+    """A copy of the cell's shapes without the given met4 bridges and the via3 under them."""
+    copy = Cell(f"{cell.name}_without")
+    for name in tech.LAYERS:
+        for box in cell.boxes(name):
+            if name == "met4" and box in bridges:
+                continue
+            if name == "via3" and not (region([box]) & region(bridges)).is_empty():
+                continue
+            copy.rect(name, box.x0, box.y0, box.x1, box.y1)
+    return copy

@@ -8,7 +8,7 @@ from chutile.blocks.latch import Sizes, latch
 from chutile.build import build
 from chutile.circuit import Circuit, Device
 
-from rule_checks import layer, region, routed_nets
+from rule_checks import crossing_bridges, layer, mirror_mismatch, region, routed_nets, without_bridges
 from spice_reader import read
 
 PORTS = ["INP", "INN", "STROBE", "OUTP", "OUTN", "VDD", "VSS"]
@@ -18,6 +18,12 @@ INTERNAL = {"TAIL", "DP", "DN", "XP", "XN", "MIDP", "MIDN"}
 
 # Least width of each input device
 INPUT_WIDTH_MIN = 2000
+
+# Largest drawn box, the latch's area target in um2
+AREA_MAX_UM2 = 400
+
+# Twin nets whose crossings of the axis are the only wires that the two halves may draw differently
+CROSSING_NETS = ("XP", "XN", "OUTP", "OUTN")
 
 
 def input_devices(circuit):
@@ -152,6 +158,44 @@ def test_tap_rings(built_latch, implant):
     assert len(rings) == 1, f"{len(rings)} closed rings of tap under {implant}"
     if implant == "nsdm":
         assert (taps - layer(cell, "nwell")).is_empty()
+
+
+# Draw the right half as the mirror image of the left, crossings aside
+def test_halves_mirrored(built_latch):
+    circuit, cell = built_latch
+    crossings = crossing_bridges(cell, bars_of(circuit, cell), CROSSING_NETS, ring_pads(cell))
+    print(f"comparing the halves of the latch without {sum(len(found) for found in crossings.values())} crossings")
+    assert all(len(crossings[net]) == 1 for net in CROSSING_NETS), crossings
+    assert mirror_mismatch(without_bridges(cell, [box for found in crossings.values() for box in found])) == []
+
+
+# Flag a latch with one bar of one half moved off the mirror
+def test_halves_check_flags_moved_bar(built_latch):
+    circuit, cell = built_latch
+    crossings = crossing_bridges(cell, bars_of(circuit, cell), CROSSING_NETS, ring_pads(cell))
+    probe = without_bridges(cell, [box for found in crossings.values() for box in found])
+    bar = next(box for name, box in probe.shapes if name == "met2" and box.x1 < 0)
+    probe.shapes.remove(("met2", bar))
+    probe.rect("met2", bar.x0 - 50, bar.y0, bar.x1 - 50, bar.y1)
+    assert any(entry.startswith("met2") for entry in mirror_mismatch(probe))
+
+
+# Keep the XP and XN crossings point images of each other
+def test_crossings_point_images(built_latch):
+    circuit, cell = built_latch
+    crossings = crossing_bridges(cell, bars_of(circuit, cell), ("XP", "XN"), ring_pads(cell))
+    (plus,), (minus,) = crossings["XP"], crossings["XN"]
+    middle = (plus.y0 + minus.y1) // 2
+    assert (minus.x0, minus.x1) == (-plus.x1, -plus.x0)
+    assert (minus.y0, minus.y1) == (2 * middle - plus.y1, 2 * middle - plus.y0)
+
+
+# Hold the drawn box to the area target
+def test_area(built_latch):
+    box = built_latch[1].bbox()
+    area = box.width * box.height / 1e6
+    print(f"latch box {box.width / 1000:.2f} um by {box.height / 1000:.2f} um, {area:.2f} um2")
+    assert area <= AREA_MAX_UM2
 
 
 # Write the build files

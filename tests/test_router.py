@@ -6,8 +6,8 @@ from chutile import tech
 from chutile.layout import Box, Cell
 from chutile.route import RoutingError, Pin, route
 
-from rule_checks import (METAL_RULES, mirror_mismatch, not_enclosed, region, routed_nets, separations,
-                         spacing_problems)
+from rule_checks import (METAL_RULES, crossing_bridges, mirror_mismatch, not_enclosed, region, routed_nets,
+                         separations, spacing_problems, without_bridges)
 
 R = tech.RULES
 BAR = 320
@@ -78,26 +78,6 @@ def _probe(*shapes):
     return cell
 
 
-def _crossings(cell, bars, nets=("P", "N")):
-    """Met4 of the given nets that spans the axis and is not its own mirror image."""
-    traced, _, _ = routed_nets(cell, bars)
-    return {net: [box for box in traced[net].get("met4", [])
-                  if box.x0 < 0 < box.x1 and box.x0 != -box.x1] for net in nets}
-
-
-def _without(cell, bridges):
-    """A copy of the cell's shapes without the given met4 bridges and the via3 under them."""
-    copy = Cell(f"{cell.name}_without")
-    for name in tech.LAYERS:
-        for box in cell.boxes(name):
-            if name == "met4" and box in bridges:
-                continue
-            if name == "via3" and not (region([box]) & region(bridges)).is_empty():
-                continue
-            copy.rect(name, box.x0, box.y0, box.x1, box.y1)
-    return copy
-
-
 @pytest.fixture(scope="module")
 def plain():
     print("routing the plain cell")
@@ -144,6 +124,7 @@ def test_swapped_rows():
     cell, bars = _routed(SWAPPED, ["A", "B"])
     _, shorts, opens = routed_nets(cell, bars)
     assert shorts == [] and opens == []
+    assert spacing_problems(cell) == []
 
 
 # Join D's stacked bars by a met2 link
@@ -272,11 +253,11 @@ def test_mirror_image(case, request):
 @pytest.mark.parametrize("case", ["mirrored", "centred"])
 def test_mirror_broken_only_by_crossings(case, request):
     cell, bars = request.getfixturevalue(case)
-    crossings = _crossings(cell, bars)
+    crossings = crossing_bridges(cell, bars, ("P", "N"))
     assert [len(crossings[net]) for net in ("P", "N")] == [1, 1], crossings
     removed = [box for found in crossings.values() for box in found]
     assert any(entry.startswith("met4 ") for entry in mirror_mismatch(cell, layers=["met4"]))
-    assert mirror_mismatch(_without(cell, removed)) == []
+    assert mirror_mismatch(without_bridges(cell, removed)) == []
 
 
 # Cross P and N where their bars leave 2300 nm of height, without centring
@@ -316,7 +297,7 @@ def test_off_mirror_flagged(side):
 # Centre the crossings of P and N as point images about the axis
 def test_centred_crossings(centred):
     cell, bars = centred
-    crossings = _crossings(cell, bars)
+    crossings = crossing_bridges(cell, bars, ("P", "N"))
     (low,), (high,) = crossings["P"], crossings["N"]
     assert high == Box(-low.x1, 2 * CENTRE - low.y1, -low.x0, 2 * CENTRE - low.y0)
     assert low.y1 < CENTRE < high.y0
