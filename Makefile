@@ -14,14 +14,20 @@ SAMPLES = 40
 
 all: build
 
+# Install the Python packages that the library and its tests import, again when pyproject.toml changes
+build/.installed: pyproject.toml
+	$(PYTHON) -m pip install --quiet --root-user-action=ignore -e .
+	@mkdir -p build
+	@touch $@
+
 # Build every layout and netlist into build/
-build:
+build: build/.installed
 	$(PYTHON) -m chutile.build --out build
 
 # Run the unit tests, then every sign-off configuration whole
 test: unit signoff
 
-unit:
+unit: build/.installed
 	$(PYTHON) -m pytest -v tests
 
 signoff: build

@@ -26,10 +26,9 @@ BRIDGE_PITCH = BRIDGE + R["m4.2"]
 # halves would no longer couple equally.
 TWIN_SPACING = 1
 CROSSING_SPACING = 2
-STEP = 10
 
-# Kept for the blocks that size their channels by it
-PITCH = 1000
+# Step of the searches for a spine's x and a bridge's y
+STEP = 10
 
 
 class RoutingError(ValueError):
@@ -69,19 +68,14 @@ class Bridge:
 
     @property
     def x0(self):
-        return _extent(self.left, self.right)[0]
+        return _span(self.left, self.right)[0]
 
     @property
     def x1(self):
-        return _extent(self.left, self.right)[1]
+        return _span(self.left, self.right)[1]
 
     def mirrored(self, axis, net):
         return Bridge(net, self.y, 2 * axis - self.right, 2 * axis - self.left)
-
-
-def _extent(left, right):
-    """Ends of a bridge between two via centres, grown evenly for the metal area rule."""
-    return _span(left, right)
 
 
 def route(cell, pins, ports, mirror=None, axis=0, tries=200, seed=1, centred=None, weights=None):
@@ -95,9 +89,9 @@ def route(cell, pins, ports, mirror=None, axis=0, tries=200, seed=1, centred=Non
     With a mirror map, which names each net's twin on the other side of the vertical line x = axis (a net missing
     from it is its own twin), the bars must be mirror images of each other. The router then plans the left half,
     draws its mirror image on the right with the nets swapped, and joins each twin pair across the axis with two
-    bridges, the only wires whose mirror images differ. centred, as (net, y), puts that net's bridge one track below
-    y and its twin's one track above, so that the two are point images of each other about (axis, y); give a y where
-    the surroundings are alike above and below. Nets are planned greedily; when one finds no room, the plan starts
+    bridges, the only wires whose mirror images differ. centred, as (net, y), puts that net's bridge one pitch below
+    y and its twin's one pitch above, so that the two are point images of each other about (axis, y) with a free
+    track between them; give a y where the surroundings are alike above and below. Nets are planned greedily; when one finds no room, the plan starts
     again with the nets in another order, drawn from a fixed seed, up to tries times, and the plan with the least
     wire wins, each net's wire counted weights[net] times (once by default).
     """
@@ -316,7 +310,9 @@ class _Plan:
         """The spine with the least wire for each piece that it joins, as (spine, bars landed on), or None.
 
         Between two neighbouring ends of landing ranges the bars that a spine can land on stay the same, so each
-        such stretch of x is searched from the middle of the run outwards, and the first x that fits stands for it.
+        such interval of x is searched in order of the wire that an x adds, and the first x that fits stands for it.
+        A spine of a net that crosses the axis is charged for its part of the crossing bridge. height, when given,
+        is the least span of the spine.
         """
         best = None
         crossing = self.mirror is not None and self._crosses(net)
@@ -358,7 +354,7 @@ class _Plan:
         return None if best is None else best[1:]
 
     def _intervals(self, net, bars):
-        """Stretches of spine x, on the router's step, over which the bars that a spine lands on stay the same."""
+        """Intervals of spine x, on the router's step, over which the bars that a spine lands on stay the same."""
         limit = None
         if self.mirror is not None:
             limit = self.axis - self._apart(net, self.twin(net)) * SPINE_PITCH // 2
@@ -450,9 +446,8 @@ class _Plan:
 
     def _bridge_between(self, net, first, second):
         """A met4 bridge from one spine to another, lengthening either spine where met3 allows, or None."""
-        found = self._reach_height(first, second, lambda y: Bridge(net, y, *sorted((first.x, second.x))),
-                                   self._bridge_fits)
-        return None if found is None else found
+        return self._reach_height(first, second, lambda y: Bridge(net, y, *sorted((first.x, second.x))),
+                                  self._bridge_fits)
 
     def _reach_height(self, first, second, make, fits):
         """The bridge at the height that needs the least lengthening of two spines, with the spines lengthened.

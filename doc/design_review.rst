@@ -231,7 +231,7 @@ only, and nothing was simulated to confirm them.
        negative top plate to the comparator's INP. The Verilog model and a closed-loop
        conversion test follow this sense.
      - OUTP polarity test with a closed-loop conversion
-     - The latch side is drawn: OUTP rises when INP is above INN, and ``latch_decision`` shows it at ``tt`` and ``ss_hot`` (wrong = 0). The front end is not built yet. Pending row ``sar_frontend:spec:polarity``
+     - The latch side is drawn: OUTP rises when INP is above INN, and ``latch_decision`` shows it at ``tt``, ``ss_hot`` and ``ff_cold`` (wrong = 0). The front end is not built yet. Pending row ``sar_frontend:spec:polarity``
    * - R3
      - medium
      - At slow process, 1.62 V and -40 C, the mid-supply transmission gates and the VCM
@@ -241,7 +241,7 @@ only, and nothing was simulated to confirm them.
        well. If transmission gates cannot settle there, boost their gates within the
        device voltage limits.
      - Study of the switches at slow process, low supply and cold
-     - The switches are not built yet. The latch was run at slow process, 1.62 V and -40 C: it decides 1 mV right in 2.51 ns against 1.23 ns at ``ss_hot``, with a regeneration time constant of 464 ps against 124 ps (``signoff sim signoff/sar_frontend.toml latch_decision --corner ss_hot --at temp=-40``), so slow and cold is the latch's slowest point too. Pending row ``unbuilt:sar_frontend:study/crossings``
+     - The switches are not built yet. The latch was run at slow process, 1.62 V and -40 C: it decides 1 mV right in 1.72 ns against 0.89 ns at ``ss_hot``, with a regeneration time constant of 299 ps against 89 ps (``signoff sim signoff/sar_frontend.toml latch_decision --corner ss_hot --at temp=-40``), so slow and cold is the latch's slowest point too. Pending row ``unbuilt:sar_frontend:study/crossings``
    * - R4
      - medium
      - The Liberty view of the ROM gives no minimum CLK low time. A short precharge
@@ -259,6 +259,7 @@ Latch
 The StrongARM latch with its RS latch is drawn. The whole ``signoff run`` of
 ``signoff/sar_frontend.toml`` judges it by DRC, LVS and extraction.
 
-Its design bench measures the offset over 40 mismatch samples and the decision time
-from a 1 mV input at the three corners. The latch design note in ``doc/latch.rst``
-describes that bench. No figures are given here because none are measured yet.
+Its design benches measure the offset and the hysteresis of the RS latch over 40
+mismatch samples and the decision time from a 1 mV input at the three corners. The
+latch design note in ``doc/latch.rst`` describes those benches and gives their figures.
+They are design figures of the latch, not rows of the specification.

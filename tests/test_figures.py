@@ -7,7 +7,7 @@ import pytest
 from chutile.checks.figures import agrees, read_figures
 
 # Regeneration time constant of the extracted latch at tt, from the design note's hand calculation
-HAND_TAU_PS = 83.0
+HAND_TAU_PS = 58.0
 TOLERANCE = 0.4
 
 OUTPUT = "latch_decision tt: t_pos=8.6836e-10, wrong=0, tau_ps=87.267\nNot a sign-off. Extracted netlists\n"
@@ -34,13 +34,13 @@ def test_refuses_bad_output(text, message):
 
 
 # Compare within a tolerance
-@pytest.mark.parametrize("measured, inside", [(49.79, False), (49.81, True), (116.19, True), (116.21, False)])
+@pytest.mark.parametrize("measured, inside", [(34.79, False), (34.81, True), (81.19, True), (81.21, False)])
 def test_agreement_limits(measured, inside):
-    print(f"comparing {measured} with 83 within 40 %")
+    print(f"comparing {measured} with {HAND_TAU_PS} within 40 %")
     assert agrees(measured, HAND_TAU_PS, TOLERANCE) == inside
 
 
-@pytest.mark.parametrize("expected, tolerance", [(0, 0.4), (-1, 0.4), (83, 0), (83, 1)])
+@pytest.mark.parametrize("expected, tolerance", [(0, 0.4), (-1, 0.4), (58, 0), (58, 1)])
 def test_agreement_refuses_bad_bounds(expected, tolerance):
     with pytest.raises(ValueError):
         agrees(50, expected, tolerance)

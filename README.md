@@ -2,13 +2,13 @@
 
 Chutile is a Python library that draws a column-parallel ADC front end and its trim ROM on SKY130. The front end follows a 14-bit two-step scaled-reference SAR ADC: one 7-bit differential capacitor array converts twice, and a preamplifier with output offset storage drives a StrongARM latch.
 
-You describe each circuit once, as kit devices and nets. The library draws it from its own primitives (MOS finger rows, matched pairs, guard rings), routes it on met3 and met4, and writes the SPICE netlist that LVS holds the drawing to. The schematic is never derived from the drawn shapes, so LVS compares two independent descriptions.
+You describe each circuit once, as kit devices and nets. The library draws it from its own primitives (MOS finger rows, matched pairs, guard rings), places the rows about a mirror axis, routes it on met2, met3 and met4, and writes the SPICE netlist that LVS holds the drawing to. The schematic is never derived from the drawn shapes, so LVS compares two independent descriptions.
 
 ## What is built
 
 | Cell | Contents | State |
 |---|---|---|
-| `latch` | StrongARM latch (clocked tail, 4 um input pair in common centroid, cross-coupled pairs, reset pfets on every internal node) and an RS latch of NAND gates, inside a p tap and an n tap guard ring | DRC, LVS and extraction in `signoff run` |
+| `latch` | StrongARM latch (clocked tail, 4 um input pair, cross-coupled pairs, reset pfets on every internal node) and an RS latch of NAND gates, inside a p tap and an n tap guard ring. The right half is the left half mirrored, wiring included | DRC, LVS and extraction in `signoff run` |
 | `sar_frontend` | Capacitor arrays, switches and comparator, laid out whole | Not drawn yet; every open row is in `signoff/pending` |
 
 The latch's ports are below. OUTP goes high when INP is above INN at the rising edge of STROBE.
@@ -24,15 +24,14 @@ The design note `doc/latch.rst` gives the latch's sizes, hand calculations and b
 
 ## Set-up
 
-You need the machine's tools: the SKY130 kit under `$PDK_ROOT`, ngspice, Magic, Netgen, KLayout and `signoff`, the project's sign-off command. Then, from a clone:
+You need the machine's tools: the SKY130 kit under `$PDK_ROOT`, ngspice, Magic, Netgen, KLayout and `signoff`, the project's sign-off command. Then, from a clone, two commands set up and run everything:
 
 ```
-python3 -m pip install -e .
 make
 make test
 ```
 
-`make` builds every layout and netlist into `build/` (`build/gds/CELL.gds`, `build/spice/CELL.spice`). `make test` runs the unit tests and `signoff run` on every configuration in `signoff/`, whole. CI runs `.ci/run`, which installs what it uses, runs `make` and `make test`, and prints `signoff/pending`.
+`make` installs the Python packages that the library imports (`pip install -e .`, again only when `pyproject.toml` changes) and builds every layout and netlist into `build/` (`build/gds/CELL.gds`, `build/spice/CELL.spice`). `make test` runs the unit tests and `signoff run` on every configuration in `signoff/`, whole. CI runs `.ci/run`, which checks the tools, runs `make` and `make test`, and prints `signoff/pending`.
 
 ## Sign-off
 
@@ -44,7 +43,7 @@ The specification is locked. `signoff/*.limits.toml` are equal copies of the loc
 |---|---|
 | `signoff run signoff/sar_frontend.toml` | Every check of the front end configuration |
 | `signoff sim signoff/sar_frontend.toml latch_decision --corner tt` | Latch decision time from 1 mV, on the extracted latch |
-| `signoff sim signoff/sar_frontend.toml latch_offset --corner tt --samples 40` | Latch offset over 40 mismatch samples |
+| `signoff sim signoff/sar_frontend.toml latch_offset --corner tt --samples 40` | Latch offset and hysteresis over 40 mismatch samples |
 | `make latch-benches` | Both latch benches at every corner |
 
 ## Layout
@@ -55,7 +54,8 @@ The specification is locked. `signoff/*.limits.toml` are equal copies of the loc
 | `chutile/layout.py` | Cells, instances, terminals and pin labels on gdstk |
 | `chutile/circuit.py`, `chutile/netlist.py` | Circuit description and the SPICE netlister |
 | `chutile/primitives/` | MOS finger rows, matched pairs, guard rings |
-| `chutile/route.py` | Channel router on met3 and met4 |
+| `chutile/place.py` | Rows placed about a mirror axis at the least spacing of each layer, lines stacked |
+| `chutile/route.py` | Router: met2 links and stretches, met3 spines, met4 bridges, mirrored halves |
 | `chutile/blocks/latch.py` | The latch |
 | `benches/` | ngspice decks of the design benches |
 | `signoff/` | Sign-off configuration, locked limits and the pending list |
