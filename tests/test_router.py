@@ -127,12 +127,16 @@ def test_swapped_rows():
     assert spacing_problems(cell) == []
 
 
+def _added_met2(cell, bars, net):
+    """The traced nets, a net's own bars, and the met2 that routing added to that net."""
+    nets, _, _ = routed_nets(cell, bars)
+    own = [box for name, box in bars if name == net]
+    return nets, own, [box for box in nets[net]["met2"] if box not in own]
+
+
 # Join D's stacked bars by a met2 link
 def test_link(plain):
-    cell, bars = plain
-    nets, _, _ = routed_nets(cell, bars)
-    own = [box for net, box in bars if net == "D"]
-    links = [box for box in nets["D"]["met2"] if box not in own]
+    nets, own, links = _added_met2(*plain, "D")
     assert len(links) == 1
     link, lower, upper = links[0], own[0], own[1]
     assert link.y0 <= lower.y1 and upper.y0 <= link.y1, f"link {link} does not reach both bars"
@@ -142,10 +146,7 @@ def test_link(plain):
 
 # Stretch A's bars along their tracks to one spine
 def test_stretches(plain):
-    cell, bars = plain
-    nets, _, _ = routed_nets(cell, bars)
-    own = [box for net, box in bars if net == "A"]
-    stretches = [box for box in nets["A"]["met2"] if box not in own]
+    nets, own, stretches = _added_met2(*plain, "A")
     assert len(stretches) == 2
     for stretch in stretches:
         assert any(stretch.y0 == bar.y0 and stretch.y1 == bar.y1 and (stretch.x1 == bar.x0 or stretch.x0 == bar.x1)
@@ -279,13 +280,19 @@ def test_tight_crossings_centred():
     assert spacing_problems(cell) == []
 
 
-# Flag a routed cell with one bar 50 nm off the mirror, on either side
-@pytest.mark.parametrize("side", ["left", "right"])
-def test_off_mirror_flagged(side):
+def _moved_off_mirror(side):
+    """The mirrored cell's bars with one bar of A or B moved 50 nm left, on the given side."""
     moved = list(MIRRORED)
     index = 1 if side == "left" else len(LEFT) + 1
     net, x0, x1, y = moved[index]
     moved[index] = (net, x0 - 50, x1 - 50, y)
+    return moved
+
+
+# Flag a routed cell with one bar 50 nm off the mirror, on either side
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_off_mirror_flagged(side):
+    moved = _moved_off_mirror(side)
     print(f"routing the mirrored cell with a bar moved on the {side}, without a mirror map")
     cell, bars = _routed(moved, MIRRORED_PORTS)
     _, shorts, opens = routed_nets(cell, bars)
@@ -347,10 +354,7 @@ def test_bar_length_limit(length):
 # Refuse mirrored bars that are not mirror images, moved on either side
 @pytest.mark.parametrize("side", ["left", "right"])
 def test_refuses_bars_off_mirror(side):
-    moved = list(MIRRORED)
-    index = 1 if side == "left" else len(LEFT) + 1
-    net, x0, x1, y = moved[index]
-    moved[index] = (net, x0 - 50, x1 - 50, y)
+    moved = _moved_off_mirror(side)
     with pytest.raises(RoutingError, match=r"^(A: bar .* no mirror image on B|B: bar .* no mirror image on A)"):
         _routed(moved, MIRRORED_PORTS, mirror=TWINS)
 

@@ -81,8 +81,8 @@ def rows(sizes):
         raise ValueError("reset_width: the reset pfets share the cross-coupled pfets' row and finger width, so "
                          f"reset_width must equal cross_p_width ({sizes.cross_p_width} nm) and "
                          f"reset_internal_width half of it")
-    # Face DP towards the input pair and the supplies towards the rings' pads, and keep each gate bar of the
-    # cross-coupled devices on the side away from the other half's drain bar
+    # Face DP towards the input pair, the supplies towards the rings' pads, and the XP and XN bars and gates of the
+    # cross-coupled rows towards the other band, which keeps their spines short
     return [
         ("tail", Row("tail", nfet, tail, tail_columns, ["STROBE"] * sizes.tail_fingers, up=("TAIL",))),
         ("cross", Row("cross_p_n", nfet, cross_n, ["DP", "XP", "DP", "XP", "DP"], ["XN"] * 4, ("XP",),
@@ -149,6 +149,7 @@ def latch(name="latch", sizes=None, kit=tech.KIT):
             suffix = "_mirror" if mirror else ""
             cell.place(row_cell, f"{row_cell.name}{suffix}", x, y, mirror=mirror, nets=nets)
 
+    # Close narrow implant gaps between rows
     fill_implants(cell)
 
     # Surround the n band with a p tap ring and the p band with an n tap ring in its well
@@ -161,9 +162,10 @@ def latch(name="latch", sizes=None, kit=tech.KIT):
                               p_box.y1 + RING_CLEARANCE, "VDD", pads=("bottom", "top"), pad_length=2 * half, kit=kit)
     cell.place(ring_cell, ring_cell.name)
 
-    # Route every net, the left half mirrored on the right
+    # Route every net, the left half mirrored on the right; a ring's pads are joined through the ring
     pins = [Pin(terminal.port, terminal.box, placement.name if "ring" in placement.name else None)
             for placement in cell.placements for terminal in placement.terminals()]
+
     # Cross XP and XN in the middle of the gap between the rings, where the ring sides are alike above and below
     middle = tech.snap((ring_top + well_bottom + tech.RULES["difftap.10"]) // 2)
     route(cell, pins, PORTS, mirror=MIRRORED, centred=("XP", middle), weights=WEIGHTS)
