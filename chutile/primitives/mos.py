@@ -147,11 +147,14 @@ def finger_row(name, model, finger_width, length, columns, gates, up=(), gate_up
         x0, x1 = _grown(gate_x[first], gate_x[last] + length, R["licon.1"] + 2 * R["licon.8a"])
         runs[net in gate_up].append((net, first, last, x0, x1))
     for side, found in runs.items():
+        # Refuse a net whose runs on one side enclose another net's run
         order = [net for net, _, _, _, _ in found]
-        for index, net in enumerate(order):
-            if net in order[index + 1:] and any(other != net for other in order[index:order.index(net, index + 1)]):
+        for first, net in enumerate(order):
+            if net in order[first + 1:] and set(order[first:order.index(net, first + 1)]) != {net}:
                 raise ValueError(f"gates: the runs of {net} {'above' if side else 'below'} the row interleave with "
                                  "another net's; contact one of them on the other side")
+
+        # Keep neighbouring poly bars of one side apart
         for (net, _, _, _, x1), (other, _, _, x0, _) in zip(found, found[1:]):
             if x0 - x1 < R["poly.2"]:
                 raise ValueError(f"gates: the runs of {net} and {other} {'above' if side else 'below'} the row are "
@@ -263,18 +266,16 @@ def finger_row(name, model, finger_width, length, columns, gates, up=(), gate_up
 
 
 def _grown(x0, x1, least):
-    """A span grown evenly about its centre to at least least nm."""
+    """A span grown by the same amount at both ends to at least least nm, so that it keeps its centre."""
     if x1 - x0 >= least:
         return x0, x1
-    grow = least - (x1 - x0)
-    return x0 - tech.snap(grow // 2), x1 + grow - tech.snap(grow // 2)
+    side = tech.snap(-(-(least - (x1 - x0)) // 2))
+    return x0 - side, x1 + side
 
 
 def _bar(cell, net, x0, x1, y):
     """Met2 bar at height y from x0 to x1, grown about its centre to a length that takes a via2."""
-    if x1 - x0 < BAR_MIN_LENGTH:
-        grow = tech.snap((BAR_MIN_LENGTH - (x1 - x0)) // 2)
-        x0, x1 = x0 - grow, x1 + grow
+    x0, x1 = _grown(x0, x1, BAR_MIN_LENGTH)
     box = cell.rect("met2", x0, y - BAR // 2, x1, y + BAR // 2)
     cell.terminal(net, "met2", box)
     return box
