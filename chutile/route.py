@@ -427,18 +427,19 @@ class _Plan:
             pieces = [piece for piece in pieces if piece not in touching]
             pieces.append([index] + [other for piece in touching for other in piece])
         while len(pieces) > 1:
+            # Try every pair of spines from the plan as it stands, keeping the spines that the shortest lengthened
             choice = None
+            saved = (list(self.spines), dict(self.landed))
             for first in pieces[0]:
                 for other in [index for piece in pieces[1:] for index in piece]:
-                    trial = _Trial(self)
-                    bridge = trial.plan._bridge_between(net, trial.plan.spines[first], trial.plan.spines[other])
+                    bridge = self._bridge_between(net, self.spines[first], self.spines[other])
                     if bridge is not None and (choice is None or bridge.right - bridge.left <
-                                               choice[1].right - choice[1].left):
-                        choice = (trial, bridge, first, other)
+                                               choice[0].right - choice[0].left):
+                        choice = (bridge, first, other, (list(self.spines), dict(self.landed)))
+                    self.spines, self.landed = list(saved[0]), dict(saved[1])
             if choice is None:
                 raise RoutingError(f"{net}: no room for a met4 bridge between its spines")
-            trial, bridge, first, other = choice
-            trial.keep()
+            bridge, first, other, (self.spines, self.landed) = choice
             self.bridges.append(bridge)
             joined = [piece for piece in pieces if first in piece or other in piece]
             pieces = [piece for piece in pieces if piece not in joined]
@@ -620,21 +621,6 @@ class _Plan:
                 box = self.own[port][0]
                 x, y = tech.snap(box.centre[0]), tech.snap(box.centre[1])
                 cell.pin(port, "met2", Box(x - 150, y - 130, x + 150, y + 130))
-
-
-class _Trial:
-    """A copy of a plan's spines that a search may lengthen, kept only when chosen."""
-
-    def __init__(self, plan):
-        self.original = plan
-        self.plan = plan.__class__.__new__(plan.__class__)
-        self.plan.__dict__.update(plan.__dict__)
-        self.plan.spines = list(plan.spines)
-        self.plan.landed = dict(plan.landed)
-
-    def keep(self):
-        self.original.spines = self.plan.spines
-        self.original.landed = self.plan.landed
 
 
 def _group_of(groups, box):

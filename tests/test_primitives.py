@@ -3,7 +3,6 @@
 import functools
 from types import SimpleNamespace
 
-import klayout.db as db
 import pytest
 
 from chutile import netlist, tech
@@ -422,14 +421,7 @@ def _reflected(box, twice):
 def _mirror_faults(cell):
     """Layers whose drawing differs from its mirror image about the middle of the cell's box."""
     box = cell.bbox()
-    mirror = db.Trans(db.Trans.M90, db.Vector(box.x0 + box.x1, 0))
-    faults = []
-    for name in tech.LAYERS:
-        drawn = layer(cell, name)
-        difference = drawn ^ drawn.transformed(mirror)
-        if not difference.is_empty():
-            faults.append(f"{name}: {[str(polygon.bbox()) for polygon in list(difference.each())[:3]]}")
-    return faults
+    return rule_checks.mirror_mismatch(cell, axis=(box.x0 + box.x1) / 2)
 
 
 # Flag a probe that is not its own mirror image
