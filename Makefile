@@ -10,7 +10,7 @@ CONFIGS = signoff/sar_frontend.toml
 CORNERS = tt ss_hot ff_cold
 SAMPLES = 40
 
-.PHONY: all build test unit signoff latch-benches comparator-benches cdac-benches clean
+.PHONY: all build test unit signoff latch-benches comparator-benches cdac-benches noise-long offset-benches clean
 
 all: build
 
@@ -51,6 +51,19 @@ latch-benches: build
 # Run the comparator's decision and gain benches at every corner, on the extracted comparator
 comparator-benches: build
 	signoff sim signoff/sar_frontend.toml decision comparator_gain --corner tt,ss_hot,ff_cold
+
+# Run the comparator's noise bench long enough for sigma to 3 % at every corner, seven ngspice runs at once.
+# The short form in `signoff run` makes 100 decisions a level.
+NOISE_LONG_DECISIONS = 430
+NOISE_LONG_JOBS = 7
+
+noise-long: build
+	NOISE_DECISIONS=$(NOISE_LONG_DECISIONS) NOISE_JOBS=$(NOISE_LONG_JOBS) \
+		signoff sim signoff/sar_frontend.toml noise --corner tt,ss_hot,ff_cold -j 1
+
+# Run the comparator's offset over 40 mismatch samples at every corner
+offset-benches: build
+	signoff sim signoff/sar_frontend.toml offset --corner tt,ss_hot,ff_cold --samples $(SAMPLES)
 
 # Run the array's DNL bench at every corner, on the extracted array
 cdac-benches: build
