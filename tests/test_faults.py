@@ -1,4 +1,4 @@
-"""Planted faults of the capacitor array."""
+"""Planted faults."""
 
 import os
 import re
@@ -34,10 +34,20 @@ def dnl10(output):
     return float(found[0])
 
 
-# Say what the patch is in its first lines
-def test_patch_says_deliberate():
-    first = (FAULTS / "msb_63_units.patch").read_text().splitlines()[0]
+# Say what each patch is in its first lines, and apply it to the tree
+@pytest.mark.parametrize("name", ["msb_63_units", "oos_caps_tenth"])
+def test_patch_says_deliberate(name):
+    print(f"reading the first line of {name}.patch")
+    first = (FAULTS / f"{name}.patch").read_text().splitlines()[0]
     assert first.startswith("Deliberate test bug")
+
+
+@pytest.mark.parametrize("name", ["msb_63_units", "oos_caps_tenth"])
+def test_patch_applies(name):
+    print(f"checking that {name}.patch applies to the tree")
+    run = subprocess.run(["git", "apply", "--check", str(FAULTS / f"{name}.patch")], cwd=ROOT, capture_output=True,
+                         text=True)
+    assert run.returncode == 0, run.stderr
 
 
 # Read the figure, and refuse a missing, repeated or garbled one
