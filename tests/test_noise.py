@@ -2,12 +2,13 @@
 
 import math
 import os
+import re
 import subprocess
 from pathlib import Path
 
 import pytest
 
-from chutile.checks.figures import agrees, read_figures
+from chutile.checks.figures import agrees
 from chutile.model.noise import (Device, contributions, device_groups, flatten, flicker, group, magnitude,
                                  noise_bandwidth, read_raw, sampled_array_noise, trnoise_amplitude)
 
@@ -275,15 +276,52 @@ SCURVE_DECISIONS = 60
 SCURVE_JOBS = 4
 SCURVE_TOLERANCE = 0.25
 
+# One figure line of the bench's own output
+FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 
-def test_scurve_matches_noise_budget():
+
+def bench_figures(log, names):
+    """Figures that the noise bench printed, one line each; signoff's summary line shortens long lists."""
+    found = {}
+    for line in log.splitlines():
+        match = FIGURE_LINE.match(line.strip())
+        if match and match.group(1) in names:
+            if match.group(1) in found:
+                raise ValueError(f"{match.group(1)} is printed twice")
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise ValueError(f"{match.group(1)} is '{match.group(2)}', not a number") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ValueError(f"the bench printed no {', '.join(missing)}")
+    return found
+
+
+def test_reads_bench_figures():
+    print("reading the bench's figure lines")
+    assert bench_figures("running\nvn_uV = 101.5\nother = 2\n", ["vn_uV"]) == {"vn_uV": 101.5}
+
+
+@pytest.mark.parametrize("log, message", [
+    ("other = 1\n", "printed no vn_uV"),
+    ("vn_uV = 1\nvn_uV = 2\n", "twice"),
+    ("vn_uV = many\n", "not a number"),
+], ids=["missing", "twice", "garbled"])
+def test_refuses_bad_bench_figures(log, message):
+    with pytest.raises(ValueError, match=message):
+        bench_figures(log, ["vn_uV"])
+
+
+def test_scurve_matches_noise_budget(tmp_path):
     print(f"running the noise bench at tt with {SCURVE_DECISIONS} decisions a level in {SCURVE_JOBS} chunks")
     environment = dict(os.environ, NOISE_DECISIONS=str(SCURVE_DECISIONS), NOISE_JOBS=str(SCURVE_JOBS))
-    run = subprocess.run(["signoff", "sim", "signoff/sar_frontend.toml", "noise", "--corner", "tt"],
-                         capture_output=True, text=True, cwd=ROOT, env=environment)
+    run = subprocess.run(["signoff", "sim", "signoff/sar_frontend.toml", "noise", "--corner", "tt", "--out",
+                          str(tmp_path)], capture_output=True, text=True, cwd=ROOT, env=environment)
     print(run.stdout)
     assert run.returncode == 0, run.stderr
-    figures = read_figures(run.stdout, "noise", "tt")
+    log = (tmp_path / "spec" / "noise" / "tt" / "command.log").read_text()
+    figures = bench_figures(log, ["vn_uV", "vn_error_uV", "predicted_uV"])
     measured, predicted, error = figures["vn_uV"], figures["predicted_uV"], figures["vn_error_uV"]
     print(f"S-curve {measured:.1f} +- {error:.1f} uV against {predicted:.1f} uV integrated from .noise")
     assert error < 0.1 * measured
