@@ -154,7 +154,8 @@ Noise budget at ss_hot, by hand
 -------------------------------
 
 The figures use kT at 398 K, a noise factor gamma of 2/3, the gm above, the first stage's gain of 6.03 and time
-constant of 18.5 ns, and the extracted wiring on each node. The noise bench of the next issue measures the total.
+constant of 18.5 ns, and the extracted wiring on each node. The section "Noise, measured" below gives the bench's
+figures beside these.
 
 .. list-table:: Input-referred noise at ss_hot
    :header-rows: 1
@@ -200,7 +201,7 @@ the charge that the reset switches inject unequally.
      - How
      - Sigma
    * - Latch
-     - 16.3 mV sigma of the extracted latch (``doc/latch.rst``) over a gain of 108.8
+     - 16.3 mV sigma of the extracted latch (latch design note, "Offset") over a gain of 108.8
      - 0.15 mV
    * - Reset switches of the first coupling capacitors
      - Channel charge 0.42 um x 0.15 um x 8.4 fF/um2 x threshold sigma 13.4 mV, half into 0.2 pF, over the first gain
@@ -209,8 +210,8 @@ the charge that the reset switches inject unequally.
      -
      - 0.15 mV, 0.45 mV for three sigma
 
-The binding limit is 2 mV for three sigma over 40 samples, and 2 mV for every sample. The offset bench of the next
-issue measures it.
+The binding limit is 2 mV for three sigma over 40 samples, and 2 mV for every sample. The section "Offset, measured"
+below gives the bench's figures.
 
 Current budget at ss_hot
 ------------------------
@@ -306,6 +307,50 @@ it.
 to 63 % of its settled output (``tau1_ns``). It is a design bench, not a row. ``make comparator-benches`` runs both
 at every corner.
 
+``noise`` is a script, ``benches/noise.py``, that holds the comparator with the decision bench's top-plate load. It
+runs in three steps:
+
+1. ``.noise`` in the amplify phase (RESET low, the floating inputs of the later stages held at VCM through 1 Gohm
+   for the operating point) gives the noise at the latch's input. Divided by the gain from the input to there, it is
+   the amplify term.
+2. ``.noise`` in the storage phase (RESET high) gives the noise across each pair of coupling capacitors, which RESET's
+   falling edge freezes. Divided by the gain from the input to the stage output that drives them, each is a stored
+   term.
+3. A transient of repeated cycles, each a reset and one decision at the real half clock, at seven levels from -1.8
+   to +1.8 times the predicted sigma. A source in series with the inputs carries the amplify term as white noise
+   over the bandwidth that the ``.noise`` gain gives, Gaussian samples every 5 ns joined by straight lines as
+   ngspice's trnoise makes them. The stored terms come as one held Gaussian sample a cycle. The script draws both
+   from a fixed seed for each run. A probit fit of the fraction of ones gives ``vn_uV`` and its
+   standard error ``vn_error_uV``. A cycle lasts 320 ns: RESET high for 105 ns, the input 5 ns after it falls, and
+   the strobe 185 ns later, the half clock on the 5 ns grid of the trnoise samples.
+
+Both ``.noise`` runs integrate from 30.7 kHz, 1 / (2 pi T), where T is the time from the end of RESET to the
+fourteenth decision of a conversion. Offset storage removes the noise below that. Each term is split by the devices
+that make it, each stage and each reset switch, and the device terms must add up to ngspice's total within 1 %.
+The bench prints ``total_uV``, ``vn_uV`` added in power to the array's sampled kT/C of 2.54 pF a side at the
+corner's temperature, for the stretch row ``noise_total``.
+
+``signoff run`` and ``signoff sim`` make 100 decisions a level, 700 in all, which give sigma to about 6 %.
+``make noise-long`` makes 430 a level in seven runs at once at every corner, for sigma to 3 %.
+
+These were found while the bench was written:
+
+* ngspice's trnoise draws other samples in every run of the same deck, with ``.option seed=1`` in the deck and
+  ``set rndseed=1`` in ``.spiceinit`` alike, so the S-curve of a trnoise source is not repeatable. The script draws
+  the samples itself.
+* ngspice stops with a time step too small where a clock edge meets a trnoise breakpoint, so every edge sits half a
+  noise sample off that grid.
+* A ``trrandom`` source stops ngspice in the same way at each of its steps.
+* The transient runs at reltol 1e-4, as the offset bench does. With the same draws, 700 decisions at ``ss_hot`` gave
+  118.2 +- 7.1 uV at reltol 1e-3, 125.7 +- 7.6 uV at 1e-4 and 126.6 +- 7.7 uV at 1e-5.
+
+``offset`` holds the decision bench's input network and clock. After one reset it makes a binary search of the
+input over +-8 mV in 12 decisions in one transient, as in a conversion: the control loop stops at each falling edge
+of STROBE, reads the held decision, sets the next input and resumes. The final step is 4 uV. It prints ``vos_mV``,
+the input INP minus INN at which OUTP turns high, and ``vos_abs_mV``. An offset beyond the range reads the whole
+range with its sign, so it fails both rows. It runs at reltol 1e-4, since at 1e-3 the offset moved by up to 35 uV
+between a maximum step of 1 ns and 0.1 ns. ``make offset-benches`` runs it over 40 samples at every corner.
+
 Figures
 -------
 
@@ -361,6 +406,135 @@ At slow process, 1.62 V and -40 C (``--corner ss_hot --at temp=-40``), the extra
 steps right, in 0.755 ns, with a first-stage gain of 6.39 and a time constant of 14.7 ns. The input and VCM switches
 of the front end are not designed yet, so the crossings study stays open.
 
+Noise, measured
+---------------
+
+.. list-table:: Input-referred noise in uV rms, extracted comparator, from ``make noise-long``
+   :header-rows: 1
+
+   * - Term
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Amplify phase, first stage
+     - 69.0
+     - 79.2
+     - 63.8
+   * - Amplify phase, second stage
+     - 46.6
+     - 61.4
+     - 39.9
+   * - Amplify phase, third stage
+     - 14.5
+     - 19.5
+     - 12.3
+   * - Amplify phase, all (of which flicker)
+     - 84.5 (52.0)
+     - 102.1 (55.7)
+     - 76.2 (52.4)
+   * - Stored on the first coupling capacitors, first stage
+     - 58.3
+     - 31.6
+     - 62.2
+   * - Stored on the first coupling capacitors, first reset switches
+     - 23.3
+     - 31.0
+     - 19.6
+   * - Stored on the first coupling capacitors, all
+     - 62.8
+     - 44.3
+     - 65.2
+   * - Stored on the second coupling capacitors, all
+     - 38.1
+     - 38.2
+     - 31.5
+   * - Stored on the third coupling capacitors, all
+     - 17.3
+     - 27.8
+     - 10.1
+   * - Predicted, all terms added in power
+     - 113.3
+     - 120.9
+     - 105.6
+   * - S-curve ``vn_uV``, 2989 decisions
+     - 106.6 +- 3.2
+     - 120.6 +- 3.6
+     - 95.5 +- 2.8
+   * - S-curve, 700 decisions, as ``signoff run`` makes it
+     - 101.7 +- 6.2
+     - 119.5 +- 7.4
+     - 96.4 +- 5.9
+   * - Array's sampled kT/C
+     - 57.1
+     - 65.8
+     - 50.4
+   * - ``total_uV``, 2989 decisions
+     - 120.9
+     - 137.4
+     - 108.0
+
+The row ``noise`` holds at 150 uV, met with 20 % to spare at ``ss_hot``. The stretch row ``noise_total`` at 100 uV
+is missed at every corner, as the review's row B1 expected. The gains from the input to the three stage outputs and
+to the latch's input are 6.65, 35.2, 141 and 126 at ``tt``, and 5.70, 28.4, 115 and 104 at ``ss_hot``.
+
+Beside the hand budget at ``ss_hot``, the amplify terms are larger, 79.2 uV against 46 uV for the first stage and
+61.4 uV against 37 uV for the second. The hand budget leaves out flicker noise, which is 56 uV of the 102 uV of the
+amplify phase above 30.7 kHz. The stored terms are smaller, 31.6 uV against 45 uV for the first stage and 31.0 uV
+against 36 uV for its reset switch. No run here splits the reasons for those two.
+
+The stored terms are added as if they were independent. A reset switch's noise that the next stage both amplifies
+and stores is in fact partly cancelled, so the prediction is an upper estimate of those parts. The latch's own
+noise is in neither the ``.noise`` runs nor the transient. It is divided by a gain of 104 or more, and no bench
+here measures it.
+
+The long S-curve lies 6 % below the prediction at ``tt``, on it at ``ss_hot`` and 10 % below it at ``ff_cold``,
+as an upper estimate should. ``tests/test_noise.py`` holds the S-curve at ``tt`` within 25 % of the prediction,
+which a factor of 2 either way cannot meet.
+
+The table comes from ``make noise-long`` (430 decisions a level, seven runs at once, 9.5 min on this machine for
+the three corners). The short form takes about 5 min a corner in ``signoff run``.
+
+Offset, measured
+----------------
+
+.. list-table:: Residual offset over 40 mismatch samples, extracted comparator
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - Limit
+   * - Mean
+     - 2.5 uV
+     - 2.0 uV
+     - 4.9 uV
+     -
+   * - Sigma
+     - 127 uV
+     - 161 uV
+     - 109 uV
+     -
+   * - Three sigma about the mean, ``offset``
+     - 0.385 mV
+     - 0.486 mV
+     - 0.333 mV
+     - 2 mV
+   * - Worst sample, ``offset_worst``
+     - 0.326 mV
+     - 0.369 mV
+     - 0.275 mV
+     - 2 mV
+
+The figures come from ``signoff sim signoff/sar_frontend.toml offset --corner tt,ss_hot,ff_cold --samples 40``. The
+hand budget at ``ss_hot`` gives 0.15 mV sigma, the latch's offset over the gain. A run takes 8 to 12 s, four at once.
+
+``tests/test_offset.py`` holds the search to the same sample's single decisions. It runs one sample at ``tt`` and
+copies its deck, with the same header and so the same mismatch draw, into decks that each reset and decide one fixed
+input. Over levels 50 uV apart the decision turns once, between the two levels either side of the searched offset.
+The search reads about 10 uV below single decisions, since it decides after other decisions and no reset. A series
+source of +3 mV in INP moves the result by +3.004 mV, and +-12 mV read the +-8 mV range.
+
 Decision time by hand
 ---------------------
 
@@ -373,5 +547,6 @@ holds the measured time within 30 % of the hand figure, which a factor of 2 cann
 Open items
 ----------
 
-The noise and offset rows are measured by the benches of the next issue. The comparator's decision and current at
-the crossings, and the front end's switches, wait for the front end.
+The comparator's decision, noise and offset at the crossings, and the front end's switches, wait for the front end.
+The stretch row ``noise_total`` is missed. The review's row B1 puts what it needs at a first-stage load near 1.2 pF
+and about 60 uA.

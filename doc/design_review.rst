@@ -9,9 +9,9 @@ change or remove that check. A row whose check is not built yet says so in its s
 The first three tables come from the design review of the architecture, which worked
 by reading the plan and by calculation, with a behavioural model of the switching
 rules but no circuit simulation. At this point the library foundation, the StrongARM
-latch, the comparator with its decision bench, and the capacitor array with the
-behavioural model exist. No bench of the front end or the trim ROM exists yet, nor the
-comparator's noise and offset benches, so every other row below is marked not built yet.
+latch, the comparator with its decision, noise and offset benches, and the capacitor
+array with the behavioural model exist. No bench of the front end or the trim ROM
+exists yet, so every other row below is marked not built yet.
 
 Ordinary operation
 ------------------
@@ -52,8 +52,11 @@ Ordinary operation
      - Give the first stage an explicit 0.6 pF load on each output, make the first
        coupling capacitor 0.2 pF, and hold the first-stage gain at 5 or more at
        ``ss_hot``. The plan carries a budget of each term at ``ss_hot``.
-     - Spec row ``noise``, with each term printed by the noise bench
-     - Not built yet
+     - Spec row ``noise``, with each term printed by the noise bench on the extracted
+       comparator
+     - Met: S-curve sigma of 106.6, 120.6 and 95.5 uV at ``tt``, ``ss_hot`` and
+       ``ff_cold`` in ``make noise-long``, against 150 uV. The ``.noise`` terms add
+       up to 113.3, 120.9 and 105.6 uV (comparator design note, "Noise, measured")
    * - O3
      - medium
      - VRT2 and the top of the input range sit 9 mV and 20 mV below the 1.62 V supply,
@@ -110,9 +113,12 @@ Limits, errors and mode changes
        the same error.
      - As in O2. The fault ``oos_caps_tenth`` now must fail ``noise``, because the
        sampled kT/C of a 20 fF coupling capacitor alone reaches the limit.
-     - Spec row ``noise``, fault ``oos_caps_tenth`` (pending row
-       ``unbuilt:sar_frontend:fault/oos_caps_tenth``)
-     - Not built yet
+     - Spec row ``noise``, fault ``oos_caps_tenth``, whose entry in
+       ``signoff/sar_frontend.toml`` runs in every ``signoff run``
+     - Met: with every coupling capacitor at a tenth of its area the gain to the
+       latch falls from 134.9 to 32.0 at ``tt`` in the gain bench, and the noise
+       bench reads 173, 211 and 151 uV in the fault check of ``signoff run``, so the
+       row fails
    * - L2
      - high
      - The decision row timed only the latch from a settled input, so it passed even
@@ -128,7 +134,8 @@ Limits, errors and mode changes
      - Add a binding row that holds every one of the 40 samples within 2 mV at every
        corner.
      - Spec row ``offset_worst``
-     - Not built yet
+     - Met: the worst of 40 samples is 0.326, 0.369 and 0.275 mV at ``tt``,
+       ``ss_hot`` and ``ff_cold``, and three sigma is 0.385, 0.486 and 0.333 mV
    * - L4
      - medium
      - With the word lines on A[3:1] and the mux on A[0], the checkerboard planned
@@ -171,7 +178,9 @@ Budgets
      - As in O2. The stretch row needs a first-stage load near 1.2 pF and about 60 uA,
        which the supply row allows.
      - Spec rows ``noise`` and ``noise_total``
-     - Not built yet
+     - ``noise`` met as in O2. The stretch row ``noise_total`` is missed at every
+       corner, 120.9, 137.4 and 108.0 uV against 100 uV, with the 0.6 pF load and
+       40 uA of the first stage
    * - B2
      - medium
      - The charge balance at transistor level needs the dummy matched to 0.03 fF, and

@@ -9,7 +9,7 @@ You describe each circuit once, as kit devices and nets. The library draws it fr
 | Cell | Contents | State |
 |---|---|---|
 | `latch` | StrongARM latch (clocked tail, 4 um input pair, cross-coupled pairs, reset pfets on every internal node) and an RS latch of NAND gates, inside a p tap and an n tap guard ring. The right half is the left half mirrored, wiring included | DRC, LVS and extraction in `signoff run` |
-| `comparator` | Three preamplifier stages with output offset storage on MIM coupling capacitors, a 0.6 pF MIM load on each first-stage output, the latch, and the bias mirror from IBIAS. Each stage in its own guard rings | DRC, LVS and extraction in `signoff run`; rows `decision` and `recovery` met at every corner |
+| `comparator` | Three preamplifier stages with output offset storage on MIM coupling capacitors, a 0.6 pF MIM load on each first-stage output, the latch, and the bias mirror from IBIAS. Each stage in its own guard rings | DRC, LVS and extraction in `signoff run`; rows `decision`, `recovery`, `noise`, `offset` and `offset_worst` met at every corner; the planted fault `oos_caps_tenth` fails `noise` |
 | `cdac` | Both sides' capacitor arrays in one array of 3 um MIM units: groups of 64 to 1 units and a dummy a side, every group's centroid at the centre, a ring of dummies on VSS | DRC, LVS and extraction in `signoff run`; DNL from its extracted weights in the design bench `cdac_dnl` |
 | `sar_frontend` | Capacitor arrays, switches and comparator, laid out whole | Not drawn yet; every open row is in `signoff/pending` |
 
@@ -64,6 +64,10 @@ The specification is locked. `signoff/*.limits.toml` are equal copies of the loc
 | `signoff sim signoff/sar_frontend.toml decision --corner tt` | Comparator decision from 1 mV after full scale, with its current |
 | `signoff sim signoff/sar_frontend.toml comparator_gain --corner tt` | Gain of each stage and the first stage's time constant |
 | `make comparator-benches` | Both comparator benches at every corner |
+| `signoff sim signoff/sar_frontend.toml noise --corner tt` | Comparator noise: the `.noise` budget term by term, and sigma of an S-curve of 700 decisions |
+| `make noise-long` | The noise bench at every corner with 3010 decisions, for sigma known to 3 % |
+| `signoff sim signoff/sar_frontend.toml offset --corner tt --samples 40` | Comparator residual offset by binary search over 40 mismatch samples |
+| `make offset-benches` | The offset bench at every corner |
 | `signoff sim signoff/sar_frontend.toml cdac_dnl --corner tt` | DNL and INL of the extracted array in the behavioural two-step loop, with its group weights |
 
 ## Layout
@@ -82,7 +86,7 @@ The specification is locked. `signoff/*.limits.toml` are equal copies of the loc
 | `chutile/blocks/comparator.py` | The comparator and its bias block |
 | `chutile/tiler.py` | Common-centroid assignment of the array's units, with the ring of dummies |
 | `chutile/blocks/cdac.py` | The capacitor array |
-| `chutile/model/` | Group weights read from an extracted netlist, and the behavioural two-step loop with its DNL and INL |
-| `benches/` | ngspice decks of the design benches |
+| `chutile/model/` | Group weights read from an extracted netlist, the behavioural two-step loop with its DNL and INL, the comparator's noise budget from `.noise`, and the S-curve's probit fit |
+| `benches/` | ngspice decks and scripts of the benches |
 | `signoff/` | Sign-off configuration, locked limits and the pending list |
 | `tests/` | Unit tests |
