@@ -295,7 +295,7 @@ def main(arguments=None):
     # S-curve about zero, levels scaled by the predicted sigma
     amplitude = trnoise_amplitude(amplify, bandwidth, SAMPLE_TIME)
     levels = [factor * predicted for factor in LEVELS]
-    print(f"predicted sigma {predicted * 1e6:.1f} uV; trnoise {amplitude * 1e6:.1f} uV every "
+    print(f"predicted sigma {predicted * 1e6:.1f} uV; noise samples of {amplitude * 1e6:.1f} uV every "
           f"{SAMPLE_TIME * 1e9:g} ns over {bandwidth / 1e6:.1f} MHz; stored {stored * 1e6:.1f} uV", flush=True)
     tallies = scurve(folder, header, netlist, levels, options.decisions, options.jobs, amplitude, stored,
                      1 / (2 * fclk), options.seed)

@@ -265,6 +265,12 @@ def test_trnoise_amplitude_refuses(arguments):
         trnoise_amplitude(*arguments)
 
 
+@pytest.mark.parametrize("temp, capacitance", [(-273.15, 2.54e-12), (27, 0.0)], ids=["absolute-zero", "no-capacitance"])
+def test_array_noise_refuses(temp, capacitance):
+    with pytest.raises(ValueError):
+        sampled_array_noise(temp, capacitance)
+
+
 def test_array_noise_by_hand():
     print("sqrt(2 kT / 2.54 pF) is 57 uV at 27 C and 66 uV at 125 C")
     assert sampled_array_noise(27) == pytest.approx(57.1e-6, rel=0.002)

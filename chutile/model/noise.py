@@ -4,6 +4,9 @@ import math
 import re
 from dataclasses import dataclass
 
+from chutile.model.two_step import BOLTZMANN, ZERO_CELSIUS
+from chutile.model.weights import logical_lines
+
 # Groups of devices that the budget reports
 STAGES = 3
 GROUPS = tuple(f"stage{index}" for index in range(1, STAGES + 1)) + \
@@ -72,14 +75,10 @@ def read_raw(text):
 
 
 def _subcircuits(netlist):
-    """Subcircuits of a SPICE netlist: name to (ports, lines of instances)."""
+    """Subcircuits of a SPICE netlist: name to (ports, instance lines as words)."""
     subcircuits = {}
     current = None
-    joined = re.sub(r"\n\+", " ", netlist)
-    for line in joined.splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
+    for _, words in logical_lines(netlist):
         keyword = words[0].lower()
         if keyword == ".subckt":
             current = words[1].lower()
@@ -239,4 +238,7 @@ def trnoise_amplitude(input_rms, bandwidth, sample_time):
 
 def sampled_array_noise(temp_celsius, capacitance=2.54e-12):
     """Differential kT/C in V rms that the array samples, one capacitance a side."""
-    return math.sqrt(2 * 1.380649e-23 * (temp_celsius + 273.15) / capacitance)
+    kelvin = temp_celsius + ZERO_CELSIUS
+    if kelvin <= 0 or capacitance <= 0:
+        raise ValueError("the temperature and the capacitance must be above zero")
+    return math.sqrt(2 * BOLTZMANN * kelvin / capacitance)

@@ -135,7 +135,7 @@ def _roles():
     return roles
 
 
-def _lines(text):
+def logical_lines(text):
     """Numbered logical lines, continuation lines joined, comments and blank lines left out."""
     joined = []
     for number, line in enumerate(text.splitlines(), 1):
@@ -154,7 +154,7 @@ def _lines(text):
 def _block(text, cell):
     """Numbered lines of the .subckt of cell; other subcircuits are skipped."""
     found, inside, current = None, False, None
-    for number, words in _lines(text):
+    for number, words in logical_lines(text):
         card = words[0].lower()
         if card == ".subckt":
             if inside:
