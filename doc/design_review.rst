@@ -287,3 +287,53 @@ Its design benches measure the offset and the hysteresis of the RS latch over 40
 mismatch samples and the decision time from a 1 mV input at the three corners. The
 latch design note in ``doc/latch.rst`` describes those benches and gives their figures.
 They are design figures of the latch, not rows of the specification.
+
+Tests of the behavioural model
+------------------------------
+
+A random mutation draw over ``chutile/model/`` (seed 20261222, 30 single-token
+mutants, each run against its own unit test file) left five mutants that change the
+model's results and still passed. Four more touched only docstrings. One is equivalent:
+``value > 0`` to ``value >= 0`` in ``count_ones``, where an exact zero is refused a line
+earlier. The table gives each of the five and the test that now fails on it, each run
+once on a copy with the mutant applied. The draw named the three mutants of the
+negative plate's cross charge by kind only, so the table lists the three of that line
+that were run. A fourth of that line, ``+`` for ``*`` on the dummy's cross
+capacitance, already failed 19 tests before the repair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 40 20
+
+   * - Mutant
+     - Test that fails on it
+     - Before the repair
+   * - ``pass2_charges``: dummy's removed charge from VREF_BOT - VF/128 instead of
+       VREF_BOT + VF/128
+     - ``tests/test_two_step.py::test_charge_balance_ideal`` and both cases of
+       ``test_charge_balance_unequal`` that compare charges, now in fC
+     - Passed, since ``pytest.approx`` kept its absolute 1e-12 on charges in C
+   * - ``top_plates``: the positive groups' charge through ``negative.cross`` with a
+       minus sign
+     - ``tests/test_two_step.py::test_top_plates_cross_and_coupling``, both orders
+     - Failed only ``test_bench_by_hand``, which needs the built array
+   * - ``top_plates``: the positive dummy's charge through ``negative.cross`` with a
+       minus sign
+     - ``tests/test_two_step.py::test_top_plates_cross_and_coupling``, both orders
+     - Passed
+   * - ``top_plates``: the positive dummy's move divided by, not multiplied by, its
+       cross capacitance
+     - ``tests/test_two_step.py::test_top_plates_cross_and_coupling``, both orders
+     - Passed
+   * - ``top_plates``: ``(total_n - coupling)`` for ``(total_n + coupling)`` in the
+       determinant
+     - ``tests/test_two_step.py::test_top_plates_cross_and_coupling``, both orders
+     - Passed
+
+The same repair compares the kit's MIM area capacitance and the mismatch sigmas of
+``tests/test_weights.py`` in fF. Two scans of the whole unit suite after the repair
+logged each ``pytest.approx`` call without ``abs``. The first logged every expected value
+below 1e-10 and found none. The second logged every call whose kept 1e-12 is wider than
+its relative tolerance and found 12 lines, in ``tests/test_scurve.py``,
+``tests/test_two_step.py`` and ``tests/test_weights.py``. Each of them compares values of
+1e-5 or more, so that 1e-12 is less than 1e-7 of the value and the assertion can fail.

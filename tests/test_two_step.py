@@ -67,12 +67,60 @@ def test_msb_test_top_plates():
         assert 0.2 - 1e-12 <= min(positive, negative) and max(positive, negative) <= 1.6 + 1e-12
 
 
+# Solve both top plates with cross capacitances and coupling, by hand
+# Cross capacitances in fF of one top plate to the other side's groups (slots 0 to 6) and dummy (slot 7), two sets
+CROSS_A = {0: 0.4, 4: 1.1, 7: 0.7}
+CROSS_B = {1: 0.2, 6: 1.9, 7: 0.3}
+
+# Ground capacitance of each top plate and coupling between them in fF
+GROUND_FF = 4.0
+COUPLING_FF = 12.0
+
+
+@pytest.mark.parametrize("order", ["a-positive", "a-negative"])
+def test_top_plates_cross_and_coupling(order):
+    cross_p, cross_n = (CROSS_A, CROSS_B) if order == "a-positive" else (CROSS_B, CROSS_A)
+    unit_fF = UNIT * 1e15
+    own = [unit_fF * 2 ** k for k in range(GROUPS)] + [unit_fF]
+
+    # Move each bottom plate at VIN = +0.3 V and B = 1010000 in the first pass, groups 0 to 6 and the dummy.
+    # The positive plates sample 1.05 V and go to 1.6 V where B is set, else 0.2 V, the dummy to 0.2 V.
+    # The negative plates sample 0.75 V and go to 0.2 V where B is set, else 1.6 V, the dummy to 1.6 V.
+    move_p = [-0.85, -0.85, -0.85, -0.85, 0.55, -0.85, 0.55, -0.85]
+    move_n = [0.85, 0.85, 0.85, 0.85, -0.55, 0.85, -0.55, 0.85]
+
+    # Sum the charge in fC pushed onto each top plate, by its own and by the other side's plates
+    charge_p = sum(c * v for c, v in zip(own, move_p)) + sum(c * move_n[slot] for slot, c in cross_p.items())
+    charge_n = sum(c * v for c, v in zip(own, move_n)) + sum(c * move_p[slot] for slot, c in cross_n.items())
+    total_p = sum(own) + GROUND_FF + sum(cross_p.values())
+    total_n = sum(own) + GROUND_FF + sum(cross_n.values())
+
+    # Solve (total_p + Cc) dp - Cc dn = charge_p and (total_n + Cc) dn - Cc dp = charge_n by Cramer's rule
+    determinant = (total_p + COUPLING_FF) * (total_n + COUPLING_FF) - COUPLING_FF * COUPLING_FF
+    move_top_p = (charge_p * (total_n + COUPLING_FF) + COUPLING_FF * charge_n) / determinant
+    move_top_n = ((total_p + COUPLING_FF) * charge_n + COUPLING_FF * charge_p) / determinant
+
+    # Give the model the same capacitances in F
+    def side_with(cross):
+        return Side(tuple(c * 1e-15 for c in own[:GROUPS]), own[GROUPS] * 1e-15, GROUND_FF * 1e-15,
+                    tuple(cross.get(slot, 0.0) * 1e-15 for slot in range(GROUPS + 1)))
+
+    weights = Weights(side_with(cross_p), side_with(cross_n), COUPLING_FF * 1e-15)
+    positive, negative = top_plates(weights, 0.3, 0b1010000)
+    print(f"{order}: top plates {positive * 1e3:.6f} mV and {negative * 1e3:.6f} mV, "
+          f"{(0.9 + move_top_p) * 1e3:.6f} mV and {(0.9 + move_top_n) * 1e3:.6f} mV by hand")
+    assert positive == pytest.approx(0.9 + move_top_p, abs=1e-9)
+    assert negative == pytest.approx(0.9 + move_top_n, abs=1e-9)
+
+
 # Hold the charge balance when PASS2 rises
 def test_charge_balance_ideal():
     added, removed = pass2_charges(ideal())
     print(f"ideal: {added * 1e15:.6f} fC added by 127 units, {removed * 1e15:.6f} fC removed by the dummy")
-    assert added == pytest.approx(127 * UNIT * STEP, rel=1e-12)
-    assert added == pytest.approx(removed, rel=1e-12)
+
+    # Compare in fC, since the absolute 1e-12 that pytest.approx keeps holds any two charges in C equal
+    assert added * 1e15 == pytest.approx(127 * UNIT * STEP * 1e15, rel=1e-12)
+    assert added * 1e15 == pytest.approx(removed * 1e15, rel=1e-12)
     assert pass2_step(ideal()) == pytest.approx((0.0, 0.0), abs=1e-15)
 
 
@@ -86,7 +134,7 @@ def test_charge_balance_unequal(excess):
     positive, negative = pass2_step(weights)
     print(f"dummy {excess * UNIT * 1e18:+.1f} aF: negative top plate moves {negative * 1e6:+.3f} uV, "
           f"{predicted * 1e6:+.3f} uV by hand")
-    assert added - removed == pytest.approx(-127 * STEP * excess * UNIT, rel=1e-9)
+    assert (added - removed) * 1e15 == pytest.approx(-127 * STEP * excess * UNIT * 1e15, rel=1e-9)
     assert negative == pytest.approx(predicted, rel=1e-9)
     assert positive == pytest.approx(0.0, abs=1e-15)
     assert math.copysign(1, negative) == -math.copysign(1, excess)

@@ -14,12 +14,12 @@ CASES = Path(__file__).parent / "cases"
 # 0.47 % um over the square root of the grown area
 DOCUMENTED = MimModel(2e-15, 0.15, 4.7e-3)
 
-# Each corner's area constant and growth as the kit's parameter files give them, nominal plus the corner's shift,
-# and the capacitance of a 3 um by 3 um unit by hand
+# Each corner's area constant in fF/um2 and growth in um as the kit's parameter files give them, nominal plus the
+# corner's shift, and the capacitance in fF of a 3 um by 3 um unit by hand
 CORNERS = {
-    "tt": ("tt", "typ", 2e-15, 0.15, 2.0 * 3.15 ** 2),
-    "ss_hot": ("ss", "high", 2.23e-15, 0.245, 2.23 * 3.245 ** 2),
-    "ff_cold": ("ff", "low", 1.78e-15, 0.055, 1.78 * 3.055 ** 2),
+    "tt": ("tt", "typ", 2.0, 0.15, 2.0 * 3.15 ** 2),
+    "ss_hot": ("ss", "high", 2.23, 0.245, 2.23 * 3.245 ** 2),
+    "ff_cold": ("ff", "low", 1.78, 0.055, 1.78 * 3.055 ** 2),
 }
 
 # Nets of the small netlist's wiring in fF, as (side, place, value)
@@ -40,11 +40,13 @@ def unit(width, length):
 # Read the kit's MIM model at each corner
 @pytest.mark.parametrize("corner", CORNERS)
 def test_kit_mim_model(corner):
-    process, cap, area, growth, unit_fF = CORNERS[corner]
+    process, cap, area_fF, growth, unit_fF = CORNERS[corner]
     mim = read_mim_model(kit_header(process, cap))
     print(f"{corner}: {mim.area * 1e15:g} fF/um2, grown by {mim.growth:g} um, matching {mim.matching:g} um, "
           f"unit {mim.capacitance(3, 3) * 1e15:.4f} fF against {unit_fF:.4f} fF by hand")
-    assert mim.area == pytest.approx(area, rel=1e-12)
+
+    # Compare in fF, since the absolute 1e-12 that pytest.approx keeps holds any two capacitances in F equal
+    assert mim.area * 1e15 == pytest.approx(area_fF, rel=1e-12)
     assert mim.growth == pytest.approx(growth, rel=1e-12)
     assert mim.matching == pytest.approx(DOCUMENTED.matching, rel=1e-12)
     assert mim.capacitance(3, 3) * 1e15 == pytest.approx(unit_fF, rel=1e-12)
@@ -89,8 +91,12 @@ def test_small_netlist_sigmas():
     print("the mismatch of two devices in one group adds in power")
     weights = read_weights(small(), DOCUMENTED)
     one = DOCUMENTED.sigma(3, 2)
-    assert weights.positive.sigmas[1] == pytest.approx(math.sqrt(2) * one, rel=1e-12)
-    assert weights.negative.sigmas[GROUPS] == pytest.approx(DOCUMENTED.sigma(2, 2), rel=1e-12)
+    print(f"group 1 of two 3 um by 2 um devices: {weights.positive.sigmas[1] * 1e18:.3f} aF, "
+          f"{math.sqrt(2) * one * 1e18:.3f} aF as sqrt(2) times one device's")
+
+    # Compare in fF, as in the kit test above
+    assert weights.positive.sigmas[1] * 1e15 == pytest.approx(math.sqrt(2) * one * 1e15, rel=1e-12)
+    assert weights.negative.sigmas[GROUPS] * 1e15 == pytest.approx(DOCUMENTED.sigma(2, 2) * 1e15, rel=1e-12)
 
 
 def test_reads_ideal_netlist():
