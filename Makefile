@@ -10,7 +10,7 @@ CONFIGS = signoff/sar_frontend.toml
 CORNERS = tt ss_hot ff_cold
 SAMPLES = 40
 
-.PHONY: all build test unit signoff latch-benches comparator-benches cdac-benches noise-long offset-benches clean
+.PHONY: all build test unit signoff latch-benches comparator-benches cdac-benches noise-long offset-benches benchmark clean
 
 all: build
 
@@ -68,6 +68,21 @@ offset-benches: build
 # Run the array's DNL bench at every corner, on the extracted array
 cdac-benches: build
 	signoff sim signoff/sar_frontend.toml cdac_dnl --corner tt,ss_hot,ff_cold
+
+# Print the build time of each cell. Set BENCHMARK_SOURCE to another checkout to time its library the same way,
+# and BENCHMARK_OUT to keep its views apart. Each build runs in its source's folder, since python -m puts the
+# current folder first on the path.
+BENCHMARK_CELLS = latch cdac comparator
+BENCHMARK_SOURCE = $(CURDIR)
+BENCHMARK_OUT = build/benchmark
+
+benchmark: build/.installed
+	@for cell in $(BENCHMARK_CELLS); do \
+		start=$$(date +%s%N); \
+		(cd $(BENCHMARK_SOURCE) && PYTHONPATH=$(BENCHMARK_SOURCE) $(PYTHON) -m chutile.build --out $(abspath $(BENCHMARK_OUT)) $$cell >/dev/null) || exit $$?; \
+		elapsed=$$(( ($$(date +%s%N) - start) / 1000000 )); \
+		printf '%s: %d.%03d s\n' $$cell $$((elapsed / 1000)) $$((elapsed % 1000)); \
+	done
 
 clean:
 	rm -rf build spec

@@ -1,10 +1,14 @@
 """Layout cells on gdstk."""
 
 from dataclasses import dataclass, field
+from datetime import datetime
 
 import gdstk
 
 from chutile import tech
+
+# Time written into every GDS header
+GDS_TIMESTAMP = datetime(1970, 1, 1)
 
 
 @dataclass(frozen=True)
@@ -160,7 +164,9 @@ class Cell:
         """Write this cell and its children to a GDS file."""
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         self.gds_cell(library, {})
-        library.write_gds(str(path))
+
+        # Stamp the header with the epoch instead of the time of writing, so that a rebuild gives the same bytes
+        library.write_gds(str(path), timestamp=GDS_TIMESTAMP)
 
 
 def _reference(child, placement):

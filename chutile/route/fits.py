@@ -20,20 +20,24 @@ def apart(plan, net, other):
 
 def spine_fits(plan, spine, run):
     """Whether a spine keeps the met3 spacing to other nets' spines and its stretches keep the met2 spacing."""
-    placed = plan.all_spines()
-    if plan.mirror is not None:
-        placed.append(spine.mirrored(plan.axis, plan.twin(spine.net)))
-    images = [spine] + ([spine.mirrored(plan.axis, spine.net)] if plan.mirror is not None else [])
-    for each in images:
-        metal = Box(each.x - SPINE // 2, each.y0, each.x + SPINE // 2, each.y1)
+    mirrored = plan.mirror is not None
+    images = [spine.x] + ([2 * plan.axis - spine.x] if mirrored else [])
+    for x in images:
+        metal = Box(x - SPINE // 2, spine.y0, x + SPINE // 2, spine.y1)
         if any(near(metal, box, SPACE3) for box in plan.blocked["met3"]):
             return False
-    for other in placed:
+
+    # Take the spines of the plan, their mirror images and the spine's own image as (net, x), at their heights
+    placed = [(other.net, other.x, other) for other in plan.spines]
+    if mirrored:
+        placed += [(plan.twin(other.net), 2 * plan.axis - other.x, other) for other in plan.spines]
+        placed.append((plan.twin(spine.net), 2 * plan.axis - spine.x, spine))
+    for net, x, other in placed:
         # Spines of one net either share their x or keep the pitch too, or their met3 would come too close
-        pitches = apart(plan, spine.net, other.net) or (1 if other.x != spine.x else 0)
-        if abs(other.x - spine.x) < pitches * SPINE_PITCH \
-                and spine.y0 < other.y1 + SPACE3 and other.y0 < spine.y1 + SPACE3:
-            return False
+        if spine.y0 < other.y1 + SPACE3 and other.y0 < spine.y1 + SPACE3:
+            pitches = apart(plan, spine.net, net) or (1 if x != spine.x else 0)
+            if abs(x - spine.x) < pitches * SPINE_PITCH:
+                return False
     others = other_stretches(plan, spine.net)
     for box, _, _, _ in run:
         wanted = Box(min(box.x0, spine.x - LANDING), box.y0, max(box.x1, spine.x + LANDING), box.y1)
@@ -48,6 +52,24 @@ def other_stretches(plan, net):
     if plan.mirror is not None:
         others += [image(box, plan.axis) for other, box in plan.stretches if plan.twin(other) != net]
     return others
+
+
+def inside(xs, low, high):
+    """First and last index of the x of the range xs strictly between low and high, which may be open."""
+    count, start, step = len(xs), xs.start, xs.step
+    first = 0 if low == -OPEN else max(0, (low - start) // step + 1)
+    last = count - 1 if high == OPEN else min(count - 1, -((start - high) // step) - 1)
+    return first, last
+
+
+def mark(xs, ranges):
+    """Mask of the range xs, one byte an x, nonzero where the x lies strictly inside one of ranges."""
+    mask = bytearray(len(xs))
+    for low, high in ranges:
+        first, last = inside(xs, low, high)
+        if first <= last:
+            mask[first:last + 1] = bytes([1]) * (last - first + 1)
+    return mask
 
 
 class SpineRoom:
@@ -65,8 +87,9 @@ class SpineRoom:
         self.stretches = other_stretches(plan, net)
         self.twin_pitches = apart(plan, net, plan.twin(net)) if self.mirrored else 0
 
-    def free(self, y0, y1, run, xs):
-        """Test of each x of the range xs for a spine from y0 to y1 over the bars of run, as spine_fits would say."""
+    def barred(self, y0, y1, run, xs):
+        """Mask of the range xs, one byte an x, nonzero where a spine from y0 to y1 over the bars of run would not
+        fit, as spine_fits would say."""
         barred, excepted = [], []
 
         # Keep met3 of the cell clear, for the spine and its mirror image
@@ -93,27 +116,25 @@ class SpineRoom:
                     low = -OPEN if other.x0 < bar.x1 + SPACE2 else other.x0 - SPACE2 - LANDING
                     barred.append((low, high))
 
-        # Mark the barred x of the range once, so that each x costs one look
-        count, start, step = len(xs), xs.start, xs.step
-        mask = bytearray(count)
-        for low, high in barred:
-            first = 0 if low == -OPEN else max(0, (low - start) // step + 1)
-            last = count - 1 if high == OPEN else min(count - 1, -((start - high) // step) - 1)
-            if first <= last:
-                mask[first:last + 1] = bytes([1]) * (last - first + 1)
+        mask = mark(xs, barred)
 
-        def free(x):
-            if mask[(x - start) // step]:
-                return False
-            if self.mirrored:
-                # Keep the pitch to the spine's own mirror image
-                distance = abs(2 * self.axis - 2 * x)
+        # Share an own spine's x exactly or keep the pitch to it
+        for low, high, allowed in excepted:
+            first, last = inside(xs, low, high)
+            for index in range(first, last + 1):
+                if xs[index] != allowed:
+                    mask[index] = 1
+
+        # Keep the pitch to the spine's own mirror image, which on the axis is the spine itself
+        if self.mirrored:
+            reach = max(self.twin_pitches, 1) * SPINE_PITCH
+            first, last = inside(xs, self.axis - reach, self.axis + reach)
+            for index in range(first, last + 1):
+                x = xs[index]
                 pitches = self.twin_pitches or (1 if x != self.axis else 0)
-                if distance < pitches * SPINE_PITCH:
-                    return False
-            return not any(low < x < high and x != allowed for low, high, allowed in excepted)
-
-        return free
+                if abs(2 * self.axis - 2 * x) < pitches * SPINE_PITCH:
+                    mask[index] = 1
+        return mask
 
 
 def bridge_fits(plan, bridge, crossing=False):

@@ -1,9 +1,11 @@
 """Routing plan of one half."""
 
+import bisect
+
 from chutile import tech
 from chutile.layout import Box
 from chutile.route import bridges, spines
-from chutile.route.fits import apart
+from chutile.route.fits import apart, mark
 from chutile.route.wires import (BRIDGE, END, LINK, LINK_LONGEST, R, SPINE, STEP, STRETCH, VIA, image, near,
                                  step_up)
 
@@ -118,6 +120,7 @@ class Plan:
         pairs = [(lower, upper) for lower in boxes for upper in boxes
                  if lower.y1 < upper.y0 <= lower.y1 + LINK_LONGEST]
         pairs.sort(key=lambda pair: (pair[1].y0 - pair[0].y1, pair[0].y0, pair[0].x0, pair[1].x0))
+        metal2 = None
         for lower, upper in pairs:
             groups = self.groups[net]
             if _group_of(groups, lower) is _group_of(groups, upper):
@@ -131,19 +134,26 @@ class Plan:
             if limit is not None:
                 stop = min(stop, limit - LINK // 2 - R["m2.2"] // 2)
             middle = tech.snap((start + stop) // 2)
-            options += sorted(range(step_up(start), stop + 1, STEP), key=lambda x: (abs(x - middle), x))
 
-            # Test each x against the met2 beside the link's height only
-            others = self.metal2(net) + [other for other in self.surroundings.own[net]
-                                         if not near(other, lower, 0) and not near(other, upper, 0)]
+            # Bar the x at which a link would come near the met2 beside its height, which then needs no test of y
+            if metal2 is None:
+                metal2 = self.metal2(net)
+            own = [other for other in self.surroundings.own[net]
+                   if not near(other, lower, 0) and not near(other, upper, 0)]
             space = R["m2.2"]
-            others = [other for other in others if lower.y0 < other.y1 + space and other.y0 < upper.y1 + space]
-            for x in options:
-                box = Box(x - LINK // 2, lower.y0, x + LINK // 2, upper.y1)
-                if all(not near(box, other, space) for other in others):
-                    self.links.append((net, box))
-                    _merge(groups, lower, upper)
-                    break
+            barred = [(other.x0 - space - LINK // 2, other.x1 + space + LINK // 2) for other in metal2 + own
+                      if lower.y0 < other.y1 + space and other.y0 < upper.y1 + space]
+
+            # Take the axis if it is an option and free, else the free x nearest the middle
+            xs = range(step_up(start), stop + 1, STEP)
+            free = [x for x in options if not any(low < x < high for low, high in barred)]
+            x = free[0] if free else nearest_free(xs, mark(xs, barred), middle)
+            if x is not None:
+                self.links.append((net, Box(x - LINK // 2, lower.y0, x + LINK // 2, upper.y1)))
+                _merge(groups, lower, upper)
+
+                # Take the new link into the met2 of the next pairs, since its mirror image may count
+                metal2 = None
 
     def reach(self, net, box):
         """Furthest x to the left and right that a bar may be stretched to along its track."""
@@ -203,6 +213,16 @@ class Plan:
                 box = self.own[port][0]
                 x, y = tech.snap(box.centre[0]), tech.snap(box.centre[1])
                 cell.pin(port, "met2", Box(x - 150, y - 130, x + 150, y + 130))
+
+
+def nearest_free(xs, barred, middle):
+    """The x of an ascending range that the mask barred leaves free, first in order of (distance from middle, x),
+    or None. That order rises on either side of middle, so only the first free x on each side compete."""
+    right = bisect.bisect_left(xs, middle)
+    sides = [index for index in (barred.rfind(0, 0, right), barred.find(0, right)) if index >= 0]
+    if not sides:
+        return None
+    return min((xs[index] for index in sides), key=lambda x: (abs(x - middle), x))
 
 
 def _group_of(groups, box):

@@ -77,17 +77,18 @@ def best_spine(plan, net, bars, pieces, single, height=None):
                 middle = sum(bar[0].centre[0] for bar in run) // len(run)
                 cost = Cost(run, plan.axis if crossing else None)
 
-                # Skip a run that cannot beat the best even at its cheapest x
-                xs = range(low, high + 1, STEP)
-                if best is not None and ((y1 - y0 + cost.least(xs)) / max(1, joined - 1), -joined) > best[0][:2]:
+                # Skip a run that cannot beat the best even with no stretch, then even at its cheapest x
+                if best is not None and ((y1 - y0) / max(1, joined - 1), -joined) > best[0][:2]:
                     continue
-                free = room.free(y0, y1, run, xs)
-                for x in cost.ordered(xs, middle):
-                    if free(x):
-                        score = ((y1 - y0 + cost(x)) / max(1, joined - 1), -joined, abs(x - middle))
-                        if best is None or score < best[0]:
-                            best = (score, Spine(net, x, y0, y1), run)
-                        break
+                xs = range(low, high + 1, STEP)
+                flat = cost.flat(xs)
+                if best is not None and ((y1 - y0 + cost(xs[flat[0]])) / max(1, joined - 1), -joined) > best[0][:2]:
+                    continue
+                x = cost.best_free(xs, flat, room.barred(y0, y1, run, xs), middle)
+                if x is not None:
+                    score = ((y1 - y0 + cost(x)) / max(1, joined - 1), -joined, abs(x - middle))
+                    if best is None or score < best[0]:
+                        best = (score, Spine(net, x, y0, y1), run)
     return None if best is None else best[1:]
 
 
@@ -120,21 +121,25 @@ class Cost:
     """Wire that a spine at x adds: the met2 stretches to its bars, and its part of a crossing bridge.
 
     The cost is convex in x, so along a range of x it falls to a flat least and rises after it. That gives the
-    least by bisection and the x in order of (cost, distance from the middle, x) by merging the two sides of the
-    least, without costing every x.
+    least by bisection, and the best free x from the first free x on each side of the least, without costing
+    every x.
     """
 
     def __init__(self, run, axis=None):
         self.ends = [(bar[0].x0, bar[0].x1) for bar in run]
         self.axis = axis
+        self.known = {}
 
     def __call__(self, x):
+        if x in self.known:
+            return self.known[x]
         total = abs(self.axis - x) if self.axis is not None else 0
         for x0, x1 in self.ends:
             if x0 > x - LANDING:
                 total += x0 - (x - LANDING)
             if x + LANDING > x1:
                 total += x + LANDING - x1
+        self.known[x] = total
         return total
 
     def flat(self, xs):
@@ -151,36 +156,20 @@ class Cost:
             return low
         return first_rise(strict=False), first_rise(strict=True)
 
-    def least(self, xs):
-        return self(xs[self.flat(xs)[0]])
+    def best_free(self, xs, flat, barred, middle):
+        """The x of xs not barred that comes first in order of (cost, distance from middle, x), or None.
 
-    def ordered(self, xs, middle):
-        """Every x of xs in order of (cost, distance from middle, x)."""
-        start, stop = self.flat(xs)
-
-        # Start at the x of least cost nearest the middle
+        flat is the first and last index of the least cost. From the x of least cost nearest the middle that
+        order only rises on either side, so the first free x on each side are the only ones to compare.
+        """
+        start, stop = flat
         pivot = _nearest(xs, start, stop, middle)
-        yield xs[pivot]
-
-        # Merge the two sides, each already in order
-        left, right = pivot - 1, pivot + 1
-        left_key = self._key(xs, left, middle)
-        right_key = self._key(xs, right, middle)
-        while left_key is not None or right_key is not None:
-            if right_key is None or (left_key is not None and left_key < right_key):
-                yield xs[left]
-                left -= 1
-                left_key = self._key(xs, left, middle)
-            else:
-                yield xs[right]
-                right += 1
-                right_key = self._key(xs, right, middle)
-
-    def _key(self, xs, index, middle):
-        if 0 <= index < len(xs):
-            x = xs[index]
-            return (self(x), abs(x - middle), x)
-        return None
+        if not barred[pivot]:
+            return xs[pivot]
+        sides = [index for index in (barred.rfind(0, 0, pivot), barred.find(0, pivot + 1)) if index >= 0]
+        if not sides:
+            return None
+        return min((xs[index] for index in sides), key=lambda x: (self(x), abs(x - middle), x))
 
 
 def _nearest(xs, start, stop, middle):

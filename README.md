@@ -69,6 +69,7 @@ The specification is locked. `signoff/*.limits.toml` are equal copies of the loc
 | `signoff sim signoff/sar_frontend.toml offset --corner tt --samples 40` | Comparator residual offset by binary search over 40 mismatch samples |
 | `make offset-benches` | The offset bench at every corner |
 | `signoff sim signoff/sar_frontend.toml cdac_dnl --corner tt` | DNL and INL of the extracted array in the behavioural two-step loop, with its group weights |
+| `make benchmark` | Build time of each cell, one fresh interpreter a cell. `BENCHMARK_SOURCE=DIR` times another checkout the same way |
 
 ## Layout
 
@@ -79,7 +80,7 @@ The specification is locked. `signoff/*.limits.toml` are equal copies of the loc
 | `chutile/circuit.py`, `chutile/netlist.py` | Circuit description and the SPICE netlister |
 | `chutile/primitives/` | MOS finger rows, matched pairs, current mirrors, MIM capacitors, guard rings |
 | `chutile/place.py` | Rows placed about a mirror axis at the least spacing of each layer, lines stacked |
-| `chutile/route.py` | Router: met2 links and stretches, met3 spines, met4 bridges, mirrored halves, clear of metal and MIMs already drawn |
+| `chutile/route/` | Router: met2 links and stretches, met3 spines, met4 bridges, mirrored halves, clear of metal and MIMs already drawn. `plan.py` holds one routing plan, `spines.py` the spine search, `fits.py` the spacing checks, `bridges.py` the met4 bridges and `wires.py` the wire shapes |
 | `chutile/blocks/bands.py` | Rows in mirrored bands inside guard rings, and port pads outside them |
 | `chutile/blocks/latch.py` | The latch |
 | `chutile/blocks/preamp.py` | One preamplifier stage with its capacitors |
