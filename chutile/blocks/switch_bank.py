@@ -1,0 +1,343 @@
+"""Switch bank and top-plate reset switches."""
+
+from dataclasses import dataclass
+from functools import cache
+
+from chutile import tech
+from chutile.circuit import Capacitor, Circuit, Device
+
+NFET, PFET, MIM = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__cap_mim_m3_1"
+
+# Groups from the largest, as unit counts, and bit numbers
+GROUPS = (64, 32, 16, 8, 4, 2, 1)
+BITS = tuple(range(len(GROUPS) - 1, -1, -1))
+
+PORTS = ([f"BP[{bit}]" for bit in BITS] + [f"BN[{bit}]" for bit in BITS]
+         + ["DUMP", "DUMN", "VINP", "VINN", "VREF_TOP", "VREF_BOT", "VRT2", "VRB2", "SAMPLE", "PASS2"]
+         + [f"B[{bit}]" for bit in BITS] + [f"E[{bit}]" for bit in BITS] + ["VDD", "VSS"])
+
+RESET_PORTS = ["TOPP", "TOPN", "VCM", "RESET", "VDD", "VSS"]
+
+# Smallest width and length of the kit's 1.8 V devices, in nm
+WIDTH_MIN = 420
+LENGTH = 150
+
+# Pfet width of the NOR gates that drive the nfet switches, whose series pfets would close them slowly
+NOR_PFET = 2 * WIDTH_MIN
+
+
+@dataclass
+class Sizes:
+    """Widths in nm of the 64-unit group's switches, scaled down with the group to the kit's least width.
+
+    The input switch is an nfet with a bootstrapped gate beside a pfet. Each bootstrap capacitor is a MIM square
+    of the given side in nm, at least boot_side_least. The boost waits for a chain of delay_stages inverters of
+    delay_length nm, and the gap between the input and reference phases for the first gap_stages of them. The
+    groups other than the 64-unit ones enter and leave sampling exit_stages such inverters later, and take the
+    raised level pass_stages later than the negative dummy. The reset switches are wide, so that they hold the top
+    plates while the register resets under RESET, and long, for little leakage onto the top plates at 125 C. The
+    pfet reference switches are four times as wide as the nfets, about as strong at tt at the levels that they
+    pass.
+    """
+
+    reference_p: int = 3360
+    reference_n: int = 840
+    input_n: int = 1000
+    input_p: int = 1000
+    boot_side: int = 5000
+    boot_side_least: int = 3000
+    reset_n: int = 4000
+    reset_p: int = 4000
+    reset_length: int = 500
+    reset_boot_side: int = 6000
+    delay_stages: int = 4
+    gap_stages: int = 2
+    exit_stages: int = 8
+    pass_stages: int = 4
+    delay_length: int = 2000
+
+
+def scaled(width, units):
+    """Width of a group's switch: the 64-unit group's width times units / 64, on the grid, at least the kit's."""
+    return max(WIDTH_MIN, tech.snap(width * units // 64))
+
+
+def reference_size(width, units):
+    """Width and length of a group's reference switch, its conductance in proportion to the group.
+
+    Below the kit's least width the switch keeps that width and grows in length instead, so that every group
+    settles with the same time constant. A group faster than the rest would drag the floating plates of the others
+    through the top plate when the reference switches close after sampling.
+    """
+    wanted = width * units / 64
+    if wanted >= WIDTH_MIN:
+        return tech.snap(int(wanted)), LENGTH
+    return WIDTH_MIN, tech.snap(int(LENGTH * WIDTH_MIN / wanted))
+
+
+def driver_scale(width, length):
+    """Strength of a switch's gate driver in least devices: the switch's gate area over the least device's."""
+    return max(1, -(-(width * length) // (WIDTH_MIN * LENGTH)))
+
+
+@cache
+def gate_cells():
+    """Static CMOS gates from the kit's least devices: inverter, NAND2, NAND3, NOR2 and NOR3, made once so that every
+    cell that uses them shares one subcircuit of each."""
+    cells = {}
+    inverter = Circuit("switch_bank_inv", ["A", "Y", "VDD", "VSS"])
+    inverter.add(Device("MN", NFET, "Y", "A", "VSS", "VSS", WIDTH_MIN, LENGTH))
+    inverter.add(Device("MP", PFET, "Y", "A", "VDD", "VDD", WIDTH_MIN, LENGTH))
+    cells["inv"] = inverter
+
+    # Strong inverters that drive the phases of every selector. Every device of the bank is one finger: the kit's
+    # models refuse some sizes split in two or four fingers (a negative pclm at ss), such as 3.36 um in four.
+    for scale in (4, 8):
+        strong = Circuit(f"switch_bank_inv_x{scale}", ["A", "Y", "VDD", "VSS"])
+        strong.add(Device("MN", NFET, "Y", "A", "VSS", "VSS", scale * WIDTH_MIN, LENGTH))
+        strong.add(Device("MP", PFET, "Y", "A", "VDD", "VDD", 2 * scale * WIDTH_MIN, LENGTH))
+        cells[f"inv_x{scale}"] = strong
+
+    # Series nfets from the output down, parallel pfets
+    for count in (2, 3):
+        inputs = ["A", "B", "C"][:count]
+        nand = Circuit(f"switch_bank_nand{count}", inputs + ["Y", "VDD", "VSS"])
+        nodes = ["Y"] + [f"S{index}" for index in range(1, count)] + ["VSS"]
+        for index, net in enumerate(inputs):
+            nand.add(Device(f"MN{index}", NFET, nodes[index], net, nodes[index + 1], "VSS", WIDTH_MIN, LENGTH))
+            nand.add(Device(f"MP{index}", PFET, "Y", net, "VDD", "VDD", WIDTH_MIN, LENGTH))
+        cells[f"nand{count}"] = nand
+
+    # Series pfets from the supply down, parallel nfets
+    for count in (2, 3):
+        inputs = ["A", "B", "C"][:count]
+        nor = Circuit(f"switch_bank_nor{count}", inputs + ["Y", "VDD", "VSS"])
+        nodes = ["VDD"] + [f"S{index}" for index in range(1, count)] + ["Y"]
+        for index, net in enumerate(inputs):
+            nor.add(Device(f"MP{index}", PFET, nodes[index + 1], net, nodes[index], "VDD", WIDTH_MIN, LENGTH))
+            nor.add(Device(f"MN{index}", NFET, "Y", net, "VSS", "VSS", WIDTH_MIN, LENGTH))
+        cells[f"nor{count}"] = nor
+    return cells
+
+
+@cache
+def driver(kind, scale):
+    """Three-input gate that drives a reference switch: NAND3 for a pfet, NOR3 for an nfet, its devices scale times
+    the least, so that every switch's gate ramps alike whatever its size. The third input, nearest the output,
+    takes the phase, which arrives last.
+    """
+    circuit = Circuit(f"switch_bank_{kind}_x{scale}", ["A", "B", "C", "Y", "VDD", "VSS"])
+    nodes = ["VSS" if kind == "nand3" else "VDD", "S1", "S2", "Y"]
+    for index, net in enumerate(["A", "B", "C"]):
+        if kind == "nand3":
+            circuit.add(Device(f"MN{index}", NFET, nodes[index + 1], net, nodes[index], "VSS", scale * WIDTH_MIN,
+                               LENGTH))
+            circuit.add(Device(f"MP{index}", PFET, "Y", net, "VDD", "VDD", scale * WIDTH_MIN, LENGTH))
+        elif kind == "nor3":
+            circuit.add(Device(f"MP{index}", PFET, nodes[index + 1], net, nodes[index], "VDD", scale * NOR_PFET,
+                               LENGTH))
+            circuit.add(Device(f"MN{index}", NFET, "Y", net, "VSS", "VSS", scale * WIDTH_MIN, LENGTH))
+        else:
+            raise ValueError(f"driver: '{kind}' is neither nand3 nor nor3")
+    return circuit
+
+
+@cache
+def delay_inverter(length):
+    """Inverter of long devices for the boost delay."""
+    circuit = Circuit(f"switch_bank_delay_l{length}", ["A", "Y", "VDD", "VSS"])
+    circuit.add(Device("MN", NFET, "Y", "A", "VSS", "VSS", WIDTH_MIN, length))
+    circuit.add(Device("MP", PFET, "Y", "A", "VDD", "VDD", WIDTH_MIN, length))
+    return circuit
+
+
+@cache
+def bootstrap(width, side, length):
+    """Bootstrapped nfet switch from A to Y: its gate at VDD while S is high, raised by the capacitor's VDD above A
+    once BOOST is high.
+
+    While S is low the gate sits at VSS through a cascode, the capacitor's lower plate at VSS and its upper plate
+    at VDD. When S rises the upper plate drives the gate to VDD, unboosted, so that the plate can come near the
+    input. When BOOST rises the lower plate goes to A and lifts the gate to A plus nearly VDD. The pfet that
+    charges the upper plate and the pfet that passes it to the gate sit in a well on the upper plate.
+    """
+    circuit = Circuit(f"switch_bank_boot_w{width}_l{length}_c{side}",
+                      ["A", "Y", "S", "SB", "BOOST", "BOOSTB", "VDD", "VSS"])
+    device = [
+        # Switch
+        ("MS", NFET, "Y", "G", "A", "VSS", width),
+        # Precharge of the capacitor while not boosted
+        ("MLOW", NFET, "LOW", "BOOSTB", "VSS", "VSS", WIDTH_MIN),
+        ("MHIGH", PFET, "HIGH", "G", "VDD", "HIGH", WIDTH_MIN),
+        # Gate to VSS while S is low, through a cascode with its gate on VDD
+        ("MCAS", NFET, "G", "VDD", "CAS", "VSS", WIDTH_MIN),
+        ("MOFF", NFET, "CAS", "SB", "VSS", "VSS", WIDTH_MIN),
+        # Lower plate to A once BOOST is high
+        ("MBOT", NFET, "LOW", "G", "BOT", "VSS", WIDTH_MIN),
+        ("MBOOST", NFET, "BOT", "BOOST", "A", "VSS", WIDTH_MIN),
+        # Upper plate to the gate, its pfet driven from the lower plate
+        ("MPASS", PFET, "G", "DRIVE", "HIGH", "HIGH", WIDTH_MIN),
+        ("MDRIVEP", PFET, "DRIVE", "S", "VDD", "VDD", WIDTH_MIN),
+        ("MDRIVEN", NFET, "DRIVE", "S", "DOWN", "VSS", WIDTH_MIN),
+        ("MDOWN", NFET, "DOWN", "BOOSTB", "VSS", "VSS", WIDTH_MIN),
+        ("MFOLLOW", NFET, "DRIVE", "G", "LOW", "VSS", WIDTH_MIN),
+    ]
+    for name, model, drain, gate, source, body, size in device:
+        circuit.add(Device(name, model, drain, gate, source, body, size, length if name == "MS" else LENGTH))
+    circuit.add(Capacitor("CBOOT", MIM, "HIGH", "LOW", side, side))
+    return circuit
+
+
+def timing(sizes, gates, delay, control, prefix=""):
+    """Instances that split one control into non-overlapping phases of the input and reference switches.
+
+    With the control's copy through gap_stages slow inverters, the input phase SIN is their AND, rising late and
+    falling at once, and the reference phase SREF their OR, rising at once and falling late, so that the input
+    switches close only after the reference switches have opened and open before they close again. BOOST rises
+    after the delay chain and falls with the control. Each phase also comes inverted (SINB, SREFB, BOOSTB). Strong
+    inverters drive the reference phase to every selector, SREFB one stage after SREF. Nets and instances take
+    prefix before their names.
+    """
+    instances = []
+
+    # Delay the control through the gap and boost chains
+    previous, late = control, None
+    for stage in range(sizes.delay_stages):
+        instances.append((f"{prefix}TDELAY{stage}", delay, [previous, f"{prefix}TD{stage}"]))
+        previous = f"{prefix}TD{stage}"
+        if stage == sizes.gap_stages - 1:
+            late = previous
+    if sizes.gap_stages % 2 or sizes.delay_stages % 2 or late is None:
+        raise ValueError("gap_stages and delay_stages must be even, and gap_stages at most delay_stages")
+
+    # Input phase, reference phase and boost
+    net = {name: prefix + name for name in ("SIN", "SINB", "SREF", "SREFB", "SREFR", "BOOST", "BOOSTB")}
+    instances += [(f"{prefix}TSING", gates["nand2"], [control, late, net["SINB"]]),
+                  (f"{prefix}TSINI", gates["inv"], [net["SINB"], net["SIN"]]),
+                  (f"{prefix}TSREFG", gates["nor2"], [control, late, net["SREFR"]]),
+                  (f"{prefix}TSREFI", gates["inv_x8"], [net["SREFR"], net["SREF"]]),
+                  (f"{prefix}TSREFB", gates["inv_x4"], [net["SREF"], net["SREFB"]]),
+                  (f"{prefix}TBOOSTG", gates["nand2"], [control, previous, net["BOOSTB"]]),
+                  (f"{prefix}TBOOSTI", gates["inv"], [net["BOOSTB"], net["BOOST"]])]
+    return instances
+
+
+def delayed(gates, delay, control, stages, name, edge):
+    """Instances that delay control through stages slow inverters: its rise late ("rise", an AND with the copy),
+    its fall late ("fall", an OR with the copy) or both ("both", the copy itself), the other edge at once. The
+    result is the net name."""
+    if stages % 2 or stages < 2:
+        raise ValueError(f"{name}: a delay of {stages} inverters would invert the control or be none")
+    instances, previous = [], control
+    for stage in range(stages):
+        output = name if edge == "both" and stage == stages - 1 else f"{name}D{stage}"
+        instances.append((f"{name}DELAY{stage}", delay, [previous, output]))
+        previous = output
+    if edge == "both":
+        return instances
+    if edge not in ("rise", "fall"):
+        raise ValueError(f"{name}: edge '{edge}' is neither rise, fall nor both")
+    gate = gates["nand2"] if edge == "rise" else gates["nor2"]
+    instances += [(f"{name}G", gate, [control, previous, f"{name}B"]), (f"{name}I", gates["inv"], [f"{name}B", name])]
+    return instances
+
+
+def switch_bank(sizes=None, kit=tech.KIT):
+    """The switch bank's circuit: a selector for each group of each side and for each dummy.
+
+    Each selector decodes SAMPLE, PASS2, B[k] and E[k] with its own gates: a NAND3 drives each pfet reference
+    switch and a NOR3 each nfet, with the reference phase as the last input. The input and reference phases do not
+    overlap, so that a selector opens its old switch before it closes the new one. The study at schematic level
+    still finds plates and top plates pushed past the rails when plates move together (switch bank design note).
+    """
+    tech.check_kit(kit)
+    sizes = sizes or Sizes()
+    circuit = Circuit("switch_bank", list(PORTS))
+    gates = gate_cells()
+    delay = delay_inverter(sizes.delay_length)
+    # Let the 64-unit groups enter and leave sampling first and the rest exit_stages later, each while the others'
+    # plates are driven. All plates that change together then move the same way, and no plate that closes first
+    # can drag the others' floating plates through the top plate past the rails.
+    instances = timing(sizes, gates, delay, "SAMPLE", "M")
+    instances += delayed(gates, delay, "SAMPLE", sizes.exit_stages, "SL", "both")
+    instances += timing(sizes, gates, delay, "SL")
+
+    # Raise the groups pass_stages after the negative dummy falls to VRB2, for the same reason
+    instances.append(("P2INV", gates["inv"], ["PASS2", "P2B"]))
+    instances += delayed(gates, delay, "PASS2", sizes.pass_stages, "P2L", "rise")
+
+    for bit, units in zip(BITS, GROUPS):
+        # Invert B and E for the negative side
+        instances += [(f"G{bit}BINV", gates["inv"], [f"B[{bit}]", f"BB{bit}"]),
+                      (f"G{bit}EINV", gates["inv"], [f"E[{bit}]", f"EB{bit}"])]
+        for side, vin, bit_net, raise_net in (("P", "VINP", f"B[{bit}]", f"E[{bit}]"),
+                                             ("N", "VINN", f"BB{bit}", f"EB{bit}")):
+            prefix, plate = f"{side}{bit}", f"B{side}[{bit}]"
+            phase = "M" if units == GROUPS[0] else ""
+
+            # Decode the raised level and each reference's gate, the drivers scaled with the switches
+            reference_p = reference_size(sizes.reference_p, units)
+            reference_n = reference_size(sizes.reference_n, units)
+            nand3, nor3 = driver("nand3", driver_scale(*reference_p)), driver("nor3", driver_scale(*reference_n))
+            instances += [
+                (f"{prefix}RAISEB", gates["nand2"], ["P2L", raise_net, f"{prefix}RB"]),
+                (f"{prefix}RAISE", gates["inv"], [f"{prefix}RB", f"{prefix}R"]),
+                (f"{prefix}TOPG", nand3, [bit_net, f"{prefix}RB", phase + "SREFB", f"{prefix}TOPB"]),
+                (f"{prefix}RT2G", nand3, [bit_net, f"{prefix}R", phase + "SREFB", f"{prefix}RT2B"]),
+                (f"{prefix}BOTG", nor3, [bit_net, f"{prefix}R", phase + "SREF", f"{prefix}BOT"]),
+                (f"{prefix}RB2G", nor3, [bit_net, f"{prefix}RB", phase + "SREF", f"{prefix}RB2"]),
+            ]
+
+            # Close the plate to one level
+            for name, model, gate, level, (width, length) in (
+                    ("TOP", PFET, f"{prefix}TOPB", "VREF_TOP", reference_p),
+                    ("RT2", PFET, f"{prefix}RT2B", "VRT2", reference_p),
+                    ("BOT", NFET, f"{prefix}BOT", "VREF_BOT", reference_n),
+                    ("RB2", NFET, f"{prefix}RB2", "VRB2", reference_n)):
+                body = "VDD" if model == PFET else "VSS"
+                circuit.add(Device(f"{prefix}{name}", model, plate, gate, level, body, width, length))
+            add_input(circuit, instances, sizes, units, prefix, vin, plate, phase)
+
+    # Positive dummy: VINP while sampling, else VREF_BOT
+    dummy_p, dummy_n = reference_size(sizes.reference_p, 1), reference_size(sizes.reference_n, 1)
+    nand3, nor3 = driver("nand3", driver_scale(*dummy_p)), driver("nor3", driver_scale(*dummy_n))
+    instances.append(("DPBOTG", nor3, ["VSS", "VSS", "SREF", "DPBOT"]))
+    circuit.add(Device("DPBOT", NFET, "DUMP", "DPBOT", "VREF_BOT", "VSS", *dummy_n))
+    add_input(circuit, instances, sizes, 1, "DP", "VINP", "DUMP")
+
+    # Negative dummy: VINN while sampling, else VREF_TOP in the first pass and VRB2 in the second
+    instances += [("DNTOPG", nand3, ["P2B", "VDD", "SREFB", "DNTOPB"]),
+                  ("DNRB2G", nor3, ["P2B", "VSS", "SREF", "DNRB2"])]
+    circuit.add(Device("DNTOP", PFET, "DUMN", "DNTOPB", "VREF_TOP", "VDD", *dummy_p))
+    circuit.add(Device("DNRB2", NFET, "DUMN", "DNRB2", "VRB2", "VSS", *dummy_n))
+    add_input(circuit, instances, sizes, 1, "DN", "VINN", "DUMN")
+
+    for name, child, nets in instances:
+        circuit.instance(name, child, nets + ["VDD", "VSS"])
+    return circuit
+
+
+def add_input(circuit, instances, sizes, units, prefix, vin, plate, phase=""):
+    """Input switch of one selector: the bootstrapped nfet and the pfet beside it, on the phases named phase."""
+    side = max(sizes.boot_side_least, tech.snap(sizes.boot_side * units // 64))
+    boot = bootstrap(scaled(sizes.input_n, units), side, LENGTH)
+    nets = [phase + name for name in ("SIN", "SINB", "BOOST", "BOOSTB")]
+    instances.append((f"{prefix}IN", boot, [vin, plate] + nets))
+    circuit.add(Device(f"{prefix}INP", PFET, plate, phase + "SINB", vin, "VDD", scaled(sizes.input_p, units), LENGTH))
+
+
+def top_reset(sizes=None, kit=tech.KIT):
+    """Top-plate reset switches: TOPP and TOPN to VCM while RESET is high, each a bootstrapped nfet and a pfet."""
+    tech.check_kit(kit)
+    sizes = sizes or Sizes()
+    circuit = Circuit("top_reset", list(RESET_PORTS))
+    gates = gate_cells()
+    delay = delay_inverter(sizes.delay_length)
+    instances = timing(sizes, gates, delay, "RESET")
+    boot = bootstrap(sizes.reset_n, sizes.reset_boot_side, sizes.reset_length)
+    for top in ("TOPP", "TOPN"):
+        instances.append((f"{top}IN", boot, ["VCM", top, "SIN", "SINB", "BOOST", "BOOSTB"]))
+        circuit.add(Device(f"{top}P", PFET, top, "SINB", "VCM", "VDD", sizes.reset_p, sizes.reset_length))
+    for name, child, nets in instances:
+        circuit.instance(name, child, nets + ["VDD", "VSS"])
+    return circuit

@@ -1,0 +1,227 @@
+Switch bank design note
+=======================
+
+The switch bank sets the bottom plates of the capacitor array, and the top-plate reset switches hold the top
+plates at VCM, as the architecture's "Switching" and "Switch bank" sections say. This note covers the circuit of
+both, drawn as SPICE by ``chutile.blocks.switch_bank``, and its study at schematic level. Neither cell is laid out
+yet. They are not in ``signoff/sar_frontend.toml``, and the settling bench on the extracted cells is not built.
+``signoff/pending`` lists both.
+
+Ports
+-----
+
+.. list-table:: ``switch_bank``
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - BP[6:0], BN[6:0]
+     - Bottom plate of each group of the positive and negative side, BP[6] the 64 units
+   * - DUMP, DUMN
+     - Bottom plates of the dummies
+   * - VINP, VINN
+     - Input, sampled while SAMPLE is high
+   * - VREF_TOP, VREF_BOT, VRT2, VRB2
+     - First-pass and second-pass references
+   * - SAMPLE, PASS2
+     - Controls of the port table
+   * - B[6:0], E[6:0]
+     - First-pass and second-pass bits
+   * - VDD, VSS
+     - Supply
+
+.. list-table:: ``top_reset``
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - TOPP, TOPN
+     - Top plates
+   * - VCM
+     - Reset level
+   * - RESET
+     - High: both top plates on VCM
+   * - VDD, VSS
+     - Supply
+
+Circuit
+-------
+
+Each of the 16 selectors joins its plate to one level at a time. The reference switches are pfets to VREF_TOP and
+VRT2 and nfets to VREF_BOT and VRB2. Each one's gate comes from its own three-input gate: a NAND3 of the bit, the
+raised level and the reference phase for a pfet, a NOR3 for an nfet. The negative side takes the inverted B and E,
+which makes its rule the positive side's, and the negative dummy decodes PASS2 alone.
+
+The input switch is an nfet with a bootstrapped gate beside a pfet. While the input phase is low, a cascode pulls
+the gate to VSS and a MIM capacitor charges to VDD. When the input phase rises, the capacitor's upper plate drives
+the gate to VDD, unboosted, so that the plate comes near the input through the nfet and the pfet. When BOOST rises,
+a chain of four slow inverters later, the capacitor's lower plate goes to the input and lifts the gate to the input
+plus nearly VDD. The gate is thus boosted only once both sides have nearly met, as the review's F2 asks. The two
+pfets on the capacitor's upper plate sit in a well on that plate.
+
+One control drives each switch kind through non-overlapping phases. The input phase rises two slow inverters after
+SAMPLE and falls at once. The reference phase rises at once and falls two slow inverters late. Strong inverters
+carry the reference phase to every selector. Three orders keep plates from moving against each other:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Order
+     - Why
+   * - Into and out of sampling
+     - The 64-unit groups first, the rest eight slow inverters later
+     - The plates that change together then all move the same way, while the rest are driven
+   * - PASS2 rising
+     - The negative dummy first, the groups four slow inverters later
+     - The dummy moves by VF - VF/128 and the groups by VF/128 the other way
+   * - Any reference change
+     - A selector opens its old switch before it closes the new one
+     - No two level pins are joined
+
+Sizes
+-----
+
+The 64-unit group's switches are below. A group's reference switch has a conductance in proportion to its units:
+its width scales down to the kit's 0.42 um, and below that its length grows, so that every group has the same
+time constant. Its gate driver's devices scale with the switch's gate area. Every device is one finger, since the
+kit's models refuse some sizes split in fingers at ``ss`` (a negative ``pclm``, for one at 3.36 um in four fingers).
+A unit test holds this.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch
+     - Width and length
+   * - Reference pfet, VREF_TOP and VRT2
+     - 3.36 um by 0.15 um, down to 0.42 um by 1.2 um for one unit
+   * - Reference nfet, VREF_BOT and VRB2
+     - 0.84 um by 0.15 um, down to 0.42 um by 2.4 um for one unit
+   * - Input nfet, bootstrapped
+     - 1.0 um by 0.15 um, with a 5 um by 5 um MIM capacitor
+   * - Input pfet
+     - 1.0 um by 0.15 um
+   * - Reset nfet, bootstrapped, and reset pfet
+     - 4.0 um by 0.5 um, with a 6 um by 6 um MIM capacitor
+
+The pfet references are four times as wide as the nfets, about as strong as them at ``tt`` at the levels that they
+pass. The transmission gate alone does not reach the target: a run at slow process, 1.62 V and -40 C of a gate of a
+3 um nfet and a 3 um pfet gave 1 Mohm at 0.9 V, so the input and reset switches are bootstrapped.
+
+Study
+-----
+
+``benches/switch_study.py`` builds a deck of both cells with the array as ideal capacitors of the kit's MIM unit
+at the corner, takes the corner from the locked limits file, and runs ngspice with one thread in
+``build/switch_study/``. Ideal sources drive the levels and controls. It has three parts:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - What it runs
+     - Figures
+   * - ``truth``
+     - Every combination of SAMPLE, PASS2, B and E on all 16 selectors, each held 400 ns, every plate checked
+       against the switching section's rule
+     - ``truth_errors``, ``truth_checked``
+   * - ``resistance``
+     - A 1 uA test current out of each 64-unit plate on each reference, then on the input from 0.2 V to 1.6 V, and
+       out of each top plate with RESET high
+     - ``r_ref_kohm``, ``r_in_kohm``, ``r_reset_kohm``, the worst of each
+   * - ``entry``
+     - From code 0 to +FS and from code 16383 to -FS: RESET, the register to 1000000, sampling, RESET falling,
+       the MSB test, two bit tests as a SAR register makes them, and PASS2 rising
+     - ``stress_V``, ``top_excursion_mV``, ``settle_ns``
+
+You run it as ``python3 benches/switch_study.py --corner ss_hot --temp -40 --parts truth,resistance,entry``. The
+jump between the two runs to the last code of the other sign happens under RESET and stands in for a finished
+conversion, so the stress and excursion leave out 20 ns around it. The stress, excursion and settling
+measurements are in ``chutile/checks/switching.py``, with their tests in ``tests/test_switching.py``.
+
+Results
+-------
+
+.. list-table:: Study at schematic level, one run of each command above at each corner
+   :header-rows: 1
+
+   * - Figure
+     - Target
+     - ``tt``
+     - ``ss_hot``
+     - ``ss``, 1.62 V, -40 C
+     - ``ff_cold``
+   * - ``truth_errors`` of 256
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``r_ref_kohm``
+     - at most 7
+     - 1.22
+     - 2.19
+     - 1.37
+     - 1.12
+   * - ``r_in_kohm``
+     - at most 30
+     - 1.03
+     - 2.20
+     - 2.48
+     - 0.61
+   * - ``r_reset_kohm``
+     - at most 18
+     - 0.79
+     - 1.38
+     - 0.74
+     - 0.49
+   * - ``stress_V``
+     - at most 1.98
+     - 2.12
+     - 2.17
+     - 2.05
+     - 2.41
+   * - ``top_excursion_mV``
+     - at most 100
+     - 23.6
+     - 418.6
+     - 315.8
+     - 119.3
+   * - ``settle_ns``
+     - at most 120
+     - 108.4
+     - 177.9
+     - 123.8
+     - 120.1
+
+Every resistance meets its target with room at every corner, slow and cold among them, and every selector follows
+the switching rule. The stress, the top plates' excursion and the settling miss.
+
+``tests/test_switch_resistance.py`` holds the study's figures at ``tt`` for the 64-unit group against a DC
+operating point of the one device with 10 mV across it: 1.226 kohm for the pfet to VREF_TOP against the study's
+1.22 kohm, and 1.184 kohm for the nfet to VREF_BOT against 1.19 kohm. ``settle_ns`` is not yet compared with the
+RC of the worst group.
+
+Open problems
+-------------
+
+The study shows why, and they stay open:
+
+- A plate whose switches are both open follows the top plate, since it has almost no capacitance to ground. When
+  a large group moves while a small plate is between its switches, the small plate is pushed past a rail. At
+  ``tt`` and ``ff_cold`` the worst stress is the negative dummy's input pfet at 41 ns, when the register resets to
+  1000000 under RESET and PASS2 falls: its plate goes below VSS while its gate is at VDD.
+- A plate that stays on its reference follows the top plate too, by the share of the switches' resistances, when
+  others move as fast. With equal time constants the top plate then steps to its final value without overshoot,
+  but only among switches of one kind. The ratio of a pfet's resistance at VREF_TOP to an nfet's at VREF_BOT
+  differs between corners (in earlier runs of this study with the pfets twice as wide as the nfets it was 2.1 at
+  ``tt``, 1.2 at ``ss_hot`` and 3.1 at ``ff_cold``), so no one width ratio holds at every corner. At ``ss_hot``
+  the negative top plate goes 419 mV above VDD at 1156 ns, when the groups other than the 64-unit ones leave
+  sampling.
+- The difference of the top plates still moves by 56 to 70 uV between 60 ns and 180 ns into the MSB test at
+  ``tt`` and ``ss_hot``. Its source is not traced yet.
+
+Ways still to try: a closing edge slow enough that a moving plate's switch stays weaker than the switches that
+hold the others (one try with 1.5 um series devices in the drivers made the excursion at ``tt`` worse, 302 mV,
+before the reset switches were widened), and the order of the moves at the register reset. The measured figures of
+the settling bench on the extracted array will replace these once the cells are drawn.

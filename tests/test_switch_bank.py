@@ -1,0 +1,86 @@
+"""Switch bank circuit."""
+
+import pytest
+
+from chutile import netlist
+from chutile.blocks.switch_bank import (PORTS, RESET_PORTS, WIDTH_MIN, Sizes, driver_scale, reference_size, scaled,
+                                      switch_bank, top_reset)
+
+# Port order of the switch bank's issue text
+EXPECTED_PORTS = ("BP[6] BP[5] BP[4] BP[3] BP[2] BP[1] BP[0] BN[6] BN[5] BN[4] BN[3] BN[2] BN[1] BN[0] DUMP DUMN "
+                  "VINP VINN VREF_TOP VREF_BOT VRT2 VRB2 SAMPLE PASS2 B[6] B[5] B[4] B[3] B[2] B[1] B[0] "
+                  "E[6] E[5] E[4] E[3] E[2] E[1] E[0] VDD VSS").split()
+
+
+def test_ports():
+    print(f"{len(PORTS)} ports of the bank, {len(RESET_PORTS)} of the reset switches")
+    assert PORTS == EXPECTED_PORTS
+    assert switch_bank().ports == EXPECTED_PORTS
+    assert top_reset().ports == ["TOPP", "TOPN", "VCM", "RESET", "VDD", "VSS"]
+
+
+# Scale a width with the group, down to the kit's least width
+@pytest.mark.parametrize("units, expected", [(64, 1680), (32, 840), (16, 420), (1, 420)])
+def test_scaled(units, expected):
+    print(f"{units} units: {scaled(1680, units)} nm")
+    assert scaled(1680, units) == expected
+
+
+def test_reference_switches_per_group():
+    devices = {device.name: device for device in switch_bank().devices}
+    sizes = Sizes()
+    print("each group of each side holds four reference switches and an input pfet")
+    for side in "PN":
+        assert devices[f"{side}6TOP"].width == sizes.reference_p
+        assert devices[f"{side}6BOT"].width == sizes.reference_n
+        assert devices[f"{side}5RT2"].width == sizes.reference_p // 2
+        assert devices[f"{side}0RB2"].width == WIDTH_MIN
+        assert devices[f"{side}6TOP"].drain == f"B{side}[6]" and devices[f"{side}6TOP"].source == "VREF_TOP"
+        assert devices[f"{side}3RB2"].source == "VRB2" and devices[f"{side}3RB2"].kind == "nfet"
+
+
+# Take each plate's input switch from its own side's input
+def test_input_switches():
+    bank = switch_bank()
+    inputs = {instance.name: instance.nets for instance in bank.instances if instance.name.endswith("IN")}
+    print(f"{len(inputs)} bootstrapped input switches")
+    assert len(inputs) == 16
+    assert inputs["P6IN"][:2] == ["VINP", "BP[6]"] and inputs["N0IN"][:2] == ["VINN", "BN[0]"]
+    assert inputs["DPIN"][:2] == ["VINP", "DUMP"] and inputs["DNIN"][:2] == ["VINN", "DUMN"]
+
+
+def test_netlist_has_no_multiplier():
+    text = netlist.write(switch_bank())
+    print(f"{len(text.splitlines())} lines of netlist")
+    assert " m=" not in text
+    assert text.count(".subckt switch_bank_boot_") == 3
+
+
+# Keep each group's conductance in proportion to its units, by width and then by length
+@pytest.mark.parametrize("units, expected", [(64, (3360, 150)), (16, (840, 150)), (8, (420, 150)),
+                                             (4, (420, 300)), (1, (420, 1200))])
+def test_reference_size(units, expected):
+    print(f"{units} units: {reference_size(3360, units)}")
+    assert reference_size(3360, units) == expected
+
+
+def test_reference_conductance_in_proportion():
+    print("width over length times 64 over units is the same for every group")
+    ratios = {units: reference_size(1680, units)[0] / reference_size(1680, units)[1] * 64 / units for units in
+              (64, 32, 16, 8, 4, 2, 1)}
+    assert max(ratios.values()) / min(ratios.values()) == pytest.approx(1.0, abs=0.01)
+
+
+@pytest.mark.parametrize("size, expected", [((420, 150), 1), ((3360, 150), 8), ((420, 2400), 16), ((425, 150), 2)])
+def test_driver_scale(size, expected):
+    print(f"switch {size}: driver of {driver_scale(*size)} least devices")
+    assert driver_scale(*size) == expected
+
+
+# Keep every device one finger, since the kit's models refuse some sizes split in fingers at ss
+def test_one_finger_each():
+    bank, reset = switch_bank(), top_reset()
+    circuits = [bank, reset] + bank.subcircuits() + reset.subcircuits()
+    fingers = {device.fingers for circuit in circuits for device in circuit.devices if hasattr(device, "fingers")}
+    print(f"finger counts in the bank and the reset switches: {sorted(fingers)}")
+    assert fingers == {1}

@@ -11,6 +11,7 @@ You describe each circuit once, as kit devices and nets. The library draws it fr
 | `latch` | StrongARM latch (clocked tail, 4 um input pair, cross-coupled pairs, reset pfets on every internal node) and an RS latch of NAND gates, inside a p tap and an n tap guard ring. The right half is the left half mirrored, wiring included | DRC, LVS and extraction in `signoff run` |
 | `comparator` | Three preamplifier stages with output offset storage on MIM coupling capacitors, a 0.6 pF MIM load on each first-stage output, the latch, and the bias mirror from IBIAS. Each stage in its own guard rings | DRC, LVS and extraction in `signoff run`; rows `decision`, `recovery`, `noise`, `offset` and `offset_worst` met at every corner; the planted fault `oos_caps_tenth` fails `noise` |
 | `cdac` | Both sides' capacitor arrays in one array of 3 um MIM units: groups of 64 to 1 units and a dummy a side, every group's centroid at the centre, a ring of dummies on VSS | DRC, LVS and extraction in `signoff run`; DNL from its extracted weights in the design bench `cdac_dnl` |
+| `switch_bank`, `top_reset` | A selector for each group and dummy, with bootstrapped input switches, and the top-plate reset switches | Circuit only, studied at schematic level by `benches/switch_study.py`; not drawn, so not in `signoff run`. Stress, top-plate excursion and settling miss |
 | `sar_frontend` | Capacitor arrays, switches and comparator, laid out whole | Not drawn yet; every open row is in `signoff/pending` |
 
 The latch's ports are below. OUTP goes high when INP is above INN at the rising edge of STROBE.
@@ -36,7 +37,7 @@ The comparator's ports are below. OUTP goes high when INP is above INN at the ri
 
 The array's ports are TOPP and TOPN (the top plates), BP[6:0] and BN[6:0] (each group's bottom plates), DUMP and DUMN (the dummies' bottom plates) and VSS.
 
-The design notes `doc/latch.rst`, `doc/comparator.rst` and `doc/cdac.rst` give the sizes, hand calculations and bench figures. The review table is `doc/design_review.rst`.
+The design notes `doc/latch.rst`, `doc/comparator.rst`, `doc/cdac.rst` and `doc/switch_bank.rst` give the sizes, hand calculations and bench figures. The review table is `doc/design_review.rst`.
 
 ## Set-up
 
@@ -69,6 +70,7 @@ The specification is locked. `signoff/*.limits.toml` are equal copies of the loc
 | `signoff sim signoff/sar_frontend.toml offset --corner tt --samples 40` | Comparator residual offset by binary search over 40 mismatch samples |
 | `make offset-benches` | The offset bench at every corner |
 | `signoff sim signoff/sar_frontend.toml cdac_dnl --corner tt` | DNL and INL of the extracted array in the behavioural two-step loop, with its group weights |
+| `python3 benches/switch_study.py --corner ss_hot --temp -40` | Switch bank study at schematic level: truth table, on-resistances, stress, top plates and settling |
 | `make benchmark` | Build time of each cell, one fresh interpreter a cell. `BENCHMARK_SOURCE=DIR` times another checkout the same way |
 
 ## Layout
@@ -87,6 +89,8 @@ The specification is locked. `signoff/*.limits.toml` are equal copies of the loc
 | `chutile/blocks/comparator.py` | The comparator and its bias block |
 | `chutile/tiler.py` | Common-centroid assignment of the array's units, with the ring of dummies |
 | `chutile/blocks/cdac.py` | The capacitor array |
+| `chutile/blocks/switch_bank.py` | The switch bank's and the reset switches' circuits |
+| `chutile/checks/switching.py` | Switch stress, top-plate excursion, settling time and the switching rule, for the switch study |
 | `chutile/model/` | Group weights read from an extracted netlist, the behavioural two-step loop with its DNL and INL, the comparator's noise budget from `.noise`, and the S-curve's probit fit |
 | `benches/` | ngspice decks and scripts of the benches |
 | `signoff/` | Sign-off configuration, locked limits and the pending list |
