@@ -221,7 +221,11 @@ The study shows why, and they stay open:
 - The difference of the top plates still moves by 56 to 70 uV between 60 ns and 180 ns into the MSB test at
   ``tt`` and ``ss_hot``. Its source is not traced yet.
 
-Ways still to try: a closing edge slow enough that a moving plate's switch stays weaker than the switches that
-hold the others (one try with 1.5 um series devices in the drivers made the excursion at ``tt`` worse, 302 mV,
-before the reset switches were widened), and the order of the moves at the register reset. The measured figures of
-the settling bench on the extracted array will replace these once the cells are drawn.
+Two tries of a closing edge slow enough that a moving plate's switch stays weaker than the switches that hold the
+others did not close the rows. Series devices of 1.5 um in the drivers, before the reset switches were widened,
+gave 302 mV at ``tt``. Series devices of 1.0 um in the present circuit gave 0 mV at ``ff_cold`` but 355 mV at
+``tt`` and 600 mV at ``ss_hot``, at the MSB decision of the run to -FS, where B[6] clears while B[5] is set and
+both plates float at once (``python3 benches/switch_study.py --corner CORNER --parts entry`` on a copy with that
+change, which is not kept). Still to try: at a decision, set the new bit before clearing the old one, as the exit
+from sampling orders its groups, and order the moves of the register reset. The settling bench on the extracted
+array will replace these figures once the cells are drawn.
