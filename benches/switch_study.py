@@ -242,11 +242,6 @@ def switches(devices, instance, ports):
     return chosen
 
 
-def inputs_sign(sign):
-    """Sign of the new input of a run that starts from full scale of sign."""
-    return -sign
-
-
 def entry(folder, settings, text, unit, bank_devices, reset_devices):
     """Entries into sampling from a full-scale code of the other sign, each with the bit steps after it.
 
@@ -275,7 +270,8 @@ def entry(folder, settings, text, unit, bank_devices, reset_devices):
         # where a finished conversion leaves them
         if index:
             events["RESET"] += [(start - 5e-9, 1), (start + 10e-9, 0)]
-        events["RESET"] += [(start, 0)] if not index else []
+        else:
+            events["RESET"].append((start, 0))
         events["RESET"] += [(start + 20e-9, 1), (start + 1.1e-6, 0)]
 
         # Reset the register under RESET, then sample
@@ -285,8 +281,9 @@ def entry(folder, settings, text, unit, bank_devices, reset_devices):
             bits[bit] += [(start, ones), (start + 40e-9, 1 if bit == 6 else 0)]
             extras[bit] += [(start, ones), (start + 40e-9, 0)]
 
-        # Test B[5] and B[4] as a SAR register would: at +FS every tested bit stays, at -FS each is cleared
-        keep = 1 if inputs_sign(sign) > 0 else 0
+        # Test B[5] and B[4] as a SAR register would: at +FS, the new input of a run from -FS, every tested bit
+        # stays, at -FS each is cleared
+        keep = 1 if sign < 0 else 0
         bits[6] += [(start + 1.12e-6 + half_clock, keep)]
         bits[5] += [(start + 1.12e-6 + half_clock, 1), (start + 1.12e-6 + 2 * half_clock, keep)]
         bits[4] += [(start + 1.12e-6 + 2 * half_clock, 1)]
@@ -308,13 +305,12 @@ def entry(folder, settings, text, unit, bank_devices, reset_devices):
 
     # Full scale of the other sign first, then the new input from 0.2 V to 1.6 V on each side
     span = top - bottom
-    first = [(0, common - span / 2 * inputs[0][1])]
+    first = common - span / 2 * inputs[0][1]
     positive = " ".join(f"{time:.9g} {common - span / 2 * sign:.6g} {time + 1e-9:.9g} {common + span / 2 * sign:.6g}"
                         for time, sign in inputs)
     negative = " ".join(f"{time:.9g} {common + span / 2 * sign:.6g} {time + 1e-9:.9g} {common - span / 2 * sign:.6g}"
                         for time, sign in inputs)
-    lines += [f"VINP VINP 0 PWL(0 {first[0][1]:.6g} {positive})",
-              f"VINN VINN 0 PWL(0 {2 * common - first[0][1]:.6g} {negative})"]
+    lines += [f"VINP VINP 0 PWL(0 {first:.6g} {positive})", f"VINN VINN 0 PWL(0 {2 * common - first:.6g} {negative})"]
 
     # Save the nets of every switch and the top plates
     devices = (switches(bank_devices, "xdut", {port.lower() for port in switch_bank().ports})

@@ -265,7 +265,7 @@ only, and nothing was simulated to confirm them.
        well. If transmission gates cannot settle there, boost their gates within the
        device voltage limits.
      - Study of the switches at slow process, low supply and cold
-     - Partly studied. The switch bank's circuit, with bootstrapped input and reset switches, was run at schematic level at slow process, 1.62 V and -40 C (``python3 benches/switch_study.py --corner ss_hot --temp -40 --parts truth,resistance,entry``): reference switch 1.37 kohm, input switch 2.48 kohm at worst over 0.2 V to 1.6 V, reset switch 0.74 kohm, every selector right in 256 checks. A transmission gate of a 3 um nfet and a 3 um pfet alone gave 1 Mohm at 0.9 V there. The switches are not drawn, and their stress, top-plate excursion and settling miss (F1, F2, F5). The latch was run at slow process, 1.62 V and -40 C: it decides 1 mV right in 1.72 ns against 0.89 ns at ``ss_hot``, with a regeneration time constant of 299 ps against 89 ps (``signoff sim signoff/sar_frontend.toml latch_decision --corner ss_hot --at temp=-40``), so slow and cold is the latch's slowest point too. Pending row ``unbuilt:sar_frontend:study/crossings``
+     - Partly studied. The switch bank's circuit, with bootstrapped input and reset switches, was run at schematic level at slow process, 1.62 V and -40 C (``python3 benches/switch_study.py --corner ss_hot --temp -40 --parts truth,resistance,entry``): reference switch 1.37 kohm, input switch 2.74 kohm at worst over 0.2 V to 1.6 V, reset switch 0.74 kohm, every selector right in 256 checks. A transmission gate of a 3 um nfet and a 3 um pfet alone gave 1 Mohm at 0.9 V there. The switches are not drawn, and their stress, top-plate excursion and settling miss (F1, F2, F5). The latch was run at slow process, 1.62 V and -40 C: it decides 1 mV right in 1.72 ns against 0.89 ns at ``ss_hot``, with a regeneration time constant of 299 ps against 89 ps (``signoff sim signoff/sar_frontend.toml latch_decision --corner ss_hot --at temp=-40``), so slow and cold is the latch's slowest point too. Pending row ``unbuilt:sar_frontend:study/crossings``
    * - R4
      - medium
      - The Liberty view of the ROM gives no minimum CLK low time. A short precharge
@@ -305,7 +305,7 @@ covers, with the figures of its study at schematic level, one run of
        enter and leave sampling before the rest, the negative dummy changes pass before
        the groups, and the reset switches are 4 um wide.
      - Study's ``top_excursion_mV``; later the settling bench and spec row ``top_range``
-     - Open: 23.6, 418.6, 315.8 and 119.3 mV at ``tt``, ``ss_hot``, slow and cold, and
+     - Open: 24.3, 418.7, 315.8 and 119.3 mV at ``tt``, ``ss_hot``, slow and cold, and
        ``ff_cold``, against 100 mV. Pfet and nfet references differ in strength by a
        ratio that changes between corners, so the faster kind drags the plates that the
        other kind holds.
@@ -318,9 +318,8 @@ covers, with the figures of its study at schematic level, one run of
        any switch.
      - Study's ``stress_V``, measured by ``chutile/checks/switching.py`` with its tests
      - Open: 2.12, 2.17, 2.05 and 2.41 V against 1.98 V. The worst are the negative
-       dummy's input pfet at the register reset (``tt``, ``ff_cold``), a VRB2 nfet of
-       group 5 (``ss_hot``) and the bootstrapped nfet of group 5 (slow and cold), each
-       gate to drain. The dummy's plate goes below VSS while its pfet's gate is at VDD.
+       dummy's input pfet at the register reset (``tt``, ``ff_cold``) and a VRB2 nfet
+       of group 5 (``ss_hot``, slow and cold), each gate to drain. The dummy's plate goes below VSS while its pfet's gate is at VDD.
    * - F5
      - low
      - 8 kohm on the 64-unit group gives 125 to 133 ns to a quarter of a 14-bit LSB,
@@ -328,8 +327,8 @@ covers, with the figures of its study at schematic level, one run of
      - Reference switch of the 64-unit group at most 7 kohm at ``ss_hot`` and at slow,
        1.62 V and -40 C.
      - Study's ``r_ref_kohm`` and ``settle_ns``
-     - Resistance met: 1.22, 2.19, 1.37 and 1.12 kohm. Settling open: 108.4, 177.9,
-       123.8 and 120.1 ns against 120 ns, with a tail of 56 to 70 uV between 60 ns and
+     - Resistance met: 1.22, 2.19, 1.37 and 1.12 kohm. Settling open: 108.4, 157.0,
+       124.8 and 120.1 ns against 120 ns, with a tail of 56 to 70 uV between 60 ns and
        180 ns into the MSB test whose source is not traced yet.
 
 Latch

@@ -167,7 +167,7 @@ Results
      - at most 30
      - 1.03
      - 2.20
-     - 2.48
+     - 2.74
      - 0.61
    * - ``r_reset_kohm``
      - at most 18
@@ -183,19 +183,23 @@ Results
      - 2.41
    * - ``top_excursion_mV``
      - at most 100
-     - 23.6
-     - 418.6
+     - 24.3
+     - 418.7
      - 315.8
      - 119.3
    * - ``settle_ns``
      - at most 120
      - 108.4
-     - 177.9
-     - 123.8
+     - 157.0
+     - 124.8
      - 120.1
 
 Every resistance meets its target with room at every corner, slow and cold among them, and every selector follows
 the switching rule. The stress, the top plates' excursion and the settling miss.
+
+The tail figures are sensitive to the simulator's steps. A run of an earlier netlist of the same devices, which
+differed only in the names and order of its subcircuits, gave 23.6 mV of excursion at ``tt``, 177.9 ns of settling
+at ``ss_hot`` and 2.48 kohm for the input switch at slow and cold, against 24.3 mV, 157.0 ns and 2.74 kohm above.
 
 ``tests/test_switch_resistance.py`` holds the study's figures at ``tt`` for the 64-unit group against a DC
 operating point of the one device with 10 mV across it: 1.226 kohm for the pfet to VREF_TOP against the study's

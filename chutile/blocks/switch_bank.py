@@ -82,8 +82,8 @@ def driver_scale(width, length):
 
 @cache
 def gate_cells():
-    """Static CMOS gates from the kit's least devices: inverter, NAND2, NAND3, NOR2 and NOR3, made once so that every
-    cell that uses them shares one subcircuit of each."""
+    """Static CMOS gates from the kit's least devices: inverters, NAND2 and NOR2, made once so that every cell that
+    uses them shares one subcircuit of each."""
     cells = {}
     inverter = Circuit("switch_bank_inv", ["A", "Y", "VDD", "VSS"])
     inverter.add(Device("MN", NFET, "Y", "A", "VSS", "VSS", WIDTH_MIN, LENGTH))
@@ -98,48 +98,46 @@ def gate_cells():
         strong.add(Device("MP", PFET, "Y", "A", "VDD", "VDD", 2 * scale * WIDTH_MIN, LENGTH))
         cells[f"inv_x{scale}"] = strong
 
-    # Series nfets from the output down, parallel pfets
-    for count in (2, 3):
-        inputs = ["A", "B", "C"][:count]
-        nand = Circuit(f"switch_bank_nand{count}", inputs + ["Y", "VDD", "VSS"])
-        nodes = ["Y"] + [f"S{index}" for index in range(1, count)] + ["VSS"]
-        for index, net in enumerate(inputs):
-            nand.add(Device(f"MN{index}", NFET, nodes[index], net, nodes[index + 1], "VSS", WIDTH_MIN, LENGTH))
-            nand.add(Device(f"MP{index}", PFET, "Y", net, "VDD", "VDD", WIDTH_MIN, LENGTH))
-        cells[f"nand{count}"] = nand
-
-    # Series pfets from the supply down, parallel nfets
-    for count in (2, 3):
-        inputs = ["A", "B", "C"][:count]
-        nor = Circuit(f"switch_bank_nor{count}", inputs + ["Y", "VDD", "VSS"])
-        nodes = ["VDD"] + [f"S{index}" for index in range(1, count)] + ["Y"]
-        for index, net in enumerate(inputs):
-            nor.add(Device(f"MP{index}", PFET, nodes[index + 1], net, nodes[index], "VDD", WIDTH_MIN, LENGTH))
-            nor.add(Device(f"MN{index}", NFET, "Y", net, "VSS", "VSS", WIDTH_MIN, LENGTH))
-        cells[f"nor{count}"] = nor
+    cells["nand2"] = logic("nand", 2)
+    cells["nor2"] = logic("nor", 2)
     return cells
 
 
 @cache
+def logic(kind, count, scale=1, pfet=WIDTH_MIN):
+    """NAND or NOR gate of count inputs, its nfets scale times the least and its pfets scale times pfet wide.
+
+    The series devices run from the supply to the output in the order of the inputs, so the last input sits
+    nearest the output.
+    """
+    if kind not in ("nand", "nor"):
+        raise ValueError(f"logic: '{kind}' is neither nand nor nor")
+    inputs = ["A", "B", "C", "D"][:count]
+    suffix = f"_x{scale}" if scale > 1 or pfet != WIDTH_MIN else ""
+    circuit = Circuit(f"switch_bank_{kind}{count}{suffix}", inputs + ["Y", "VDD", "VSS"])
+    nodes = ["VSS" if kind == "nand" else "VDD"] + [f"S{index}" for index in range(1, count)] + ["Y"]
+    series, parallel = (NFET, PFET) if kind == "nand" else (PFET, NFET)
+    width = {NFET: scale * WIDTH_MIN, PFET: scale * pfet}
+    for index, net in enumerate(inputs):
+        rail = "VSS" if series == NFET else "VDD"
+        circuit.add(Device(f"M{'N' if series == NFET else 'P'}{index}", series, nodes[index + 1], net, nodes[index],
+                           rail, width[series], LENGTH))
+        other = "VDD" if parallel == PFET else "VSS"
+        circuit.add(Device(f"M{'P' if parallel == PFET else 'N'}{index}", parallel, "Y", net, other, other,
+                           width[parallel], LENGTH))
+    return circuit
+
+
 def driver(kind, scale):
     """Three-input gate that drives a reference switch: NAND3 for a pfet, NOR3 for an nfet, its devices scale times
-    the least, so that every switch's gate ramps alike whatever its size. The third input, nearest the output,
-    takes the phase, which arrives last.
+    the least (a NOR3's series pfets NOR_PFET wide each), so that every switch's gate ramps alike whatever its
+    size. The third input, nearest the output, takes the phase, which arrives last.
     """
-    circuit = Circuit(f"switch_bank_{kind}_x{scale}", ["A", "B", "C", "Y", "VDD", "VSS"])
-    nodes = ["VSS" if kind == "nand3" else "VDD", "S1", "S2", "Y"]
-    for index, net in enumerate(["A", "B", "C"]):
-        if kind == "nand3":
-            circuit.add(Device(f"MN{index}", NFET, nodes[index + 1], net, nodes[index], "VSS", scale * WIDTH_MIN,
-                               LENGTH))
-            circuit.add(Device(f"MP{index}", PFET, "Y", net, "VDD", "VDD", scale * WIDTH_MIN, LENGTH))
-        elif kind == "nor3":
-            circuit.add(Device(f"MP{index}", PFET, nodes[index + 1], net, nodes[index], "VDD", scale * NOR_PFET,
-                               LENGTH))
-            circuit.add(Device(f"MN{index}", NFET, "Y", net, "VSS", "VSS", scale * WIDTH_MIN, LENGTH))
-        else:
-            raise ValueError(f"driver: '{kind}' is neither nand3 nor nor3")
-    return circuit
+    if kind == "nand3":
+        return logic("nand", 3, scale)
+    if kind == "nor3":
+        return logic("nor", 3, scale, NOR_PFET)
+    raise ValueError(f"driver: '{kind}' is neither nand3 nor nor3")
 
 
 @cache
@@ -212,12 +210,12 @@ def timing(sizes, gates, delay, control, prefix=""):
 
     # Input phase, reference phase and boost
     net = {name: prefix + name for name in ("SIN", "SINB", "SREF", "SREFB", "SREFR", "BOOST", "BOOSTB")}
-    instances += [(f"{prefix}TSING", gates["nand2"], [control, late, net["SINB"]]),
+    instances += [(f"{prefix}TSING", gates["nand2"], [late, control, net["SINB"]]),
                   (f"{prefix}TSINI", gates["inv"], [net["SINB"], net["SIN"]]),
                   (f"{prefix}TSREFG", gates["nor2"], [control, late, net["SREFR"]]),
                   (f"{prefix}TSREFI", gates["inv_x8"], [net["SREFR"], net["SREF"]]),
                   (f"{prefix}TSREFB", gates["inv_x4"], [net["SREF"], net["SREFB"]]),
-                  (f"{prefix}TBOOSTG", gates["nand2"], [control, previous, net["BOOSTB"]]),
+                  (f"{prefix}TBOOSTG", gates["nand2"], [previous, control, net["BOOSTB"]]),
                   (f"{prefix}TBOOSTI", gates["inv"], [net["BOOSTB"], net["BOOST"]])]
     return instances
 
@@ -237,8 +235,9 @@ def delayed(gates, delay, control, stages, name, edge):
         return instances
     if edge not in ("rise", "fall"):
         raise ValueError(f"{name}: edge '{edge}' is neither rise, fall nor both")
+    inputs = [previous, control] if edge == "rise" else [control, previous]
     gate = gates["nand2"] if edge == "rise" else gates["nor2"]
-    instances += [(f"{name}G", gate, [control, previous, f"{name}B"]), (f"{name}I", gates["inv"], [f"{name}B", name])]
+    instances += [(f"{name}G", gate, inputs + [f"{name}B"]), (f"{name}I", gates["inv"], [f"{name}B", name])]
     return instances
 
 
@@ -280,7 +279,7 @@ def switch_bank(sizes=None, kit=tech.KIT):
             reference_n = reference_size(sizes.reference_n, units)
             nand3, nor3 = driver("nand3", driver_scale(*reference_p)), driver("nor3", driver_scale(*reference_n))
             instances += [
-                (f"{prefix}RAISEB", gates["nand2"], ["P2L", raise_net, f"{prefix}RB"]),
+                (f"{prefix}RAISEB", gates["nand2"], [raise_net, "P2L", f"{prefix}RB"]),
                 (f"{prefix}RAISE", gates["inv"], [f"{prefix}RB", f"{prefix}R"]),
                 (f"{prefix}TOPG", nand3, [bit_net, f"{prefix}RB", phase + "SREFB", f"{prefix}TOPB"]),
                 (f"{prefix}RT2G", nand3, [bit_net, f"{prefix}R", phase + "SREFB", f"{prefix}RT2B"]),

@@ -1,4 +1,4 @@
-"""Switch stress and top-plate excursion."""
+"""Switch bank measurements."""
 
 from dataclasses import dataclass
 

@@ -128,18 +128,14 @@ class Cost:
     def __init__(self, run, axis=None):
         self.ends = [(bar[0].x0, bar[0].x1) for bar in run]
         self.axis = axis
-        self.known = {}
 
     def __call__(self, x):
-        if x in self.known:
-            return self.known[x]
         total = abs(self.axis - x) if self.axis is not None else 0
         for x0, x1 in self.ends:
             if x0 > x - LANDING:
                 total += x0 - (x - LANDING)
             if x + LANDING > x1:
                 total += x + LANDING - x1
-        self.known[x] = total
         return total
 
     def flat(self, xs):
