@@ -77,13 +77,20 @@ def unit_capacitance(settings):
     return read_mim_model(kit_header(settings["process"], settings["cap"])).capacitance(UNIT_SIDE, UNIT_SIDE)
 
 
-def dut_netlist():
-    """Netlist of the switch bank and the reset switches, under one wrapper so that shared gates appear once."""
+def dut_netlist(reset_netlist=None):
+    """Netlist of the switch bank and the reset switches, under one wrapper so that shared gates appear once.
+
+    With reset_netlist, the reset switches are that netlist's subcircuit top_reset, such as the extracted one.
+    """
     bank, reset = switch_bank(), top_reset()
     wrapper = Circuit("switch_study", [])
     wrapper.instance("BANK", bank, bank.ports)
     wrapper.instance("RESET", reset, reset.ports)
     text = netlist.write(wrapper)
+    if reset_netlist is not None:
+        # Swap the schematic's reset switches for the given subcircuit
+        start, end = text.index(".subckt top_reset "), text.index(".ends top_reset")
+        text = text[:start] + text[end + len(".ends top_reset"):] + "\n" + reset_netlist.read_text()
     return text, flatten(text, "switch_bank"), flatten(text, "top_reset")
 
 
@@ -364,11 +371,12 @@ def main():
     parser.add_argument("--temp", type=float, help="temperature in C instead of the corner's")
     parser.add_argument("--folder", type=Path, default=ROOT / "build" / "switch_study")
     parser.add_argument("--parts", default="truth,resistance,entry", help="parts to run, comma separated")
+    parser.add_argument("--reset-netlist", type=Path, help="netlist of top_reset to use, such as the extracted one")
     options = parser.parse_args()
     settings = corner(options.corner, options.temp)
     folder = options.folder / f"{options.corner}_{settings['temp']:g}C"
     print(f"switch study at {options.corner}, {settings['vdd']} V, {settings['temp']:g} C", flush=True)
-    text, bank_devices, reset_devices = dut_netlist()
+    text, bank_devices, reset_devices = dut_netlist(options.reset_netlist)
     unit = unit_capacitance(settings)
     parts = options.parts.split(",")
     figures = {}

@@ -7,9 +7,10 @@ from chutile import netlist
 from chutile.blocks.cdac import cdac
 from chutile.blocks.comparator import comparator
 from chutile.blocks.latch import latch
+from chutile.blocks.switch_bank import reset_cell
 
 # Cells that the project builds, by name
-CELLS = {"latch": latch, "comparator": comparator, "cdac": cdac}
+CELLS = {"latch": latch, "comparator": comparator, "cdac": cdac, "top_reset": reset_cell}
 
 
 def build(names, folder):

@@ -265,7 +265,7 @@ only, and nothing was simulated to confirm them.
        well. If transmission gates cannot settle there, boost their gates within the
        device voltage limits.
      - Study of the switches at slow process, low supply and cold
-     - Partly studied. The switch bank's circuit, with bootstrapped input and reset switches, was run at schematic level at slow process, 1.62 V and -40 C (``python3 benches/switch_study.py --corner ss_hot --temp -40 --parts truth,resistance,entry``): reference switch 1.37 kohm, input switch 2.74 kohm at worst over 0.2 V to 1.6 V, reset switch 0.74 kohm, every selector right in 256 checks. A transmission gate of a 3 um nfet and a 3 um pfet alone gave 1 Mohm at 0.9 V there. The switches are not drawn, and their stress, top-plate excursion and settling miss (F1, F2, F5). The latch was run at slow process, 1.62 V and -40 C: it decides 1 mV right in 1.72 ns against 0.89 ns at ``ss_hot``, with a regeneration time constant of 299 ps against 89 ps (``signoff sim signoff/sar_frontend.toml latch_decision --corner ss_hot --at temp=-40``), so slow and cold is the latch's slowest point too. Pending row ``unbuilt:sar_frontend:study/crossings``
+     - Partly studied. The switch bank's circuit, with bootstrapped input and reset switches, was run at schematic level at slow process, 1.62 V and -40 C (``python3 benches/switch_study.py --corner ss_hot --temp -40 --parts truth,resistance,entry``): reference switch 1.37 kohm, input switch 2.74 kohm at worst over 0.2 V to 1.6 V, reset switch 0.74 kohm, every selector right in 256 checks. A transmission gate of a 3 um nfet and a 3 um pfet alone gave 1 Mohm at 0.9 V there. The switch bank is not drawn (the reset switches are, as ``top_reset``), and the stress, top-plate excursion and settling miss (F1, F2, F5). The latch was run at slow process, 1.62 V and -40 C: it decides 1 mV right in 1.72 ns against 0.89 ns at ``ss_hot``, with a regeneration time constant of 299 ps against 89 ps (``signoff sim signoff/sar_frontend.toml latch_decision --corner ss_hot --at temp=-40``), so slow and cold is the latch's slowest point too. Pending row ``unbuilt:sar_frontend:study/crossings``
    * - R4
      - medium
      - The Liberty view of the ROM gives no minimum CLK low time. A short precharge
@@ -283,7 +283,8 @@ Front-end review
 The review of the front end's plan found the cases F1 to F6. The rows below are those that the switch bank
 covers, with the figures of its study at schematic level, one run of
 ``python3 benches/switch_study.py --corner CORNER --parts truth,resistance,entry`` at each corner (and at
-``ss_hot`` with ``--temp -40``). The switches are not drawn, so no row is closed.
+``ss_hot`` with ``--temp -40``). The reset switches are drawn as cell ``top_reset``, clean in DRC, LVS and
+extraction in ``signoff run``, but the switch bank is not drawn, so no row is closed.
 
 .. list-table::
    :header-rows: 1

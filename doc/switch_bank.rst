@@ -3,8 +3,8 @@ Switch bank design note
 
 The switch bank sets the bottom plates of the capacitor array, and the top-plate reset switches hold the top
 plates at VCM, as the architecture's "Switching" and "Switch bank" sections say. This note covers the circuit of
-both, drawn as SPICE by ``chutile.blocks.switch_bank``, and its study at schematic level. Neither cell is laid out
-yet. They are not in ``signoff/sar_frontend.toml``, and the settling bench on the extracted cells is not built.
+both, drawn as SPICE by ``chutile.blocks.switch_bank``, its study at schematic level, and the layout of
+``top_reset``. The switch bank is not laid out yet, and the settling bench on the extracted cells is not built.
 ``signoff/pending`` lists both.
 
 Ports
@@ -205,6 +205,81 @@ at ``ss_hot`` and 2.48 kohm for the input switch at slow and cold, against 24.3 
 operating point of the one device with 10 mV across it: 1.226 kohm for the pfet to VREF_TOP against the study's
 1.22 kohm, and 1.184 kohm for the nfet to VREF_BOT against 1.19 kohm. ``settle_ns`` is not yet compared with the
 RC of the worst group.
+
+Layout
+------
+
+``top_reset`` is drawn by ``chutile.blocks.compact``, which draws any flattened netlist as a compact block. It
+chains each gate's or switch's devices of one size on shared diffusion, leaving a series node between two fingers
+uncontacted, and gives each gate a column: its nfet rows in the n band and its pfet rows straight above in the p
+band, so that a gate's input and output run up one spine. The columns fill tiers of the block's width. Each tier's
+n band lies in a p tap ring on VSS and its p band in an n tap ring on VDD. The two pfets of each bootstrap that sit
+on the capacitor's upper plate get a well and an n tap ring of their own on that plate, above their column, and the
+capacitors lie at the top. Each port has a met2 pad track across the block below the lowest ring, and the router
+joins everything.
+
+.. list-table:: ``top_reset`` as drawn, from ``signoff run signoff/sar_frontend.toml``
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Drawn box
+     - 31.4 um by 81.6 um, the columns in tiers of 30 um
+   * - DRC, LVS, extraction
+     - clean in KLayout's deck and Magic's rules, 56 devices and 6 ports match
+   * - Wiring capacitance on TOPP and TOPN, extracted
+     - 12.6 fF and 19.0 fF, 4.1 fF of it between the two
+   * - RESET to TOPP and to TOPN, extracted
+     - 0.14 fF and 3.27 fF
+
+You can run the study with the extracted reset switches in place of the schematic's, as
+``python3 benches/switch_study.py --corner tt --parts resistance,entry --reset-netlist NETLIST``, where NETLIST is
+``build/signoff/sar_frontend/netlists/top_reset.spice`` from a whole run (the study reads it from a copy, since each
+run empties that folder). One run at ``tt`` gave:
+
+.. list-table:: Study at ``tt`` with the schematic's and the extracted reset switches
+   :header-rows: 1
+
+   * - Figure
+     - Schematic
+     - Extracted
+   * - ``r_reset_kohm``
+     - 0.79
+     - 1.00
+   * - ``stress_V``
+     - 2.12
+     - 2.28
+   * - ``top_excursion_mV``
+     - 24.3
+     - 0
+   * - ``settle_ns``
+     - 108.4
+     - 105.3
+
+The reset switch is 26 % weaker after extraction. Its DC resistance does not see the wiring's capacitance
+directly, so the likely cause is the boost: the drawn wiring puts 17.6 fF on the capacitor's upper plate and
+18.9 fF on its lower plate, against about 72 fF of the 6 um MIM, and the boost that reaches the gate shrinks by that
+share. The target of 18 kohm still holds with room. The stress of 2.28 V is on a pfet of the boost delay chain
+(gate TD0, drain TD1) at 2975.7 ns. The study takes every device of a flat netlist as a switch, so with the
+extracted cell it also judges the gates, which the schematic run leaves out. That a slow inverter's output goes
+0.48 V past a rail after extraction is a finding of its own, not traced yet.
+
+The block is not a mirror image of itself, and the two top plates see unequal couplings. When RESET falls by
+1.8 V, 3.1 fF more from RESET onto TOPN than onto TOPP moves the top plates apart by about 2.1 mV on the 2.7 pF of
+each top plate (a hand estimate, 3.1 fF times 1.8 V over 2.7 pF), and BOOST adds 1.7 fF onto TOPN alone. That is an
+offset of about 12 to 18 LSB at 14 bits, the same at every code. The cell is also large for a place beside the
+comparator's input pair. Both stay open: the reset switches want a mirrored drawing with the phase generator on the
+axis.
+
+The router that joins the comparator's bands does not join the switch bank's selectors. Each selector was drawn
+as its own compact block 37 um wide and routed with 200 net orders, by a script outside the repository, run once
+with the block code of this note before its last change, which keeps a well's ring inside the block's left edge.
+Four of the 16 routed (the positive selectors of the 64, 4, 2 and 1 unit groups, 11 s to 17 s each). The other
+ten selectors found no room for a spine over one net's bars in any order, and the two dummy selectors were refused,
+since their drivers tie a gate to the row's own supply column. A selector carries about 45 devices and 25 nets
+in a column of gates, and each gate wants five or six spines within its own 1.6 um. The switch bank needs
+gates whose nfet and pfet share each poly finger, as standard cells do, with a router that runs inputs and outputs
+over the rows, before it can be drawn in the column's 37.5 um.
 
 Open problems
 -------------

@@ -1,10 +1,17 @@
 """Switch bank circuit."""
 
+import importlib.util
+from pathlib import Path
+
 import pytest
 
 from chutile import netlist
-from chutile.blocks.switch_bank import (PORTS, RESET_PORTS, WIDTH_MIN, Sizes, driver_scale, reference_size, scaled,
-                                      switch_bank, top_reset)
+from chutile.blocks.compact import flatten
+from chutile.blocks.switch_bank import (PORTS, RESET_PORTS, RESET_WIDTH, WIDTH_MIN, Sizes, driver_scale,
+                                      reference_size, reset_cell, scaled, switch_bank, top_reset)
+
+from rule_checks import routed_nets
+from test_preamp import traceable
 
 # Port order of the switch bank's issue text
 EXPECTED_PORTS = ("BP[6] BP[5] BP[4] BP[3] BP[2] BP[1] BP[0] BN[6] BN[5] BN[4] BN[3] BN[2] BN[1] BN[0] DUMP DUMN "
@@ -84,3 +91,67 @@ def test_one_finger_each():
     fingers = {device.fingers for circuit in circuits for device in circuit.devices if hasattr(device, "fingers")}
     print(f"finger counts in the bank and the reset switches: {sorted(fingers)}")
     assert fingers == {1}
+
+
+# Build the reset switches' cell once
+@pytest.fixture(scope="module")
+def built_reset():
+    print("building top_reset")
+    return reset_cell()
+
+
+# Draw every device of the circuit and label every port on its net
+def test_reset_cell(built_reset):
+    circuit, cell = built_reset
+    devices, capacitors = flatten(circuit)
+    box = cell.bbox()
+    labels = {port for port, _, _ in cell.labels}
+    print(f"top_reset {box.width / 1000:.2f} um by {box.height / 1000:.2f} um, {len(devices)} devices")
+    assert len(devices) == 54 and len(capacitors) == 2
+    assert labels == set(RESET_PORTS)
+    assert box.width <= RESET_WIDTH + 2000
+
+
+# Route the reset switches without shorts or opens
+def test_reset_cell_routed(built_reset):
+    _, cell = built_reset
+    bars = [(terminal.port, terminal.box) for placement in cell.placements for terminal in placement.terminals()]
+    bars += [(terminal.port, terminal.box) for terminal in cell.terminals]
+    rings = [[terminal.box for terminal in placement.terminals()] for placement in cell.placements
+             if "ring" in placement.name]
+    _, shorts, opens = routed_nets(traceable(cell), bars, rings)
+    print(f"{len(bars)} bars, {len(shorts)} shorts, {len(opens)} opens")
+    assert shorts == [] and opens == []
+
+
+def load_study():
+    """The switch study script as a module."""
+    path = Path(__file__).resolve().parents[1] / "benches" / "switch_study.py"
+    spec = importlib.util.spec_from_file_location("switch_study", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# Swap the schematic's reset switches for a given netlist in the study's deck
+def test_study_takes_reset_netlist(tmp_path):
+    study = load_study()
+    given = tmp_path / "top_reset.spice"
+    given.write_text(".subckt top_reset TOPP TOPN VCM RESET VDD VSS\n"
+                     "X0 TOPP RESET VCM VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5\n"
+                     "Cw0 RESET TOPN 3e-15\n.ends top_reset\n")
+    text, _, reset_devices = study.dut_netlist(given)
+    print(f"{len(reset_devices)} device of the given reset switches")
+    assert text.count(".subckt top_reset ") == 1 and text.count(".ends top_reset") == 1
+    assert [device.path for device in reset_devices] == ["x0"]
+    schematic = study.dut_netlist()[2]
+    assert len(schematic) == 56, "54 transistors and 2 capacitors"
+
+
+# Refuse a reset netlist without the subcircuit top_reset
+def test_study_refuses_reset_netlist_without_cell(tmp_path):
+    study = load_study()
+    given = tmp_path / "other.spice"
+    given.write_text(".subckt other A B\n.ends other\n")
+    with pytest.raises(ValueError, match="top_reset"):
+        study.dut_netlist(given)

@@ -137,10 +137,10 @@ SPINE_GAP = 3000
 OUTER = 1500
 
 
-def capacitor(name, width, length, kit=tech.KIT):
+def capacitor(name, width, length, reach=REACH, kit=tech.KIT):
     """One MIM unit with met2 bars for routing: BOTTOM along its bottom edge and TOP above it.
 
-    Both bars reach REACH nm past the bottom plate on either side. The unit's own labels are dropped, since the
+    Both bars reach reach nm past the bottom plate on either side. The unit's own labels are dropped, since the
     block above names the nets.
     """
     circuit, unit = mim_array(f"{name}_unit", width, length, 1, 1, dummies=False, kit=kit)
@@ -149,7 +149,7 @@ def capacitor(name, width, length, kit=tech.KIT):
     cell.place(unit, "UNIT")
     plate = next(t.box for t in unit.terminals if t.port == "BOTTOM")
     pad = next(t.box for t in unit.terminals if t.port == "TOP")
-    x0, x1 = plate.x0 - REACH, plate.x1 + REACH
+    x0, x1 = plate.x0 - reach, plate.x1 + reach
 
     # Drop the bottom plate's strip to met2
     y = (plate.y0 + plate.y1) // 2
@@ -183,7 +183,7 @@ def preamp(name, sizes, coupling, load=None, kit=tech.KIT):
     them, and the load capacitors' VSS bars.
     """
     caps = [("CC", coupling, "NEXTN", "NEXTP")] + ([("CL", load, "VSS", "VSS")] if load else [])
-    drawn = [(prefix, capacitor(f"{name}_{prefix.lower()}", width, length, kit), left_top, right_top)
+    drawn = [(prefix, capacitor(f"{name}_{prefix.lower()}", width, length, kit=kit), left_top, right_top)
              for prefix, (width, length), left_top, right_top in caps]
     reach = max(cap.bbox().width for _, (_, cap), _, _ in drawn) + SPINE_GAP + OUTER
     core_circuit, core = preamp_core(f"{name}_core", sizes, reach, kit)

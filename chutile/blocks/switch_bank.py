@@ -4,6 +4,7 @@ from dataclasses import dataclass
 from functools import cache
 
 from chutile import tech
+from chutile.blocks.compact import compact_block, flatten
 from chutile.circuit import Capacitor, Circuit, Device
 
 NFET, PFET, MIM = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__cap_mim_m3_1"
@@ -17,6 +18,9 @@ PORTS = ([f"BP[{bit}]" for bit in BITS] + [f"BN[{bit}]" for bit in BITS]
          + [f"B[{bit}]" for bit in BITS] + [f"E[{bit}]" for bit in BITS] + ["VDD", "VSS"])
 
 RESET_PORTS = ["TOPP", "TOPN", "VCM", "RESET", "VDD", "VSS"]
+
+# Width of the reset switches' cell in nm
+RESET_WIDTH = 30000
 
 # Smallest width and length of the kit's 1.8 V devices, in nm
 WIDTH_MIN = 420
@@ -340,3 +344,16 @@ def top_reset(sizes=None, kit=tech.KIT):
     for name, child, nets in instances:
         circuit.instance(name, child, nets + ["VDD", "VSS"])
     return circuit
+
+
+def reset_cell(sizes=None, kit=tech.KIT):
+    """The top-plate reset switches: their circuit and their layout, a compact block of one column for each
+    gate and switch."""
+    circuit = top_reset(sizes, kit)
+    devices, capacitors = flatten(circuit)
+
+    def unit(name):
+        return name.split("/")[0] if "/" in name else name[:4]
+    cell = compact_block("top_reset", devices, capacitors, RESET_PORTS, RESET_PORTS, RESET_WIDTH, unit_of=unit,
+                         labels=True, kit=kit)
+    return circuit, cell

@@ -1,0 +1,327 @@
+"""Compact blocks of finger rows."""
+
+from dataclasses import dataclass, field
+
+from chutile import tech
+from chutile.blocks.bands import RING_CLEARANCE, TRACK, WELL_GAP, band_pins
+from chutile.circuit import Capacitor, Device
+from chutile.layout import Box, Cell
+from chutile.place import fill_implants, separation
+from chutile.primitives.guard import TAP, guard_ring
+from chutile.primitives.mos import COLUMN, END, finger_row
+from chutile.route import route
+from chutile.route.wires import SPINE_PITCH
+
+R = tech.RULES
+
+# Room between rows of a line, for spines and links
+ROW_GAP = 800
+
+# Most fingers that one row chains
+FINGERS_MAX = 6
+
+# Room between the wells of a block, and between the bands and the capacitors
+WELL_SPACE = R["nwell.2a"]
+CAP_ROOM = 1500
+
+# Room between the lowest ring and the first pad track
+PAD_ROOM = 300
+
+# Met2 reach of a capacitor's bars past its plate, room for spines beside it clear of the capm
+CAP_REACH = 2500
+
+
+@dataclass
+class Chain:
+    """Fingers on shared diffusion: a finger row's columns and gates, and the devices that they draw."""
+
+    model: str
+    width: int
+    length: int
+    body: str
+    columns: list
+    gates: list
+    devices: list = field(default_factory=list)
+
+    @property
+    def kind(self):
+        return tech.DEVICES[self.model]["kind"]
+
+    def span(self):
+        """Width of the row's diffusion in nm."""
+        count = len(self.gates)
+        return 2 * END + count * self.length + (count - 1) * COLUMN
+
+
+def flatten(circuit, prefix="", nets=None):
+    """Transistors and capacitors of a circuit with its instances expanded, as (devices, capacitors).
+
+    A net inside an instance that is not one of its ports is named by the instance path, as in X1/X2/NET.
+    """
+    nets = nets or {}
+
+    def net(name):
+        if name in nets:
+            return nets[name]
+        return f"{prefix}{name}" if prefix else name
+
+    devices, capacitors = [], []
+    for device in circuit.devices:
+        if isinstance(device, Capacitor):
+            capacitors.append(Capacitor(f"{prefix}{device.name}", device.model, net(device.top), net(device.bottom),
+                                        device.width, device.length))
+            continue
+        if device.fingers != 1:
+            raise ValueError(f"{device.name}: {device.fingers} fingers; a compact block draws one-finger devices")
+        devices.append(Device(f"{prefix}{device.name}", device.model, net(device.drain), net(device.gate),
+                              net(device.source), net(device.body), device.width, device.length))
+    for instance in circuit.instances:
+        inner = {port: net(outer) for port, outer in zip(instance.circuit.ports, instance.nets)}
+        found, caps = flatten(instance.circuit, f"{prefix}{instance.name}/", inner)
+        devices += found
+        capacitors += caps
+    return devices, capacitors
+
+
+def chains(devices, fixed, width_max, inner_able=None):
+    """Chain devices of one model, size and body on shared diffusion, in the order given.
+
+    A device joins the right end of a chain through a shared net, inner nets first, while no gate net of the row is
+    also one of its columns, no gate net comes back after another, and the row stays within FINGERS_MAX fingers and
+    width_max nm. fixed lists the nets that must stay contacted (ports and capacitor plates).
+    """
+    count = {}
+    for device in devices:
+        for net in (device.drain, device.source):
+            count[net] = count.get(net, 0) + 1
+        count[device.gate] = count.get(device.gate, 0) + 100
+    if inner_able is None:
+        inner_able = {net for net, number in count.items() if number == 2 and net not in fixed}
+
+    found, used = [], set()
+    for index, first in enumerate(devices):
+        if index in used:
+            continue
+        used.add(index)
+
+        # Start with the inner-able net on the right, where a partner can continue
+        start = [first.source, first.drain] if first.drain in inner_able else [first.drain, first.source]
+        chain = Chain(first.model, first.width, first.length, first.body, start, [first.gate], [first])
+        while len(chain.gates) < FINGERS_MAX:
+            end = chain.columns[-1]
+            best = None
+            for other_index, other in enumerate(devices):
+                if other_index in used or (other.model, other.width, other.length, other.body) != (
+                        chain.model, chain.width, chain.length, chain.body):
+                    continue
+                if end not in (other.drain, other.source):
+                    continue
+                far = other.source if other.drain == end else other.drain
+                gates = chain.gates + [other.gate]
+                columns = chain.columns + [far]
+                if set(gates) & set(columns):
+                    continue
+                if other.gate in chain.gates and other.gate != chain.gates[-1]:
+                    continue
+                trial = Chain(chain.model, chain.width, chain.length, chain.body, columns, gates)
+                if trial.span() > width_max:
+                    continue
+                rank = 0 if end in inner_able else 1
+                if best is None or rank < best[0]:
+                    best = (rank, other_index, far)
+            if best is None:
+                break
+            _, other_index, far = best
+            used.add(other_index)
+            other = devices[other_index]
+            chain.columns.append(far)
+            chain.gates.append(other.gate)
+            chain.devices.append(other)
+        found.append(chain)
+    return found, inner_able
+
+
+def row_cell(name, chain, inner_able):
+    """Draw a chain as a finger row: alternate gate runs above and below, column bars by parity."""
+    # Leave a series node between two fingers bare
+    inner = tuple(net for position, net in enumerate(chain.columns)
+                  if 0 < position < len(chain.columns) - 1 and net in inner_able
+                  and chain.columns.count(net) == 1)
+
+    # Put each column net's bar on the side of its first column's parity
+    side = {}
+    for position, net in enumerate(chain.columns):
+        if net not in inner:
+            side.setdefault(net, position % 2 == 1)
+    up = tuple(net for net, above in side.items() if above)
+
+    # Alternate the gate runs, so that no two neighbouring poly bars share a side
+    gate_up, run, previous = set(), -1, None
+    for net in chain.gates:
+        if net != previous:
+            run += 1
+            if run % 2:
+                gate_up.add(net)
+        previous = net
+    return finger_row(name, chain.model, chain.width, chain.length, chain.columns, chain.gates, up=up,
+                      gate_up=tuple(gate_up), inner=inner)
+
+
+def column_stack(cells):
+    """Cells stacked in one column from y = 0, left edges of their diffusion aligned, as (cell, x, y)."""
+    placed, below = [], None
+    for cell in cells:
+        x = -min(box.x0 for box in cell.boxes("diff"))
+        if below is None:
+            y = -cell.bbox().y0
+        else:
+            y = separation(below, [(cell, x, 0, False)], False)
+        placed.append((cell, x, y))
+        below = [(item, item_x, item_y, False) for item, item_x, item_y in placed]
+    return placed
+
+
+def compact_block(name, devices, capacitors, ports, pads, width, unit_of=None, labels=False, tries=200,
+                  kit=tech.KIT):
+    """Draw flattened devices and capacitors as finger rows in guard rings, with met2 port pads below, routed.
+
+    Devices are drawn in units, by default one for each instance (the first part of a device's path), each unit a
+    column whose nfet rows lie in the n band and whose pfet rows lie above them in the p band, so that a gate's
+    nets run straight up. Columns go left to right in tiers of at most width nm. Each tier's n band sits in a p
+    tap ring on VSS and its p band in an n tap ring on VDD. Pfets with another body get a well and ring of their
+    own above the p band, over their column, and the capacitors lie at the top. pads lists the ports in the
+    order of their tracks, the first nearest the rings; each pad spans the whole block. The pads are the block's
+    terminals. Its ports are labelled with labels, else left to the block above.
+    """
+    tech.check_kit(kit)
+    for port in ports:
+        if port not in pads:
+            raise ValueError(f"{name}: port {port} has no pad track")
+    unit_of = unit_of or (lambda device_name: device_name.split("/")[0])
+    inside = width - 2 * (TAP + RING_CLEARANCE)
+    fixed = set(ports) | {net for cap in capacitors for net in (cap.top, cap.bottom)}
+    cell = Cell(name)
+
+    # Chain each unit's devices and draw its rows
+    units = {}
+    for device in devices:
+        units.setdefault(unit_of(device.name), []).append(device)
+    _, inner_able = chains(devices, fixed, inside)
+    columns, number = [], 0
+    for unit, members in units.items():
+        found, _ = chains(members, fixed, inside, inner_able)
+        column = {"n": [], "p": [], "well": []}
+        for chain in found:
+            key = "n" if chain.kind == "nfet" else ("p" if chain.body == "VDD" else "well")
+            column[key].append((chain.body, row_cell(f"{name}_row{number}", chain, inner_able)))
+            number += 1
+        columns.append(column)
+
+    # Pack the columns into tiers
+    tiers, tier, right = [], [], TAP + RING_CLEARANCE
+    for column in columns:
+        stacks = {key: column_stack([row for _, row in column[key]]) for key in ("n", "p")}
+        # Keep every row's bbox right of the column's start, with the diffusion edges aligned
+        left = min([item.bbox().x0 + x for key in stacks for item, x, _ in stacks[key]] + [0])
+        stacks = {key: [(item, x - left, y) for item, x, y in stacks[key]] for key in stacks}
+        wide = max([item.bbox().x1 + x for key in stacks for item, x, _ in stacks[key]] + [0])
+
+        # Leave room for a spine of each net of the column
+        nets = {terminal.port for key in ("n", "p") for _, row in column[key] for terminal in row.terminals}
+        wide = max(wide, len(nets) * SPINE_PITCH)
+
+        # Start a new tier where the column would pass the block's edge
+        if tier and right + ROW_GAP + wide > width - TAP - RING_CLEARANCE:
+            tiers.append(tier)
+            tier, right = [], TAP + RING_CLEARANCE
+        x = right + (ROW_GAP if tier else 0)
+        tier.append((x, stacks, column["well"]))
+        right = x + wide
+    tiers.append(tier)
+
+    # Stack the tiers, each an n band and a p band in their rings, with any other wells above
+    rings, base, wells = [], 0, []
+    for index, tier in enumerate(tiers):
+        n_box = _band(cell, tier, "n", base + TAP + RING_CLEARANCE)
+        rings.append(_ring(cell, f"{name}_ring_vss{index}", "p", width, n_box, "VSS", kit))
+        well_bottom = rings[-1].y1 + WELL_GAP
+        p_box = _band(cell, tier, "p", well_bottom + R["difftap.10"] + TAP + RING_CLEARANCE)
+        rings.append(_ring(cell, f"{name}_ring_vdd{index}", "n", width, p_box, "VDD", kit))
+        top = rings[-1].y1
+        start = rings[-1].y1 + 2 * R["difftap.10"] + WELL_SPACE
+        for x, _, well_rows in tier:
+            bodies = {}
+            for body, row in well_rows:
+                bodies.setdefault(body, []).append(row)
+            for body, rows in bodies.items():
+                placed = column_stack(rows)
+
+                # Keep the well's ring inside the block's left edge
+                left = min(row.bbox().x0 + row_x for row, row_x, _ in placed)
+                x = max(x, TAP + RING_CLEARANCE - left)
+                box = None
+                for row, row_x, row_y in placed:
+                    placement = cell.place(row, row.name, x + row_x, start + TAP + RING_CLEARANCE + row_y)
+                    box = placement.bbox() if box is None else box.union(placement.bbox())
+                ring = _ring(cell, f"{name}_ring_well{len(wells)}", "n", None, box, body, kit,
+                             box.x0 - RING_CLEARANCE - TAP)
+                wells.append(ring)
+                x = ring.x1 + 2 * R["difftap.10"] + WELL_SPACE
+                top = max(top, ring.y1)
+        base = top + R["difftap.10"] + WELL_GAP
+    fill_implants(cell)
+
+    # Put the capacitors side by side at the top
+    if capacitors:
+        from chutile.blocks.preamp import capacitor
+        x, y, line_top = 0, base + CAP_ROOM, base + CAP_ROOM
+        for number, cap in enumerate(capacitors):
+            _, drawn = capacitor(f"{name}_cap{number}", cap.width, cap.length, reach=CAP_REACH, kit=kit)
+            box = drawn.bbox()
+            if box.width > width:
+                raise ValueError(f"{name}: a capacitor of {box.width} nm with its bars is wider than {width} nm")
+
+            # Start a new line of capacitors where this one would pass the block's edge
+            if x + box.width > width:
+                x, y = 0, line_top + CAP_ROOM
+            cell.place(drawn, f"CAP{number}", x - box.x0, y - box.y0, nets={"TOP": cap.top, "BOTTOM": cap.bottom})
+            x += box.width + CAP_ROOM
+            line_top = max(line_top, y + box.height)
+
+    # Lay one pad track for each port below the lowest ring
+    first = rings[0].y0 - PAD_ROOM - TRACK // 2
+    for index, port in enumerate(pads):
+        if port not in ports:
+            continue
+        y = tech.snap(first - index * TRACK)
+        box = cell.rect("met2", 0, y - TRACK // 2 + R["m2.2"] // 2, width, y + TRACK // 2 - R["m2.2"] // 2)
+        cell.terminal(port, "met2", box)
+
+    # Route every net, then keep the pads as the block's terminals
+    route(cell, band_pins(cell), list(ports), tries=tries)
+    if not labels:
+        cell.labels.clear()
+    return cell
+
+
+def _band(cell, tier, key, y0):
+    """Place the rows of one band of a tier, each column's stack from y0; their box."""
+    box = None
+    for x, stacks, _ in tier:
+        for row, row_x, row_y in stacks[key]:
+            placement = cell.place(row, row.name, x + row_x, y0 + row_y)
+            box = placement.bbox() if box is None else box.union(placement.bbox())
+    if box is None:
+        raise ValueError(f"{cell.name}: a tier has no {key} rows")
+    return box
+
+
+def _ring(cell, name, kind, width, box, net, kit, x0=0):
+    """Tap ring around box, full width when width is given, with pads on its bottom and top; its outer box."""
+    left = x0 + TAP
+    right = (x0 + width - TAP) if width is not None else tech.snap(box.x1 + RING_CLEARANCE)
+    y0, y1 = box.y0 - RING_CLEARANCE, box.y1 + RING_CLEARANCE
+    _, ring = guard_ring(name, kind, left, y0, right, y1, net, pads=("bottom", "top"), pad_length=right - left,
+                         kit=kit)
+    cell.place(ring, name)
+    return Box(left - TAP, y0 - TAP, right + TAP, y1 + TAP)
