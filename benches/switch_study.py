@@ -102,8 +102,9 @@ def array(unit):
         lines.append(f"CN{bit} BN{bit} TOPN {units * unit}")
     lines += [f"CDP DUMP TOPP {unit}", f"CDN DUMN TOPN {unit}"]
 
-    # Give each top plate a DC path for the operating point, far above any switch's resistance
-    lines += ["RDCP TOPP VCM 1G", "RDCN TOPN VCM 1G"]
+    # Give each top plate a DC path for the operating point, far above any switch's resistance. At 1 Gohm its
+    # current drifted the top plates apart by about 0.55 uV/ns, which the settling measurement read as a tail.
+    lines += ["RDCP TOPP VCM 1T", "RDCN TOPN VCM 1T"]
     return lines
 
 
@@ -119,6 +120,10 @@ def run(folder, deck, name):
     """Run one deck in its folder with ngspice, one thread, and read its raw file."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(deck)
+
+    # Hold ngspice to one thread. It takes its OpenMP thread count from its own num_threads, two unless set,
+    # whatever OMP_NUM_THREADS says, and reads .spiceinit from the folder that it runs in.
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
                             env=environment)

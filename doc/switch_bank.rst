@@ -61,7 +61,7 @@ pfets on the capacitor's upper plate sit in a well on that plate.
 
 One control drives each switch kind through non-overlapping phases. The input phase rises two slow inverters after
 SAMPLE and falls at once. The reference phase rises at once and falls two slow inverters late. Strong inverters
-carry the reference phase to every selector. Three orders keep plates from moving against each other:
+carry the reference phase to every selector. Five orders keep plates from moving against each other:
 
 .. list-table::
    :header-rows: 1
@@ -75,9 +75,26 @@ carry the reference phase to every selector. Three orders keep plates from movin
    * - PASS2 rising
      - The negative dummy first, the groups four slow inverters later
      - The dummy moves by VF - VF/128 and the groups by VF/128 the other way
+   * - PASS2 falling
+     - The groups first, the negative dummy eight slow inverters later
+     - As the register resets under RESET, the dummy does not float while the 64-unit plate of its side swings
+       the other way
+   * - A bit set or cleared
+     - A cleared bit at once, a set bit four slow inverters later
+     - At a decision the old bit's plates move first and the new bit's after them, each while the others are
+       held
    * - Any reference change
      - A selector opens its old switch before it closes the new one
      - No two level pins are joined
+
+Each group's bit passes through a delay of four slow inverters for its rising edge, and both sides decode that
+late bit. Each bit test thus starts its new bit a few nanoseconds late, which the study does not measure. The set
+bit waits, not the cleared one: the other order passes through a code above the input, and at full scale it drives
+a top plate past a rail (179 mV at ``tt``, 352 mV at slow and cold and 168 mV at ``ff_cold`` in one run of the
+study at each, at the MSB decision of the run to -FS).
+
+Each reset switch has its own phase generator, driven by RESET, so that ``top_reset`` is the mirror image of
+itself. The reset switches need no reference phase, so their generators leave it out.
 
 Sizes
 -----
@@ -112,8 +129,11 @@ Study
 -----
 
 ``benches/switch_study.py`` builds a deck of both cells with the array as ideal capacitors of the kit's MIM unit
-at the corner, takes the corner from the locked limits file, and runs ngspice with one thread in
-``build/switch_study/``. Ideal sources drive the levels and controls. It has three parts:
+at the corner, takes the corner from the locked limits file, and runs ngspice in ``build/switch_study/``. Ideal
+sources drive the levels and controls, and a 1 Tohm resistor from each top plate to VCM gives the operating point.
+A ``.spiceinit`` in each run folder holds ngspice to one thread, since ngspice takes its thread count from its own
+``num_threads``, two unless set, and not from ``OMP_NUM_THREADS``. Runs before this note's figures had two
+threads. It has three parts:
 
 .. list-table::
    :header-rows: 1
@@ -167,7 +187,7 @@ Results
      - at most 30
      - 1.03
      - 2.20
-     - 2.74
+     - 2.48
      - 0.61
    * - ``r_reset_kohm``
      - at most 18
@@ -178,28 +198,55 @@ Results
    * - ``stress_V``
      - at most 1.98
      - 2.12
-     - 2.17
-     - 2.05
-     - 2.41
+     - 2.03
+     - 1.97
+     - 2.35
    * - ``top_excursion_mV``
      - at most 100
-     - 24.3
-     - 418.7
-     - 315.8
+     - 0
+     - 418.6
+     - 316.1
      - 119.3
    * - ``settle_ns``
      - at most 120
-     - 108.4
-     - 157.0
-     - 124.8
-     - 120.1
+     - 33.5
+     - 64.9
+     - 50.8
+     - 21.3
+   * - Wall time of the run, with other jobs on the machine
+     -
+     - 8.6 min
+     - 8.6 min
+     - 9.2 min
+     - 9.2 min
 
-Every resistance meets its target with room at every corner, slow and cold among them, and every selector follows
-the switching rule. The stress, the top plates' excursion and the settling miss.
+Every resistance meets its target with room at every corner, slow and cold among them, every selector follows the
+switching rule, and the top plates settle in time at every corner. The stress meets its target at slow process,
+1.62 V and -40 C only, and the top plates' excursion at ``tt`` only.
+
+.. list-table:: Where the worst cases lie
+   :header-rows: 1
+
+   * - Corner
+     - Worst stress
+     - Worst excursion
+   * - ``tt``
+     - MPASS of TOPN's bootstrap, gate to drain, 2.12 V at 1100.2 ns, as RESET falls
+     - none
+   * - ``ss_hot``
+     - MS of TOPN's bootstrap, gate to drain, 2.03 V at 1156.0 ns
+     - TOPN 418.6 mV above VDD at 1155.9 ns, as the groups other than the 64-unit ones leave sampling
+   * - ``ss``, 1.62 V, -40 C
+     - MPASS of TOPN's bootstrap, 1.97 V at 1100.2 ns
+     - TOPN 316.1 mV at 1149.9 ns
+   * - ``ff_cold``
+     - The positive dummy's input pfet, gate to drain, 2.35 V at 90.1 ns, at the entry into sampling
+     - TOPP 119.3 mV at 1133.2 ns
 
 The tail figures are sensitive to the simulator's steps. A run of an earlier netlist of the same devices, which
 differed only in the names and order of its subcircuits, gave 23.6 mV of excursion at ``tt``, 177.9 ns of settling
-at ``ss_hot`` and 2.48 kohm for the input switch at slow and cold, against 24.3 mV, 157.0 ns and 2.74 kohm above.
+at ``ss_hot`` and 2.48 kohm for the input switch at slow and cold, against 24.3 mV, 157.0 ns and 2.74 kohm in the
+same study of that time.
 
 ``tests/test_switch_resistance.py`` holds the study's figures at ``tt`` for the 64-unit group against a DC
 operating point of the one device with 10 mV across it: 1.226 kohm for the pfet to VREF_TOP against the study's
@@ -209,7 +256,7 @@ RC of the worst group.
 Layout
 ------
 
-``top_reset`` is drawn by ``chutile.blocks.compact``, which draws any flattened netlist as a compact block. It
+``top_reset`` is drawn by ``chutile.blocks.compact``, which draws a flattened netlist as a compact block. It
 chains each gate's or switch's devices of one size on shared diffusion, leaving a series node between two fingers
 uncontacted, and gives each gate a column: its nfet rows in the n band and its pfet rows straight above in the p
 band, so that a gate's input and output run up one spine. The columns fill tiers of the block's width. Each tier's
@@ -218,24 +265,33 @@ on the capacitor's upper plate get a well and an n tap ring of their own on that
 capacitors lie at the top. Each port has a met2 pad track across the block below the lowest ring, and the router
 joins everything.
 
-.. list-table:: ``top_reset`` as drawn, from ``signoff run signoff/sar_frontend.toml``
+The block draws the TOPP side left of its axis and the TOPN side as its mirror image, wiring included, with VCM,
+RESET and the supplies across both. A unit test holds the two halves to mirror images of each other.
+
+.. list-table:: ``top_reset`` as drawn and extracted, from ``signoff run signoff/sar_frontend.toml``
    :header-rows: 1
 
    * - Figure
      - Value
    * - Drawn box
-     - 31.4 um by 81.6 um, the columns in tiers of 30 um
+     - 26.9 um by 69.8 um, 1876.4 um2 (``top_reset.area_um2``), each half's columns in tiers of 11.4 um
    * - DRC, LVS, extraction
-     - clean in KLayout's deck and Magic's rules, 56 devices and 6 ports match
-   * - Wiring capacitance on TOPP and TOPN, extracted
-     - 12.6 fF and 19.0 fF, 4.1 fF of it between the two
-   * - RESET to TOPP and to TOPN, extracted
-     - 0.14 fF and 3.27 fF
+     - clean in KLayout's deck and Magic's rules, 68 devices and 6 ports match, 327.9 fF of wiring
+   * - Wiring capacitance on TOPP and on TOPN
+     - 9.9 fF each, 0.009 fF between the two
+   * - RESET to TOPP and to TOPN
+     - 0.051 fF each
+   * - Each bootstrap capacitor's upper and lower plate
+     - 11.2 fF and 11.0 fF of wiring, against about 72 fF of the 6 um MIM
+
+A first drawing of the cell, not mirrored, put 3.27 fF from RESET onto TOPN against 0.14 fF onto TOPP. As RESET
+fell by 1.8 V, that would have moved the top plates apart by about 2.1 mV on their 2.7 pF (3.1 fF times 1.8 V over
+2.7 pF, a hand estimate), an offset of about 12 LSB at 14 bits. The mirrored cell has no such difference.
 
 You can run the study with the extracted reset switches in place of the schematic's, as
 ``python3 benches/switch_study.py --corner tt --parts resistance,entry --reset-netlist NETLIST``, where NETLIST is
-``build/signoff/sar_frontend/netlists/top_reset.spice`` from a whole run (the study reads it from a copy, since each
-run empties that folder). One run at ``tt`` gave:
+a copy of ``build/signoff/sar_frontend/netlists/top_reset.spice`` from a whole run (each run empties that folder).
+One run at ``tt``, 6.4 minutes with other jobs on the machine, gave:
 
 .. list-table:: Study at ``tt`` with the schematic's and the extracted reset switches
    :header-rows: 1
@@ -245,35 +301,29 @@ run empties that folder). One run at ``tt`` gave:
      - Extracted
    * - ``r_reset_kohm``
      - 0.79
-     - 1.00
+     - 1.02
    * - ``stress_V``
      - 2.12
-     - 2.28
+     - 2.26
    * - ``top_excursion_mV``
-     - 24.3
+     - 0
      - 0
    * - ``settle_ns``
-     - 108.4
-     - 105.3
+     - 33.5
+     - 34.0
 
-The reset switch is 26 % weaker after extraction. Its DC resistance does not see the wiring's capacitance
-directly, so the likely cause is the boost: the drawn wiring puts 17.6 fF on the capacitor's upper plate and
-18.9 fF on its lower plate, against about 72 fF of the 6 um MIM, and the boost that reaches the gate shrinks by that
-share. The target of 18 kohm still holds with room. The stress of 2.28 V is on a pfet of the boost delay chain
-(gate TD0, drain TD1) at 2975.7 ns. The study takes every device of a flat netlist as a switch, so with the
-extracted cell it also judges the gates, which the schematic run leaves out. That a slow inverter's output goes
-0.48 V past a rail after extraction is a finding of its own, not traced yet.
-
-The block is not a mirror image of itself, and the two top plates see unequal couplings. When RESET falls by
-1.8 V, 3.1 fF more from RESET onto TOPN than onto TOPP moves the top plates apart by about 2.1 mV on the 2.7 pF of
-each top plate (a hand estimate, 3.1 fF times 1.8 V over 2.7 pF), and BOOST adds 1.7 fF onto TOPN alone. That is an
-offset of about 12 to 18 LSB at 14 bits, the same at every code. The cell is also large for a place beside the
-comparator's input pair. Both stay open: the reset switches want a mirrored drawing with the phase generator on the
-axis.
+The reset switch is 29 % weaker after extraction, with 18 kohm still far off. Its DC resistance does not see the
+wiring's capacitance directly, so the likely cause is the boost: about 11 fF of wiring on each of the bootstrap
+capacitor's plates takes a share of the boost from the gate. That is not yet shown by a run. The stress of 2.26 V
+lies on the pfet of the TOPN side's second boost delay inverter, gate to source, at 1100.1 ns as RESET falls: its
+gate, TD0, goes 0.46 V below VSS. The study counts every device of a flat netlist as a switch, so with the
+extracted cell it judges the gates too, which the schematic run leaves out. Whether TD0 does the same in the
+schematic is therefore not known, and why it passes the rail is not traced.
 
 The router that joins the comparator's bands does not join the switch bank's selectors. Each selector was drawn
-as its own compact block 37 um wide and routed with 200 net orders, by a script outside the repository, run once
-with the block code of this note before its last change, which keeps a well's ring inside the block's left edge.
+as its own compact block 37 um wide and routed with 200 net orders, by a script outside the repository, run once.
+That run took an earlier form of the block code, before its mirrored halves and the shift that keeps a well's
+ring inside the block's edge, and the selectors before the decision order above.
 Four of the 16 routed (the positive selectors of the 64, 4, 2 and 1 unit groups, 11 s to 17 s each). The other
 ten selectors found no room for a spine over one net's bars in any order, and the two dummy selectors were refused,
 since their drivers tie a gate to the row's own supply column. A selector carries about 45 devices and 25 nets
@@ -286,10 +336,11 @@ Open problems
 
 The study shows why, and they stay open:
 
-- A plate whose switches are both open follows the top plate, since it has almost no capacitance to ground. When
-  a large group moves while a small plate is between its switches, the small plate is pushed past a rail. At
-  ``tt`` and ``ff_cold`` the worst stress is the negative dummy's input pfet at 41 ns, when the register resets to
-  1000000 under RESET and PASS2 falls: its plate goes below VSS while its gate is at VDD.
+- A plate whose switches are both open takes the charge of its switches' gates as they change. The one-unit
+  groups and the dummies have reference switches of the kit's least width made long, so that their time constant
+  matches the others', and their gates are a large part of a unit. As the reference phase opens them at the entry
+  into sampling, the positive dummy's plate goes below VSS while its input pfet's gate is at VDD, which is the
+  worst stress at ``ff_cold``. No order of the moves removes this. Less gate charge on those plates is still to try.
 - A plate that stays on its reference follows the top plate too, by the share of the switches' resistances, when
   others move as fast. With equal time constants the top plate then steps to its final value without overshoot,
   but only among switches of one kind. The ratio of a pfet's resistance at VREF_TOP to an nfet's at VREF_BOT
@@ -297,14 +348,36 @@ The study shows why, and they stay open:
   ``tt``, 1.2 at ``ss_hot`` and 3.1 at ``ff_cold``), so no one width ratio holds at every corner. At ``ss_hot``
   the negative top plate goes 419 mV above VDD at 1156 ns, when the groups other than the 64-unit ones leave
   sampling.
-- The difference of the top plates still moves by 56 to 70 uV between 60 ns and 180 ns into the MSB test at
-  ``tt`` and ``ss_hot``. Its source is not traced yet.
+- The reset switches' bootstrap takes the worst stress at ``tt`` and at slow and cold, on its pfet MPASS as RESET
+  falls. The orders of the bank do not reach it.
 
-Two tries of a closing edge slow enough that a moving plate's switch stays weaker than the switches that hold the
-others did not close the rows. Series devices of 1.5 um in the drivers, before the reset switches were widened,
-gave 302 mV at ``tt``. Series devices of 1.0 um in the present circuit gave 0 mV at ``ff_cold`` but 355 mV at
-``tt`` and 600 mV at ``ss_hot``, at the MSB decision of the run to -FS, where B[6] clears while B[5] is set and
-both plates float at once (``python3 benches/switch_study.py --corner CORNER --parts entry`` on a copy with that
-change, which is not kept). Still to try: at a decision, set the new bit before clearing the old one, as the exit
-from sampling orders its groups, and order the moves of the register reset. The settling bench on the extracted
-array will replace these figures once the cells are drawn.
+The study's resistors from each top plate to VCM were 1 Gohm until this note's figures. A run with them drew the
+top plates apart by about 0.55 uV a nanosecond (0.7 nA into 2.5 pF at 0.7 V from VCM), which kept the difference
+more than a quarter LSB from its final value until about 107 ns into the MSB test. That was the tail of 54 to
+82 uV once listed here, and it set ``settle_ns`` at ``tt`` and ``ff_cold``. With 1 Tohm the same tail is gone.
+
+Three tries of the orders have been run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Try
+     - Result
+   * - Series devices of 1.5 um in the drivers, for a slow closing edge, before the reset switches were widened
+     - 302 mV of excursion at ``tt``. Not kept
+   * - Series devices of 1.0 um in the drivers
+     - 0 mV at ``ff_cold`` but 355 mV at ``tt`` and 600 mV at ``ss_hot``, at the MSB decision of the run to -FS,
+       where B[6] clears while B[5] is set and both plates float at once. Not kept
+   * - At a decision, the new bit set first and the old one cleared four slow inverters late
+     - 179 mV at ``tt``, 352 mV at slow and cold and 168 mV at ``ff_cold``, at the same decision. Not kept
+   * - At a decision, the old bit cleared first and the new one set four slow inverters late, and the negative
+       dummy back to VREF_TOP eight after PASS2 falls
+     - Kept. Against the circuit before it, with the 1 Gohm resistors: stress 2.08, 2.03, 1.94 and 2.35 V at
+       ``tt``, ``ss_hot``, slow and cold, and ``ff_cold``, against 2.12, 2.17, 2.05 and 2.41 V, and excursion 0
+       mV at ``tt`` against 24.3 mV, the rest within 0.3 mV
+
+The first two were each run as ``python3 benches/switch_study.py --corner CORNER --parts entry`` on a copy with the
+change. The last two were run as ``python3 benches/switch_study.py --corner CORNER --parts
+truth,resistance,entry`` at the four corners on a copy with the change, with the reset switches still sharing one
+phase generator. The figures of the Results section are of the circuit of this note, with 1 Tohm. The settling
+bench on the extracted array will replace them once the switch bank is drawn.

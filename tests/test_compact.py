@@ -6,13 +6,22 @@ from chutile.blocks.compact import FINGERS_MAX, chains, compact_block, flatten, 
 from chutile.blocks.switch_bank import gate_cells
 from chutile.circuit import Capacitor, Circuit, Device
 
-from rule_checks import routed_nets
+from rule_checks import mirror_mismatch, routed_nets
 
 NFET, PFET = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"
 
 
 def nfet(name, drain, gate, source, width=420, length=150):
     return Device(name, NFET, drain, gate, source, "VSS", width, length)
+
+
+def bars_and_rings(cell):
+    """Met2 terminals of a block's children and of the block as (net, box), and each ring's pads."""
+    bars = [(terminal.port, terminal.box) for placement in cell.placements for terminal in placement.terminals()]
+    bars += [(terminal.port, terminal.box) for terminal in cell.terminals]
+    rings = [[terminal.box for terminal in placement.terminals()] for placement in cell.placements
+             if "ring" in placement.name]
+    return bars, rings
 
 
 # Name the nets inside an instance by its path, and its ports by the parent's nets
@@ -97,23 +106,26 @@ def test_block_refuses_port_without_pad():
 
 
 # Route a small block of two gates without shorts or opens, within its width, its pads below the rings
+def two_gates(first, second, output):
+    """Devices of a NAND2 on first and second into an inverter to output, the NAND's output named MID plus the
+    last letter of output."""
+    gates = gate_cells()
+    middle = "MID" + output[-1] if len(output) > 1 else "MID"
+    circuit = Circuit("two_gates", [first, second, output, "VDD", "VSS"])
+    circuit.instance("G1", gates["nand2"], [first, second, middle, "VDD", "VSS"])
+    circuit.instance("G2", gates["inv"], [middle, output, "VDD", "VSS"])
+    return flatten(circuit)
+
+
 @pytest.fixture(scope="module")
 def small_block():
-    gates = gate_cells()
-    circuit = Circuit("small", ["A", "B", "Y", "VDD", "VSS"])
-    circuit.instance("G1", gates["nand2"], ["A", "B", "MID", "VDD", "VSS"])
-    circuit.instance("G2", gates["inv"], ["MID", "Y", "VDD", "VSS"])
-    devices, capacitors = flatten(circuit)
+    devices, capacitors = two_gates("A", "B", "Y")
     ports = ["A", "B", "Y", "VDD", "VSS"]
     return compact_block("small", devices, capacitors, ports, ports, 12000, labels=True)
 
 
 def test_block_routes(small_block):
-    bars = [(terminal.port, terminal.box) for placement in small_block.placements
-            for terminal in placement.terminals()]
-    bars += [(terminal.port, terminal.box) for terminal in small_block.terminals]
-    rings = [[terminal.box for terminal in placement.terminals()] for placement in small_block.placements
-             if "ring" in placement.name]
+    bars, rings = bars_and_rings(small_block)
     _, shorts, opens = routed_nets(small_block, bars, rings)
     box = small_block.bbox()
     print(f"small block {box.width} nm by {box.height} nm, {len(bars)} bars")
@@ -124,3 +136,32 @@ def test_block_routes(small_block):
     lowest_ring = min(placement.bbox().y0 for placement in small_block.placements if "ring" in placement.name)
     assert all(pad.y1 < lowest_ring for pad in pads.values())
     assert {port for port, _, _ in small_block.labels} == set(pads)
+
+
+# Draw a mirrored block: the right half the left's image on the twin nets, wiring included
+@pytest.fixture(scope="module")
+def mirrored_block():
+    devices, capacitors = two_gates("AP", "EN", "YP")
+    twins = {"AP": "AN", "YP": "YN", "G1/S1": "G1N/S1", "MIDP": "MIDN"}
+    ports = ["AP", "AN", "YP", "YN", "EN", "VDD", "VSS"]
+    return compact_block("mirrored", devices, capacitors, ports, ["AP", "YP", "EN", "VDD", "VSS"], 16000,
+                         twins=twins, labels=True)
+
+
+def test_mirrored_block(mirrored_block):
+    bars, rings = bars_and_rings(mirrored_block)
+    _, shorts, opens = routed_nets(mirrored_block, bars, rings)
+    pads = {terminal.port: terminal.box for terminal in mirrored_block.terminals}
+    print(f"{len(bars)} bars, pads {sorted(pads)}")
+    assert shorts == [] and opens == []
+    assert mirror_mismatch(mirrored_block) == []
+    assert pads["AP"].x1 < 0 < pads["AN"].x0 and pads["AP"].y0 == pads["AN"].y0
+    assert pads["EN"].x0 < 0 < pads["EN"].x1
+
+
+# Refuse a mirrored block whose port has no pad track, itself or through its twin
+def test_mirrored_block_refuses_port_without_pad():
+    devices, capacitors = flatten(gate_cells()["inv"])
+    with pytest.raises(ValueError, match="no pad track"):
+        compact_block("probe", devices, capacitors, ["A", "B", "Y", "VDD", "VSS"], ["A", "Y", "VDD", "VSS"],
+                      16000, twins={"A": "Z"})

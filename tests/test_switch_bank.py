@@ -9,8 +9,11 @@ from chutile import netlist
 from chutile.blocks.compact import flatten
 from chutile.blocks.switch_bank import (PORTS, RESET_PORTS, RESET_WIDTH, WIDTH_MIN, Sizes, driver_scale,
                                       reference_size, reset_cell, scaled, switch_bank, top_reset)
+from chutile.layout import Cell
+from chutile.route.wires import STRETCH
 
-from rule_checks import routed_nets
+from rule_checks import mirror_mismatch, routed_nets
+from test_compact import bars_and_rings
 from test_preamp import traceable
 
 # Port order of the switch bank's issue text
@@ -93,6 +96,21 @@ def test_one_finger_each():
     assert fingers == {1}
 
 
+# Set each group's bit late and move the negative dummy back late, so that plates move one group at a time
+def test_late_bit_and_dummy():
+    bank, sizes = switch_bank(), Sizes()
+    instances = {instance.name: instance for instance in bank.instances}
+    print(f"each bit sets {sizes.decision_stages} slow inverters late, the negative dummy leaves VRB2 "
+          f"{sizes.dummy_stages} late")
+    for bit in range(7):
+        assert instances[f"G{bit}BLG"].circuit.name == "switch_bank_nand2"
+        assert instances[f"G{bit}BLG"].nets[:2] == [f"G{bit}BLD{sizes.decision_stages - 1}", f"B[{bit}]"]
+        assert instances[f"P{bit}TOPG"].nets[0] == f"G{bit}BL" and instances[f"G{bit}BINV"].nets[0] == f"G{bit}BL"
+    assert instances["P2DG"].circuit.name == "switch_bank_nor2"
+    assert instances["P2DG"].nets[:2] == ["PASS2", f"P2DD{sizes.dummy_stages - 1}"]
+    assert instances["DNTOPG"].nets[0] == "P2DB" and instances["DNRB2G"].nets[0] == "P2DB"
+
+
 # Build the reset switches' cell once
 @pytest.fixture(scope="module")
 def built_reset():
@@ -107,18 +125,36 @@ def test_reset_cell(built_reset):
     box = cell.bbox()
     labels = {port for port, _, _ in cell.labels}
     print(f"top_reset {box.width / 1000:.2f} um by {box.height / 1000:.2f} um, {len(devices)} devices")
-    assert len(devices) == 54 and len(capacitors) == 2
+    assert len(devices) == 66 and len(capacitors) == 2
     assert labels == set(RESET_PORTS)
-    assert box.width <= RESET_WIDTH + 2000
+    assert box.width <= RESET_WIDTH + 2 * STRETCH, "the router stretches a bar at most STRETCH past the pads"
+
+
+# Draw the TOPN half as the mirror image of the TOPP half, wiring included
+def test_reset_cell_mirrored(built_reset):
+    _, cell = built_reset
+    mismatch = mirror_mismatch(cell)
+    print(f"{len(mismatch)} layers differ from their mirror image")
+    assert mismatch == []
+
+
+# Flag a reset cell with one shape moved off the mirror
+def test_reset_mirror_check_flags_moved_shape(built_reset):
+    _, cell = built_reset
+    probe = Cell("probe")
+    for name in ("met2", "met3"):
+        for box in cell.boxes(name):
+            probe.rect(name, box.x0, box.y0, box.x1, box.y1)
+    bar = next(box for name, box in probe.shapes if name == "met3" and box.x1 < 0)
+    probe.shapes.remove(("met3", bar))
+    probe.rect("met3", bar.x0 - 50, bar.y0, bar.x1 - 50, bar.y1)
+    assert any(entry.startswith("met3") for entry in mirror_mismatch(probe))
 
 
 # Route the reset switches without shorts or opens
 def test_reset_cell_routed(built_reset):
     _, cell = built_reset
-    bars = [(terminal.port, terminal.box) for placement in cell.placements for terminal in placement.terminals()]
-    bars += [(terminal.port, terminal.box) for terminal in cell.terminals]
-    rings = [[terminal.box for terminal in placement.terminals()] for placement in cell.placements
-             if "ring" in placement.name]
+    bars, rings = bars_and_rings(cell)
     _, shorts, opens = routed_nets(traceable(cell), bars, rings)
     print(f"{len(bars)} bars, {len(shorts)} shorts, {len(opens)} opens")
     assert shorts == [] and opens == []
@@ -145,7 +181,7 @@ def test_study_takes_reset_netlist(tmp_path):
     assert text.count(".subckt top_reset ") == 1 and text.count(".ends top_reset") == 1
     assert [device.path for device in reset_devices] == ["x0"]
     schematic = study.dut_netlist()[2]
-    assert len(schematic) == 56, "54 transistors and 2 capacitors"
+    assert len(schematic) == 68, "66 transistors and 2 capacitors"
 
 
 # Refuse a reset netlist without the subcircuit top_reset

@@ -30,6 +30,9 @@ PAD_ROOM = 300
 # Met2 reach of a capacitor's bars past its plate, room for spines beside it clear of the capm
 CAP_REACH = 2500
 
+# Gap at the axis of a mirrored block, between a pad and its twin's and between the halves' columns
+AXIS_GAP = 1200
+
 
 @dataclass
 class Chain:
@@ -181,7 +184,7 @@ def column_stack(cells):
     return placed
 
 
-def compact_block(name, devices, capacitors, ports, pads, width, unit_of=None, labels=False, tries=200,
+def compact_block(name, devices, capacitors, ports, pads, width, unit_of=None, twins=None, labels=False, tries=200,
                   kit=tech.KIT):
     """Draw flattened devices and capacitors as finger rows in guard rings, with met2 port pads below, routed.
 
@@ -192,15 +195,34 @@ def compact_block(name, devices, capacitors, ports, pads, width, unit_of=None, l
     own above the p band, over their column, and the capacitors lie at the top. pads lists the ports in the
     order of their tracks, the first nearest the rings; each pad spans the whole block. The pads are the block's
     terminals. Its ports are labelled with labels, else left to the block above.
+
+    With twins, a map of each net of the right half to its twin, the devices and capacitors are those of the left
+    half, drawn left of x = 0, and the right half is their mirror image on the twin nets, wiring included. A port
+    and its twin then share one pad track, each on its own half, and a port that is its own twin spans the block.
     """
     tech.check_kit(kit)
+    mirrored = twins is not None
+    twins = dict(twins or {})
+    twins.update({twin: net for net, twin in list(twins.items())})
     for port in ports:
-        if port not in pads:
+        if port not in pads and twins.get(port) not in pads:
             raise ValueError(f"{name}: port {port} has no pad track")
     unit_of = unit_of or (lambda device_name: device_name.split("/")[0])
-    inside = width - 2 * (TAP + RING_CLEARANCE)
+    half = width // 2 - AXIS_GAP // 2 if mirrored else width
+    origin = -(width // 2) if mirrored else 0
+    inside = half - 2 * (TAP + RING_CLEARANCE)
     fixed = set(ports) | {net for cap in capacitors for net in (cap.top, cap.bottom)}
     cell = Cell(name)
+
+    def put(child, placement_name, x, y, nets=None):
+        """Place a child of the left half, and its mirror image on the twin nets."""
+        placement = cell.place(child, placement_name, origin + x, y, nets=nets)
+        if mirrored:
+            ports_of = {terminal.port for terminal in child.terminals}
+            twin_nets = {port: twins.get((nets or {}).get(port, port), (nets or {}).get(port, port))
+                         for port in ports_of}
+            cell.place(child, f"{placement_name}_mirror", -(origin + x), y, mirror=True, nets=twin_nets)
+        return placement
 
     # Chain each unit's devices and draw its rows
     units = {}
@@ -221,6 +243,7 @@ def compact_block(name, devices, capacitors, ports, pads, width, unit_of=None, l
     tiers, tier, right = [], [], TAP + RING_CLEARANCE
     for column in columns:
         stacks = {key: column_stack([row for _, row in column[key]]) for key in ("n", "p")}
+
         # Keep every row's bbox right of the column's start, with the diffusion edges aligned
         left = min([item.bbox().x0 + x for key in stacks for item, x, _ in stacks[key]] + [0])
         stacks = {key: [(item, x - left, y) for item, x, y in stacks[key]] for key in stacks}
@@ -230,8 +253,8 @@ def compact_block(name, devices, capacitors, ports, pads, width, unit_of=None, l
         nets = {terminal.port for key in ("n", "p") for _, row in column[key] for terminal in row.terminals}
         wide = max(wide, len(nets) * SPINE_PITCH)
 
-        # Start a new tier where the column would pass the block's edge
-        if tier and right + ROW_GAP + wide > width - TAP - RING_CLEARANCE:
+        # Start a new tier where the column would pass the half's edge
+        if tier and right + ROW_GAP + wide > half - TAP - RING_CLEARANCE:
             tiers.append(tier)
             tier, right = [], TAP + RING_CLEARANCE
         x = right + (ROW_GAP if tier else 0)
@@ -240,13 +263,13 @@ def compact_block(name, devices, capacitors, ports, pads, width, unit_of=None, l
     tiers.append(tier)
 
     # Stack the tiers, each an n band and a p band in their rings, with any other wells above
-    rings, base, wells = [], 0, []
+    rings, base, wells = [], 0, 0
     for index, tier in enumerate(tiers):
-        n_box = _band(cell, tier, "n", base + TAP + RING_CLEARANCE)
-        rings.append(_ring(cell, f"{name}_ring_vss{index}", "p", width, n_box, "VSS", kit))
+        n_box = _band(put, tier, "n", base + TAP + RING_CLEARANCE)
+        rings.append(_ring(cell, f"{name}_ring_vss{index}", "p", width, n_box, "VSS", kit, origin))
         well_bottom = rings[-1].y1 + WELL_GAP
-        p_box = _band(cell, tier, "p", well_bottom + R["difftap.10"] + TAP + RING_CLEARANCE)
-        rings.append(_ring(cell, f"{name}_ring_vdd{index}", "n", width, p_box, "VDD", kit))
+        p_box = _band(put, tier, "p", well_bottom + R["difftap.10"] + TAP + RING_CLEARANCE)
+        rings.append(_ring(cell, f"{name}_ring_vdd{index}", "n", width, p_box, "VDD", kit, origin))
         top = rings[-1].y1
         start = rings[-1].y1 + 2 * R["difftap.10"] + WELL_SPACE
         for x, _, well_rows in tier:
@@ -261,13 +284,16 @@ def compact_block(name, devices, capacitors, ports, pads, width, unit_of=None, l
                 x = max(x, TAP + RING_CLEARANCE - left)
                 box = None
                 for row, row_x, row_y in placed:
-                    placement = cell.place(row, row.name, x + row_x, start + TAP + RING_CLEARANCE + row_y)
+                    placement = put(row, row.name, x + row_x, start + TAP + RING_CLEARANCE + row_y)
                     box = placement.bbox() if box is None else box.union(placement.bbox())
-                ring = _ring(cell, f"{name}_ring_well{len(wells)}", "n", None, box, body, kit,
-                             box.x0 - RING_CLEARANCE - TAP)
-                wells.append(ring)
-                x = ring.x1 + 2 * R["difftap.10"] + WELL_SPACE
-                top = max(top, ring.y1)
+                ring_name = f"{name}_ring_well{wells}"
+                wells += 1
+                _, ring = guard_ring(ring_name, "n", box.x0 - RING_CLEARANCE, box.y0 - RING_CLEARANCE,
+                                     tech.snap(box.x1 + RING_CLEARANCE), box.y1 + RING_CLEARANCE, body,
+                                     pads=("bottom", "top"), pad_length=box.width + 2 * RING_CLEARANCE, kit=kit)
+                put(ring, ring_name, -origin, 0)
+                x = box.x1 - origin + RING_CLEARANCE + TAP + 2 * R["difftap.10"] + WELL_SPACE
+                top = max(top, box.y1 + RING_CLEARANCE + TAP)
         base = top + R["difftap.10"] + WELL_GAP
     fill_implants(cell)
 
@@ -278,41 +304,45 @@ def compact_block(name, devices, capacitors, ports, pads, width, unit_of=None, l
         for number, cap in enumerate(capacitors):
             _, drawn = capacitor(f"{name}_cap{number}", cap.width, cap.length, reach=CAP_REACH, kit=kit)
             box = drawn.bbox()
-            if box.width > width:
-                raise ValueError(f"{name}: a capacitor of {box.width} nm with its bars is wider than {width} nm")
+            if box.width > half:
+                raise ValueError(f"{name}: a capacitor of {box.width} nm with its bars is wider than {half} nm")
 
-            # Start a new line of capacitors where this one would pass the block's edge
-            if x + box.width > width:
+            # Start a new line of capacitors where this one would pass the half's edge
+            if x + box.width > half:
                 x, y = 0, line_top + CAP_ROOM
-            cell.place(drawn, f"CAP{number}", x - box.x0, y - box.y0, nets={"TOP": cap.top, "BOTTOM": cap.bottom})
+            put(drawn, f"CAP{number}", x - box.x0, y - box.y0, nets={"TOP": cap.top, "BOTTOM": cap.bottom})
             x += box.width + CAP_ROOM
             line_top = max(line_top, y + box.height)
 
-    # Lay one pad track for each port below the lowest ring
+    # Lay one pad track for each port below the lowest ring, a port and its twin on the same track
     first = rings[0].y0 - PAD_ROOM - TRACK // 2
     for index, port in enumerate(pads):
-        if port not in ports:
-            continue
         y = tech.snap(first - index * TRACK)
-        box = cell.rect("met2", 0, y - TRACK // 2 + R["m2.2"] // 2, width, y + TRACK // 2 - R["m2.2"] // 2)
-        cell.terminal(port, "met2", box)
+        y0, y1 = y - TRACK // 2 + R["m2.2"] // 2, y + TRACK // 2 - R["m2.2"] // 2
+        if twins.get(port, port) == port:
+            if port in ports:
+                cell.terminal(port, "met2", cell.rect("met2", origin, y0, origin + width, y1))
+            continue
+        for net, x0, x1 in ((port, origin, -(AXIS_GAP // 2)), (twins[port], AXIS_GAP // 2, origin + width)):
+            if net in ports:
+                cell.terminal(net, "met2", cell.rect("met2", x0, y0, x1, y1))
 
     # Route every net, then keep the pads as the block's terminals
-    route(cell, band_pins(cell), list(ports), tries=tries)
+    route(cell, band_pins(cell), list(ports), mirror=twins if mirrored else None, tries=tries)
     if not labels:
         cell.labels.clear()
     return cell
 
 
-def _band(cell, tier, key, y0):
-    """Place the rows of one band of a tier, each column's stack from y0; their box."""
+def _band(put, tier, key, y0):
+    """Place the rows of one band of a tier, each column's stack from y0; their box in the left half."""
     box = None
     for x, stacks, _ in tier:
         for row, row_x, row_y in stacks[key]:
-            placement = cell.place(row, row.name, x + row_x, y0 + row_y)
+            placement = put(row, row.name, x + row_x, y0 + row_y)
             box = placement.bbox() if box is None else box.union(placement.bbox())
     if box is None:
-        raise ValueError(f"{cell.name}: a tier has no {key} rows")
+        raise ValueError(f"a tier has no {key} rows")
     return box
 
 

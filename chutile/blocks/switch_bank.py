@@ -20,7 +20,7 @@ PORTS = ([f"BP[{bit}]" for bit in BITS] + [f"BN[{bit}]" for bit in BITS]
 RESET_PORTS = ["TOPP", "TOPN", "VCM", "RESET", "VDD", "VSS"]
 
 # Width of the reset switches' cell in nm
-RESET_WIDTH = 30000
+RESET_WIDTH = 24000
 
 # Smallest width and length of the kit's 1.8 V devices, in nm
 WIDTH_MIN = 420
@@ -38,10 +38,11 @@ class Sizes:
     of the given side in nm, at least boot_side_least. The boost waits for a chain of delay_stages inverters of
     delay_length nm, and the gap between the input and reference phases for the first gap_stages of them. The
     groups other than the 64-unit ones enter and leave sampling exit_stages such inverters later, and take the
-    raised level pass_stages later than the negative dummy. The reset switches are wide, so that they hold the top
-    plates while the register resets under RESET, and long, for little leakage onto the top plates at 125 C. The
-    pfet reference switches are four times as wide as the nfets, about as strong at tt at the levels that they
-    pass.
+    raised level pass_stages later than the negative dummy. A group's bit sets decision_stages such inverters
+    after the register sets it, and the negative dummy leaves VRB2 dummy_stages after PASS2 falls. The reset
+    switches are wide, so that they hold the top plates while the register resets under RESET, and long, for
+    little leakage onto the top plates at 125 C. The pfet reference switches are four times as wide as the nfets,
+    about as strong at tt at the levels that they pass.
     """
 
     reference_p: int = 3360
@@ -58,6 +59,8 @@ class Sizes:
     gap_stages: int = 2
     exit_stages: int = 8
     pass_stages: int = 4
+    decision_stages: int = 4
+    dummy_stages: int = 8
     delay_length: int = 2000
 
 
@@ -190,7 +193,7 @@ def bootstrap(width, side, length):
     return circuit
 
 
-def timing(sizes, gates, delay, control, prefix=""):
+def timing(sizes, gates, delay, control, prefix="", reference=True):
     """Instances that split one control into non-overlapping phases of the input and reference switches.
 
     With the control's copy through gap_stages slow inverters, the input phase SIN is their AND, rising late and
@@ -198,7 +201,7 @@ def timing(sizes, gates, delay, control, prefix=""):
     switches close only after the reference switches have opened and open before they close again. BOOST rises
     after the delay chain and falls with the control. Each phase also comes inverted (SINB, SREFB, BOOSTB). Strong
     inverters drive the reference phase to every selector, SREFB one stage after SREF. Nets and instances take
-    prefix before their names.
+    prefix before their names. Without reference, the reference phase is left out.
     """
     instances = []
 
@@ -215,11 +218,12 @@ def timing(sizes, gates, delay, control, prefix=""):
     # Input phase, reference phase and boost
     net = {name: prefix + name for name in ("SIN", "SINB", "SREF", "SREFB", "SREFR", "BOOST", "BOOSTB")}
     instances += [(f"{prefix}TSING", gates["nand2"], [late, control, net["SINB"]]),
-                  (f"{prefix}TSINI", gates["inv"], [net["SINB"], net["SIN"]]),
-                  (f"{prefix}TSREFG", gates["nor2"], [control, late, net["SREFR"]]),
-                  (f"{prefix}TSREFI", gates["inv_x8"], [net["SREFR"], net["SREF"]]),
-                  (f"{prefix}TSREFB", gates["inv_x4"], [net["SREF"], net["SREFB"]]),
-                  (f"{prefix}TBOOSTG", gates["nand2"], [previous, control, net["BOOSTB"]]),
+                  (f"{prefix}TSINI", gates["inv"], [net["SINB"], net["SIN"]])]
+    if reference:
+        instances += [(f"{prefix}TSREFG", gates["nor2"], [control, late, net["SREFR"]]),
+                      (f"{prefix}TSREFI", gates["inv_x8"], [net["SREFR"], net["SREF"]]),
+                      (f"{prefix}TSREFB", gates["inv_x4"], [net["SREF"], net["SREFB"]])]
+    instances += [(f"{prefix}TBOOSTG", gates["nand2"], [previous, control, net["BOOSTB"]]),
                   (f"{prefix}TBOOSTI", gates["inv"], [net["BOOSTB"], net["BOOST"]])]
     return instances
 
@@ -266,14 +270,23 @@ def switch_bank(sizes=None, kit=tech.KIT):
     instances += timing(sizes, gates, delay, "SL")
 
     # Raise the groups pass_stages after the negative dummy falls to VRB2, for the same reason
-    instances.append(("P2INV", gates["inv"], ["PASS2", "P2B"]))
     instances += delayed(gates, delay, "PASS2", sizes.pass_stages, "P2L", "rise")
 
+    # Move the negative dummy back to VREF_TOP dummy_stages after PASS2 falls. When the register resets under
+    # RESET, the groups then move first and the dummy alone, so that its plate does not float while the 64-unit
+    # plate of its side swings the other way. Its own switches' gate charge still takes the plate below VSS.
+    instances += delayed(gates, delay, "PASS2", sizes.dummy_stages, "P2D", "fall")
+
     for bit, units in zip(BITS, GROUPS):
-        # Invert B and E for the negative side
-        instances += [(f"G{bit}BINV", gates["inv"], [f"B[{bit}]", f"BB{bit}"]),
+        # Set each group's bit decision_stages late, so that at a decision the old bit's plates move first and
+        # the new bit's plates after them, neither floating while the other swings. The other order, the new bit
+        # first, passes through a code above the input and drives a top plate past a rail at full scale.
+        instances += delayed(gates, delay, f"B[{bit}]", sizes.decision_stages, f"G{bit}BL", "rise")
+
+        # Invert the bit and E for the negative side
+        instances += [(f"G{bit}BINV", gates["inv"], [f"G{bit}BL", f"BB{bit}"]),
                       (f"G{bit}EINV", gates["inv"], [f"E[{bit}]", f"EB{bit}"])]
-        for side, vin, bit_net, raise_net in (("P", "VINP", f"B[{bit}]", f"E[{bit}]"),
+        for side, vin, bit_net, raise_net in (("P", "VINP", f"G{bit}BL", f"E[{bit}]"),
                                              ("N", "VINN", f"BB{bit}", f"EB{bit}")):
             prefix, plate = f"{side}{bit}", f"B{side}[{bit}]"
             phase = "M" if units == GROUPS[0] else ""
@@ -309,8 +322,8 @@ def switch_bank(sizes=None, kit=tech.KIT):
     add_input(circuit, instances, sizes, 1, "DP", "VINP", "DUMP")
 
     # Negative dummy: VINN while sampling, else VREF_TOP in the first pass and VRB2 in the second
-    instances += [("DNTOPG", nand3, ["P2B", "VDD", "SREFB", "DNTOPB"]),
-                  ("DNRB2G", nor3, ["P2B", "VSS", "SREF", "DNRB2"])]
+    instances += [("DNTOPG", nand3, ["P2DB", "VDD", "SREFB", "DNTOPB"]),
+                  ("DNRB2G", nor3, ["P2DB", "VSS", "SREF", "DNRB2"])]
     circuit.add(Device("DNTOP", PFET, "DUMN", "DNTOPB", "VREF_TOP", "VDD", *dummy_p))
     circuit.add(Device("DNRB2", NFET, "DUMN", "DNRB2", "VRB2", "VSS", *dummy_n))
     add_input(circuit, instances, sizes, 1, "DN", "VINN", "DUMN")
@@ -330,30 +343,53 @@ def add_input(circuit, instances, sizes, units, prefix, vin, plate, phase=""):
 
 
 def top_reset(sizes=None, kit=tech.KIT):
-    """Top-plate reset switches: TOPP and TOPN to VCM while RESET is high, each a bootstrapped nfet and a pfet."""
+    """Top-plate reset switches: TOPP and TOPN to VCM while RESET is high, each a bootstrapped nfet and a pfet with
+    its own phase generator."""
     tech.check_kit(kit)
     sizes = sizes or Sizes()
     circuit = Circuit("top_reset", list(RESET_PORTS))
     gates = gate_cells()
     delay = delay_inverter(sizes.delay_length)
-    instances = timing(sizes, gates, delay, "RESET")
     boot = bootstrap(sizes.reset_n, sizes.reset_boot_side, sizes.reset_length)
-    for top in ("TOPP", "TOPN"):
-        instances.append((f"{top}IN", boot, ["VCM", top, "SIN", "SINB", "BOOST", "BOOSTB"]))
-        circuit.add(Device(f"{top}P", PFET, top, "SINB", "VCM", "VDD", sizes.reset_p, sizes.reset_length))
+
+    # Give each top plate its own phases, so that the two sides are mirror images of each other
+    instances = []
+    for side, top in (("P", "TOPP"), ("N", "TOPN")):
+        instances += timing(sizes, gates, delay, "RESET", side, reference=False)
+        phases = [side + name for name in ("SIN", "SINB", "BOOST", "BOOSTB")]
+        instances.append((f"{top}IN", boot, ["VCM", top] + phases))
+        circuit.add(Device(f"{top}P", PFET, top, side + "SINB", "VCM", "VDD", sizes.reset_p, sizes.reset_length))
     for name, child, nets in instances:
         circuit.instance(name, child, nets + ["VDD", "VSS"])
     return circuit
 
 
 def reset_cell(sizes=None, kit=tech.KIT):
-    """The top-plate reset switches: their circuit and their layout, a compact block of one column for each
-    gate and switch."""
+    """The top-plate reset switches: their circuit and their layout, a compact block whose right half, on TOPN,
+    is the mirror image of its left half on TOPP."""
     circuit = top_reset(sizes, kit)
     devices, capacitors = flatten(circuit)
+    left = [device for device in devices if _reset_side(device.name) == "P"]
+    left_capacitors = [capacitor for capacitor in capacitors if _reset_side(capacitor.name) == "P"]
+    nets = {net for device in left for net in device.nets} | {net for cap in left_capacitors for net in cap.nets}
+    twins = {net: _reset_twin(net) for net in nets if _reset_twin(net) != net}
 
     def unit(name):
-        return name.split("/")[0] if "/" in name else name[:4]
-    cell = compact_block("top_reset", devices, capacitors, RESET_PORTS, RESET_PORTS, RESET_WIDTH, unit_of=unit,
-                         labels=True, kit=kit)
+        return name.split("/")[0] if "/" in name else name[:5]
+    cell = compact_block("top_reset", left, left_capacitors, RESET_PORTS, ["TOPP", "VCM", "RESET", "VDD", "VSS"],
+                         RESET_WIDTH, unit_of=unit, twins=twins, labels=True, kit=kit)
     return circuit, cell
+
+
+def _reset_side(name):
+    """Side of a device of the reset switches, P for TOPP and N for TOPN, from its instance name."""
+    return "P" if name.startswith(("TOPP", "P")) else "N"
+
+
+def _reset_twin(net):
+    """Net of the TOPN side that mirrors a net of the TOPP side; shared nets are their own twins."""
+    if net.startswith("TOPP"):
+        return "TOPN" + net[4:]
+    if net.startswith("P") and net not in RESET_PORTS:
+        return "N" + net[1:]
+    return net
