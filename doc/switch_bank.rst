@@ -250,8 +250,30 @@ same study of that time.
 
 ``tests/test_switch_resistance.py`` holds the study's figures at ``tt`` for the 64-unit group against a DC
 operating point of the one device with 10 mV across it: 1.226 kohm for the pfet to VREF_TOP against the study's
-1.22 kohm, and 1.184 kohm for the nfet to VREF_BOT against 1.19 kohm. ``settle_ns`` is not yet compared with the
-RC of the worst group.
+1.22 kohm, and 1.184 kohm for the nfet to VREF_BOT against 1.19 kohm.
+
+``tests/test_switch_settle.py`` holds ``settle_ns`` against the RC of the 64-unit group. Every group has the same
+RC, so the top plates follow one pole of time constant R C, with R the group's reference switch and C its 64 units
+at the corner's MIM capacitance (1.27 pF at ``tt``, 1.50 pF at ``ss_hot``). After the last reference switch starts
+to conduct (21.3 ns after sampling ends at ``tt``, 35.7 ns at ``ss_hot``, as the study prints), the groups other
+than the 64-unit one move the top plates' difference by 1.38 V, which takes R C times ln(1.38 V over 42.7 uV) to
+come within a quarter LSB.
+
+.. list-table:: Settling after the last onset
+   :header-rows: 1
+
+   * - Corner
+     - By hand
+     - Study
+   * - ``tt``
+     - 16.1 ns
+     - 12.2 ns
+   * - ``ss_hot``
+     - 34.2 ns
+     - 29.3 ns
+
+The test allows a ratio of 1.45 either way, which a factor of 2 in R C breaks: a case with R C halved and one
+with it doubled are flagged.
 
 Layout
 ------
@@ -312,9 +334,25 @@ One run at ``tt``, 6.4 minutes with other jobs on the machine, gave:
      - 33.5
      - 34.0
 
-The reset switch is 29 % weaker after extraction, with 18 kohm still far off. Its DC resistance does not see the
-wiring's capacitance directly, so the likely cause is the boost: about 11 fF of wiring on each of the bootstrap
-capacitor's plates takes a share of the boost from the gate. That is not yet shown by a run. The stress of 2.26 V
+The reset switch is 29 % weaker after extraction, with 18 kohm still far off. The wiring's capacitance on the
+bootstrap's nodes takes a share of the boost from the switch's gate. Three more runs of the resistance part at
+``tt`` through ``--reset-netlist``, each on a netlist edited for it outside the repository, show it:
+
+.. list-table:: ``r_reset_kohm`` at ``tt``
+   :header-rows: 1
+
+   * - Reset switches
+     - kohm
+   * - Extracted, wiring capacitance taken out
+     - 0.80
+   * - Extracted, diffusion areas and perimeters taken out
+     - 1.01
+   * - Schematic with 11.2 fF and 11.0 fF from the capacitor's plates to VSS
+     - 0.86
+
+The wiring, not the diffusion, weakens the switch. The capacitor's two plates carry 11.2 fF and 11.0 fF of it and
+the switch's gate 9.3 fF, against about 72 fF of the 6 um MIM and the gate's own 4 um by 0.5 um. A tighter drawing
+of the bootstrap, or a larger capacitor, would win it back. The stress of 2.26 V
 lies on the pfet of the TOPN side's second boost delay inverter, gate to source, at 1100.1 ns as RESET falls: its
 gate, TD0, goes 0.46 V below VSS. The study counts every device of a flat netlist as a switch, so with the
 extracted cell it judges the gates too, which the schematic run leaves out. Whether TD0 does the same in the
@@ -326,7 +364,10 @@ That run took an earlier form of the block code, before its mirrored halves and 
 ring inside the block's edge, and the selectors before the decision order above.
 Four of the 16 routed (the positive selectors of the 64, 4, 2 and 1 unit groups, 11 s to 17 s each). The other
 ten selectors found no room for a spine over one net's bars in any order, and the two dummy selectors were refused,
-since their drivers tie a gate to the row's own supply column. A selector carries about 45 devices and 25 nets
+since their drivers tie a gate to the row's own supply column. A second script outside the repository, run once on
+this note's circuit, drew each of the groups of 64, 8 and 1 units as one mirrored block 37 um wide, the positive
+selector left of the axis and the negative one as its image, with the bit's inverters and delay left outside. None
+routed in 200 net orders (13 s to 16 s each). A selector carries about 45 devices and 25 nets
 in a column of gates, and each gate wants five or six spines within its own 1.6 um. The switch bank needs
 gates whose nfet and pfet share each poly finger, as standard cells do, with a router that runs inputs and outputs
 over the rows, before it can be drawn in the column's 37.5 um.

@@ -1,4 +1,4 @@
-"""Switch bank circuit."""
+"""Switch bank and reset switches."""
 
 import importlib.util
 from pathlib import Path
