@@ -265,7 +265,7 @@ only, and nothing was simulated to confirm them.
        well. If transmission gates cannot settle there, boost their gates within the
        device voltage limits.
      - Study of the switches at slow process, low supply and cold
-     - Partly studied. The switch bank's circuit, with bootstrapped input and reset switches, was run at schematic level at slow process, 1.62 V and -40 C (``python3 benches/switch_study.py --corner ss_hot --temp -40 --parts truth,resistance,entry``): reference switch 1.37 kohm, input switch 2.48 kohm at worst over 0.2 V to 1.6 V, reset switch 0.74 kohm, every selector right in 256 checks, stress 1.97 V and settling 50.8 ns, both met, and the top plates 316.1 mV past a rail, missed (F1). A transmission gate of a 3 um nfet and a 3 um pfet alone gave 1 Mohm at 0.9 V there. The switch bank is not drawn (the reset switches are, as ``top_reset``). The latch was run at slow process, 1.62 V and -40 C: it decides 1 mV right in 1.72 ns against 0.89 ns at ``ss_hot``, with a regeneration time constant of 299 ps against 89 ps (``signoff sim signoff/sar_frontend.toml latch_decision --corner ss_hot --at temp=-40``), so slow and cold is the latch's slowest point too. Pending row ``unbuilt:sar_frontend:study/crossings``
+     - Partly studied. The switch bank's circuit, with bootstrapped input and reset switches, was run at schematic level at slow process, 1.62 V and -40 C (``python3 benches/switch_study.py --corner ss_hot --temp -40 --parts truth,resistance,entry``): reference switch 1.37 kohm, input switch 2.48 kohm at worst over 0.2 V to 1.6 V, reset switch 0.74 kohm, every selector right in 256 checks, stress 1.93 V and settling 51.0 ns, both met, and the top plates 285.7 mV past a rail, missed (F1). A transmission gate of a 3 um nfet and a 3 um pfet alone gave 1 Mohm at 0.9 V there. The switch bank is not drawn (the reset switches are, as ``top_reset``). The latch was run at slow process, 1.62 V and -40 C: it decides 1 mV right in 1.72 ns against 0.89 ns at ``ss_hot``, with a regeneration time constant of 299 ps against 89 ps (``signoff sim signoff/sar_frontend.toml latch_decision --corner ss_hot --at temp=-40``), so slow and cold is the latch's slowest point too. Pending row ``unbuilt:sar_frontend:study/crossings``
    * - R4
      - medium
      - The Liberty view of the ROM gives no minimum CLK low time. A short precharge
@@ -306,7 +306,7 @@ extraction in ``signoff run``, but the switch bank is not drawn, so no row is cl
        enter and leave sampling before the rest, the negative dummy changes pass before
        the groups, and the reset switches are 4 um wide.
      - Study's ``top_excursion_mV``; later the settling bench and spec row ``top_range``
-     - Open: 0, 418.6, 316.1 and 119.3 mV at ``tt``, ``ss_hot``, slow and cold, and
+     - Open: 0, 400.1, 285.7 and 113.0 mV at ``tt``, ``ss_hot``, slow and cold, and
        ``ff_cold``, against 100 mV. Pfet and nfet references differ in strength by a
        ratio that changes between corners, so the faster kind drags the plates that the
        other kind holds. At a decision the old bit now clears before the new one sets,
@@ -319,11 +319,12 @@ extraction in ``signoff run``, but the switch bank is not drawn, so no row is cl
        nearly met. The study prints the largest gate-source or gate-drain voltage of
        any switch.
      - Study's ``stress_V``, measured by ``chutile/checks/switching.py`` with its tests
-     - Open: 2.12, 2.03, 1.97 and 2.35 V against 1.98 V, met at slow and cold only. The
-       worst are the reset switches' bootstrap as RESET falls (``tt``, slow and cold), their
-       switch as the groups leave sampling (``ss_hot``) and the positive dummy's input pfet at
-       the entry into sampling (``ff_cold``), whose plate its own switches' gate charge takes
-       below VSS.
+     - Open: 1.984, 2.019, 1.933 and 2.159 V against 1.98 V, met at slow and cold only.
+       BOOST now falls after the input phase, which took the reset switches' bootstrap off the
+       worst, and cancelling nfets take back the one-unit plates' gate charge. The worst are
+       the negative 8-unit group's switches at the MSB decision of the run to -FS (``tt``,
+       ``ss_hot``, slow and cold), whose plate follows the top plate, and the positive dummy's
+       input pfet at the entry into sampling (``ff_cold``).
    * - F5
      - low
      - 8 kohm on the 64-unit group gives 125 to 133 ns to a quarter of a 14-bit LSB,
@@ -331,8 +332,8 @@ extraction in ``signoff run``, but the switch bank is not drawn, so no row is cl
      - Reference switch of the 64-unit group at most 7 kohm at ``ss_hot`` and at slow,
        1.62 V and -40 C.
      - Study's ``r_ref_kohm`` and ``settle_ns``
-     - Resistance met: 1.22, 2.19, 1.37 and 1.12 kohm. Settling met in the study: 33.5,
-       64.9, 50.8 and 21.3 ns against 120 ns. The tail that set it before was drawn by the
+     - Resistance met: 1.22, 2.19, 1.37 and 1.12 kohm. Settling met in the study: 33.9,
+       64.4, 51.0 and 22.3 ns against 120 ns. The tail that set it before was drawn by the
        study's own 1 Gohm resistors on the top plates, now 1 Tohm. The settling bench on the
        extracted cells is not built.
 

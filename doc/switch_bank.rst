@@ -59,9 +59,15 @@ a chain of four slow inverters later, the capacitor's lower plate goes to the in
 plus nearly VDD. The gate is thus boosted only once both sides have nearly met, as the review's F2 asks. The two
 pfets on the capacitor's upper plate sit in a well on that plate.
 
+When the input phase falls, the cascode pulls the gate to VSS while the lower plate still sits on the input. BOOST
+falls at the end of the same chain, four slow inverters later, and only then does the lower plate go to VSS. In the
+other order, BOOST falling with the input phase, the lower plate fell first and took the pass pfet's gate to VSS
+while the switch's gate still sat a boost above the input, 2.12 V from gate to drain on MPASS at ``tt``.
+
 One control drives each switch kind through non-overlapping phases. The input phase rises two slow inverters after
-SAMPLE and falls at once. The reference phase rises at once and falls two slow inverters late. Strong inverters
-carry the reference phase to every selector. Five orders keep plates from moving against each other:
+SAMPLE and falls at once. The reference phase rises at once and falls two slow inverters late. BOOST rises and
+falls four slow inverters after the control. Strong inverters carry the reference phase to every selector. Five
+orders keep plates from moving against each other:
 
 .. list-table::
    :header-rows: 1
@@ -93,6 +99,18 @@ bit waits, not the cleared one: the other order passes through a code above the 
 a top plate past a rail (179 mV at ``tt``, 352 mV at slow and cold and 168 mV at ``ff_cold`` in one run of the
 study at each, at the MSB decision of the run to -FS).
 
+The one-unit plates, of the one-unit groups and of the dummies, each carry a cancelling nfet for each nfet
+reference switch. The switch is the kit's least width made long, and its gate is a large part of a unit, so its
+falling gate takes the floating plate below VSS as it opens. The cancelling nfet has its drain and source on
+the plate and half the switch's gate area. Its gate comes from the switch's gate through an inverter of a least
+nfet and a pfet eight times as wide, which trips well above VDD / 2, so that its channel forms from the plate as
+the switch lets go of it. The one-unit plates' pfet reference switches have a quarter of that gate area and take
+their plate about 0.1 V above VREF_TOP, within the rails, so they have none.
+
+Gates whose devices would be wider than 3.36 um are drawn as legs in parallel, each a whole stack with its own
+series nodes, so that no finger row grows taller than 3.36 um. The drivers of the one-unit and two-unit groups'
+nfet switches, scaled to those switches' long gates, take eight and four legs.
+
 Each reset switch has its own phase generator, driven by RESET, so that ``top_reset`` is the mirror image of
 itself. The reset switches need no reference phase, so their generators leave it out.
 
@@ -113,7 +131,9 @@ A unit test holds this.
    * - Reference pfet, VREF_TOP and VRT2
      - 3.36 um by 0.15 um, down to 0.42 um by 1.2 um for one unit
    * - Reference nfet, VREF_BOT and VRB2
-     - 0.84 um by 0.15 um, down to 0.42 um by 2.4 um for one unit
+     - 0.84 um by 0.15 um, down to 0.42 um by 4.8 um for one unit
+   * - Cancelling nfet on a one-unit plate
+     - 0.42 um by 2.4 um, half the nfet reference switch's gate area
    * - Input nfet, bootstrapped
      - 1.0 um by 0.15 um, with a 5 um by 5 um MIM capacitor
    * - Input pfet
@@ -197,32 +217,32 @@ Results
      - 0.49
    * - ``stress_V``
      - at most 1.98
-     - 2.12
-     - 2.03
-     - 1.97
-     - 2.35
+     - 1.984
+     - 2.019
+     - 1.933
+     - 2.159
    * - ``top_excursion_mV``
      - at most 100
      - 0
-     - 418.6
-     - 316.1
-     - 119.3
+     - 400.1
+     - 285.7
+     - 113.0
    * - ``settle_ns``
      - at most 120
-     - 33.5
-     - 64.9
-     - 50.8
-     - 21.3
+     - 33.9
+     - 64.4
+     - 51.0
+     - 22.3
    * - Wall time of the run, with other jobs on the machine
      -
-     - 8.6 min
-     - 8.6 min
-     - 9.2 min
-     - 9.2 min
+     - 10.7 min
+     - 10.2 min
+     - 11.1 min
+     - 11.1 min
 
 Every resistance meets its target with room at every corner, slow and cold among them, every selector follows the
 switching rule, and the top plates settle in time at every corner. The stress meets its target at slow process,
-1.62 V and -40 C only, and the top plates' excursion at ``tt`` only.
+1.62 V and -40 C, and misses it at ``tt`` by 4 mV. The top plates' excursion meets its target at ``tt`` only.
 
 .. list-table:: Where the worst cases lie
    :header-rows: 1
@@ -231,17 +251,18 @@ switching rule, and the top plates settle in time at every corner. The stress me
      - Worst stress
      - Worst excursion
    * - ``tt``
-     - MPASS of TOPN's bootstrap, gate to drain, 2.12 V at 1100.2 ns, as RESET falls
+     - The input nfet of the negative 8-unit group, gate to drain, 1.984 V at 3181.6 ns, at the MSB decision of
+       the run to -FS, where BN[3] on VREF_TOP follows TOPN up
      - none
    * - ``ss_hot``
-     - MS of TOPN's bootstrap, gate to drain, 2.03 V at 1156.0 ns
-     - TOPN 418.6 mV above VDD at 1155.9 ns, as the groups other than the 64-unit ones leave sampling
+     - The same switch, 2.019 V at 3182.0 ns
+     - TOPN 400.1 mV above VDD at 1155.9 ns, as the groups other than the 64-unit ones leave sampling
    * - ``ss``, 1.62 V, -40 C
-     - MPASS of TOPN's bootstrap, 1.97 V at 1100.2 ns
-     - TOPN 316.1 mV at 1149.9 ns
+     - The pfet to VREF_TOP of the negative 8-unit group, gate to drain, 1.933 V at 3182.1 ns
+     - TOPN 285.7 mV at 1150.0 ns
    * - ``ff_cold``
-     - The positive dummy's input pfet, gate to drain, 2.35 V at 90.1 ns, at the entry into sampling
-     - TOPP 119.3 mV at 1133.2 ns
+     - The positive dummy's input pfet, gate to drain, 2.159 V at 90.0 ns, at the entry into sampling
+     - TOPP 113.0 mV at 1133.1 ns
 
 The tail figures are sensitive to the simulator's steps. A run of an earlier netlist of the same devices, which
 differed only in the names and order of its subcircuits, gave 23.6 mV of excursion at ``tt``, 177.9 ns of settling
@@ -250,12 +271,17 @@ same study of that time.
 
 ``tests/test_switch_resistance.py`` holds the study's figures at ``tt`` for the 64-unit group against a DC
 operating point of the one device with 10 mV across it: 1.226 kohm for the pfet to VREF_TOP against the study's
-1.22 kohm, and 1.184 kohm for the nfet to VREF_BOT against 1.19 kohm.
+1.22 kohm, and 1.184 kohm for the nfet to VREF_BOT against 1.19 kohm. It also holds that nfet against a hand
+calculation from the kit's model parameters of its bin: the square law in deep triode with the body effect of k1
+and k2, the mobility's degradation in the vertical field, and the series and diffusion resistance that the kit's
+subcircuit adds. That gives 0.89 kohm (0.62 kohm of channel, 0.08 kohm of rdsw and 0.18 kohm of diffusion),
+25 % under the study's 1.19 kohm, since it leaves out the threshold's short-channel terms and the depth of the
+inversion layer. The test allows a ratio of 1.45 either way, which a factor of 2 breaks.
 
 ``tests/test_switch_settle.py`` holds ``settle_ns`` against the RC of the 64-unit group. Every group has the same
 RC, so the top plates follow one pole of time constant R C, with R the group's reference switch and C its 64 units
 at the corner's MIM capacitance (1.27 pF at ``tt``, 1.50 pF at ``ss_hot``). After the last reference switch starts
-to conduct (21.3 ns after sampling ends at ``tt``, 35.7 ns at ``ss_hot``, as the study prints), the groups other
+to conduct (21.2 ns after sampling ends at ``tt``, 35.5 ns at ``ss_hot``, as the study prints), the groups other
 than the 64-unit one move the top plates' difference by 1.38 V, which takes R C times ln(1.38 V over 42.7 uV) to
 come within a quarter LSB.
 
@@ -267,10 +293,10 @@ come within a quarter LSB.
      - Study
    * - ``tt``
      - 16.1 ns
-     - 12.2 ns
+     - 12.7 ns
    * - ``ss_hot``
      - 34.2 ns
-     - 29.3 ns
+     - 28.9 ns
 
 The test allows a ratio of 1.45 either way, which a factor of 2 in R C breaks: a case with R C halved and one
 with it doubled are flagged.
@@ -296,15 +322,15 @@ RESET and the supplies across both. A unit test holds the two halves to mirror i
    * - Figure
      - Value
    * - Drawn box
-     - 26.9 um by 69.8 um, 1876.4 um2 (``top_reset.area_um2``), each half's columns in tiers of 11.4 um
+     - 26.5 um by 69.0 um, 1827 um2 (``top_reset.area_um2``), each half's columns in tiers of 11.4 um
    * - DRC, LVS, extraction
-     - clean in KLayout's deck and Magic's rules, 68 devices and 6 ports match, 327.9 fF of wiring
+     - clean in KLayout's deck and Magic's rules, 64 devices and 6 ports match, 319.9 fF of wiring
    * - Wiring capacitance on TOPP and on TOPN
-     - 9.9 fF each, 0.009 fF between the two
+     - 9.4 fF each, 0.009 fF between the two
    * - RESET to TOPP and to TOPN
-     - 0.051 fF each
-   * - Each bootstrap capacitor's upper and lower plate
-     - 11.2 fF and 11.0 fF of wiring, against about 72 fF of the 6 um MIM
+     - 0.052 fF each
+   * - Each bootstrap capacitor's upper and lower plate, and the switch's gate
+     - 11.6 fF, 11.8 fF and 9.0 fF of wiring, against about 72 fF of the 6 um MIM
 
 A first drawing of the cell, not mirrored, put 3.27 fF from RESET onto TOPN against 0.14 fF onto TOPP. As RESET
 fell by 1.8 V, that would have moved the top plates apart by about 2.1 mV on their 2.7 pF (3.1 fF times 1.8 V over
@@ -313,7 +339,7 @@ fell by 1.8 V, that would have moved the top plates apart by about 2.1 mV on the
 You can run the study with the extracted reset switches in place of the schematic's, as
 ``python3 benches/switch_study.py --corner tt --parts resistance,entry --reset-netlist NETLIST``, where NETLIST is
 a copy of ``build/signoff/sar_frontend/netlists/top_reset.spice`` from a whole run (each run empties that folder).
-One run at ``tt``, 6.4 minutes with other jobs on the machine, gave:
+One run at ``tt``, 8.3 minutes with other jobs on the machine, gave:
 
 .. list-table:: Study at ``tt`` with the schematic's and the extracted reset switches
    :header-rows: 1
@@ -323,20 +349,22 @@ One run at ``tt``, 6.4 minutes with other jobs on the machine, gave:
      - Extracted
    * - ``r_reset_kohm``
      - 0.79
-     - 1.02
+     - 1.05
    * - ``stress_V``
-     - 2.12
-     - 2.26
+     - 1.98
+     - 2.27
    * - ``top_excursion_mV``
      - 0
      - 0
    * - ``settle_ns``
-     - 33.5
-     - 34.0
+     - 33.9
+     - 34.5
 
-The reset switch is 29 % weaker after extraction, with 18 kohm still far off. The wiring's capacitance on the
+The reset switch is 33 % weaker after extraction, with 18 kohm still far off. The wiring's capacitance on the
 bootstrap's nodes takes a share of the boost from the switch's gate. Three more runs of the resistance part at
-``tt`` through ``--reset-netlist``, each on a netlist edited for it outside the repository, show it:
+``tt`` through ``--reset-netlist``, each on a netlist edited for it outside the repository, show it. They were run
+on the cell as drawn before BOOST came from the end of the delay chain, which had 66 transistors and 1.02 kohm
+extracted:
 
 .. list-table:: ``r_reset_kohm`` at ``tt``
    :header-rows: 1
@@ -350,15 +378,18 @@ bootstrap's nodes takes a share of the boost from the switch's gate. Three more 
    * - Schematic with 11.2 fF and 11.0 fF from the capacitor's plates to VSS
      - 0.86
 
-The wiring, not the diffusion, weakens the switch. The capacitor's two plates carry 11.2 fF and 11.0 fF of it and
-the switch's gate 9.3 fF, against about 72 fF of the 6 um MIM and the gate's own 4 um by 0.5 um. A tighter drawing
-of the bootstrap, or a larger capacitor, would win it back. The stress of 2.26 V
-lies on the pfet of the TOPN side's second boost delay inverter, gate to source, at 1100.1 ns as RESET falls: its
-gate, TD0, goes 0.46 V below VSS. The study counts every device of a flat netlist as a switch, so with the
+The wiring, not the diffusion, weakens the switch. In that cell the capacitor's two plates carried 11.2 fF and
+11.0 fF of it and the switch's gate 9.3 fF, against about 72 fF of the 6 um MIM and the gate's own 4 um by 0.5 um.
+A tighter drawing of the bootstrap, or a larger capacitor, would win it back. The stress of 2.27 V lies on the
+pfet of the TOPN side's second boost delay inverter, gate to source, at 1100.1 ns as RESET falls: its gate, TD0,
+goes about 0.47 V below VSS. The study counts every device of a flat netlist as a switch, so with the
 extracted cell it judges the gates too, which the schematic run leaves out. Whether TD0 does the same in the
 schematic is therefore not known, and why it passes the rail is not traced.
 
-The router that joins the comparator's bands does not join the switch bank's selectors. Each selector was drawn
+The router that joins the comparator's bands does not join the switch bank's selectors. A grid router on met3 and
+met4, kept on the branch ``switch-bank-layout`` and not on main, drew ``top_reset`` unmirrored 16 um wide clean in
+DRC and LVS and joined single selectors 18 um wide, but did not join the whole bank drawn as one block 37 um wide
+and 609 um tall in six net orders (scripts outside the repository, run once each). Each selector was drawn
 as its own compact block 37 um wide and routed with 200 net orders, by a script outside the repository, run once.
 That run took an earlier form of the block code, before its mirrored halves and the shift that keeps a well's
 ring inside the block's edge, and the selectors before the decision order above.
@@ -377,27 +408,31 @@ Open problems
 
 The study shows why, and they stay open:
 
-- A plate whose switches are both open takes the charge of its switches' gates as they change. The one-unit
-  groups and the dummies have reference switches of the kit's least width made long, so that their time constant
-  matches the others', and their gates are a large part of a unit. As the reference phase opens them at the entry
-  into sampling, the positive dummy's plate goes below VSS while its input pfet's gate is at VDD, which is the
-  worst stress at ``ff_cold``. No order of the moves removes this. Less gate charge on those plates is still to try.
+- A plate whose switches are both open takes the charge of its switches' gates as they change. The cancelling
+  nfets take back the charge that is left once the switch is open, but not the kick of the fast falling edge
+  itself, since the switch's time constant onto its plate is longer than the edge and the cancelling nfet's gate
+  rises only after its inverter trips. At ``ff_cold`` the positive dummy's plate still dips below VSS for about
+  40 ps at the entry into sampling, which is the worst stress there, 2.159 V against 2.353 V without them. They
+  also load the one-unit plates while both their nfet switches are open, so BN[0] and DUMN reach VREF_TOP later
+  after sampling.
 - A plate that stays on its reference follows the top plate too, by the share of the switches' resistances, when
   others move as fast. With equal time constants the top plate then steps to its final value without overshoot,
   but only among switches of one kind. The ratio of a pfet's resistance at VREF_TOP to an nfet's at VREF_BOT
   differs between corners (in earlier runs of this study with the pfets twice as wide as the nfets it was 2.1 at
   ``tt``, 1.2 at ``ss_hot`` and 3.1 at ``ff_cold``), so no one width ratio holds at every corner. At ``ss_hot``
-  the negative top plate goes 419 mV above VDD at 1156 ns, when the groups other than the 64-unit ones leave
-  sampling.
-- The reset switches' bootstrap takes the worst stress at ``tt`` and at slow and cold, on its pfet MPASS as RESET
-  falls. The orders of the bank do not reach it.
+  the negative top plate goes 400 mV above VDD at 1156 ns, when the groups other than the 64-unit ones leave
+  sampling. The same effect sets the worst stress at ``tt``, at ``ss_hot`` and at slow and cold: at the MSB
+  decision of the run to -FS, BN[3] on VREF_TOP follows TOPN up.
+- At ``ff_cold`` the supply is the stress limit, 1.98 V, so any node past a rail breaks it. Besides the dummy's
+  plate, the waveforms of a run of the circuit with both of the last tries below show the reset pfet of TOPP at
+  2.093 V while TOPP is 113 mV below VSS, and the bootstraps' inner nodes past a rail at their rising edges.
 
 The study's resistors from each top plate to VCM were 1 Gohm until this note's figures. A run with them drew the
 top plates apart by about 0.55 uV a nanosecond (0.7 nA into 2.5 pF at 0.7 V from VCM), which kept the difference
 more than a quarter LSB from its final value until about 107 ns into the MSB test. That was the tail of 54 to
 82 uV once listed here, and it set ``settle_ns`` at ``tt`` and ``ff_cold``. With 1 Tohm the same tail is gone.
 
-Three tries of the orders have been run:
+Four tries of the orders have been run:
 
 .. list-table::
    :header-rows: 1
@@ -422,3 +457,35 @@ change. The last two were run as ``python3 benches/switch_study.py --corner CORN
 truth,resistance,entry`` at the four corners on a copy with the change, with the reset switches still sharing one
 phase generator. The figures of the Results section are of the circuit of this note, with 1 Tohm. The settling
 bench on the extracted array will replace them once the switch bank is drawn.
+
+Six tries on the stress followed, each against the circuit before them, whose figures were stress 2.117, 2.034,
+1.968 and 2.353 V, excursion 0, 418.6, 316.1 and 119.3 mV, and settling 33.49, 64.95, 50.85 and 21.31 ns at
+``tt``, ``ss_hot``, slow and cold, and ``ff_cold``. Each was run as ``python3 benches/switch_study.py --corner
+CORNER --parts entry`` on a copy with the one change, which gives the same entry figures as a run of all three
+parts. Stress on a device other than the study's worst comes from the waveforms of the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Try
+     - Result
+   * - BOOST falling with the gap's copy, two slow inverters after the input phase
+     - Stress 2.082, 2.034, 1.935 and 2.353 V, MPASS no longer the worst at any corner. The copy's added load
+       delays the reference phase by 0.05 to 0.14 ns, and settling is 33.61, 66.14, 51.14 and 21.60 ns. Not kept
+   * - BOOST from the end of the delay chain, four slow inverters after the input phase
+     - Kept. Stress 2.082, 2.034, 1.935 and 2.353 V, the dummy's plate then the worst at ``tt`` and ``ff_cold``.
+       Settling 33.76, 63.46, 50.51 and 21.57 ns, excursion 0, 418.6, 315.7 and 119.4 mV
+   * - A cancelling nfet for each one-unit nfet switch, its gate from a strong inverter of four least nfets
+     - At ``tt`` and ``ff_cold``: the dummy's input pfet 1.955 V and 2.176 V, settling 34.39 and 22.35 ns,
+       excursion 0 and 112.7 mV. Not kept
+   * - One cancelling nfet for each one-unit plate, its gate from a NOR2 of both nfet switches' gates, its nfets
+       twice and its pfets four times the least width
+     - At ``tt`` and ``ff_cold``: the dummy's input pfet 2.041 V and 2.283 V, settling 34.00 and 21.19 ns. Not kept
+   * - As the first cancelling try, with an inverter of a least nfet and a pfet eight times as wide
+     - Kept. At ``tt`` and ``ff_cold``: the dummy's input pfet 1.944 V and 2.159 V, settling 34.32 and 22.28 ns,
+       excursion 0 and 113.1 mV
+   * - As the NOR2 try, its nfets of the least width and its pfets 16 times it, on top of the kept BOOST
+     - Stress 2.022, 2.024, 1.933 and 2.247 V, the dummy's input pfet the worst at ``tt`` and ``ff_cold``.
+       Settling 34.03, 63.96, 50.52 and 21.07 ns, excursion 0, 406.9, 296.1 and 118.1 mV. Not kept
+
+The Results section's figures are of both kept changes with the gates' legs, one run at each corner.

@@ -111,6 +111,23 @@ def test_late_bit_and_dummy():
     assert instances["DNTOPG"].nets[0] == "P2DB" and instances["DNRB2G"].nets[0] == "P2DB"
 
 
+# Cancel the charge of each one-unit nfet reference switch with a half-size nfet on its plate
+def test_cancel_on_one_unit_plates():
+    bank = switch_bank()
+    devices = {device.name: device for device in bank.devices}
+    instances = {instance.name: instance for instance in bank.instances}
+    switches = [("P0BOT", "BP[0]"), ("P0RB2", "BP[0]"), ("N0BOT", "BN[0]"), ("N0RB2", "BN[0]"), ("DPBOT", "DUMP"),
+                ("DNRB2", "DUMN")]
+    print(f"{len(switches)} one-unit nfet reference switches, each with a cancelling nfet")
+    for name, plate in switches:
+        switch, cancel = devices[name], devices[f"{name}CANCEL"]
+        assert cancel.drain == plate and cancel.source == plate and cancel.kind == "nfet"
+        assert cancel.width * cancel.length * 2 == switch.width * switch.length
+        assert instances[f"{name}CANCELI"].nets[:2] == [switch.gate, cancel.gate]
+    assert sorted(name for name in devices if name.endswith("CANCEL")) == sorted(f"{name}CANCEL"
+                                                                                 for name, _ in switches)
+
+
 # Build the reset switches' cell once
 @pytest.fixture(scope="module")
 def built_reset():
@@ -125,7 +142,7 @@ def test_reset_cell(built_reset):
     box = cell.bbox()
     labels = {port for port, _, _ in cell.labels}
     print(f"top_reset {box.width / 1000:.2f} um by {box.height / 1000:.2f} um, {len(devices)} devices")
-    assert len(devices) == 66 and len(capacitors) == 2
+    assert len(devices) == 62 and len(capacitors) == 2
     assert labels == set(RESET_PORTS)
     assert box.width <= RESET_WIDTH + 2 * STRETCH, "the router stretches a bar at most STRETCH past the pads"
 
@@ -181,7 +198,7 @@ def test_study_takes_reset_netlist(tmp_path):
     assert text.count(".subckt top_reset ") == 1 and text.count(".ends top_reset") == 1
     assert [device.path for device in reset_devices] == ["x0"]
     schematic = study.dut_netlist()[2]
-    assert len(schematic) == 68, "66 transistors and 2 capacitors"
+    assert len(schematic) == 64, "62 transistors and 2 capacitors"
 
 
 # Refuse a reset netlist without the subcircuit top_reset

@@ -9,8 +9,8 @@ from chutile.model.weights import kit_header, read_mim_model
 # The switch study's figures from one run each of `python3 benches/switch_study.py --corner C --parts
 # truth,resistance,entry`: the 64-unit group's pfet reference switch in kohm, the last reference switch to start
 # conducting after sampling ends in ns, and settle_ns
-STUDY = {"tt": {"cap": "typ", "r_ref_kohm": 1.22, "onset_ns": 21.279, "settle_ns": 33.49},
-         "ss_hot": {"cap": "high", "r_ref_kohm": 2.19, "onset_ns": 35.658, "settle_ns": 64.95}}
+STUDY = {"tt": {"cap": "typ", "r_ref_kohm": 1.22, "onset_ns": 21.204, "settle_ns": 33.88},
+         "ss_hot": {"cap": "high", "r_ref_kohm": 2.19, "onset_ns": 35.536, "settle_ns": 64.44}}
 
 # Unit of the array, a 3 um square MIM, and the groups that start last: all but the 64-unit one
 UNIT_SIDE = 3.0

@@ -29,6 +29,9 @@ LENGTH = 150
 # Pfet width of the NOR gates that drive the nfet switches, whose series pfets would close them slowly
 NOR_PFET = 2 * WIDTH_MIN
 
+# Widest device of a gate, above which the gate is drawn as legs in parallel
+LEG_MAX = 3360
+
 
 @dataclass
 class Sizes:
@@ -99,10 +102,14 @@ def gate_cells():
 
     # Strong inverters that drive the phases of every selector. Every device of the bank is one finger: the kit's
     # models refuse some sizes split in two or four fingers (a negative pclm at ss), such as 3.36 um in four.
+    # Devices wider than LEG_MAX are legs in parallel instead.
     for scale in (4, 8):
         strong = Circuit(f"switch_bank_inv_x{scale}", ["A", "Y", "VDD", "VSS"])
-        strong.add(Device("MN", NFET, "Y", "A", "VSS", "VSS", scale * WIDTH_MIN, LENGTH))
-        strong.add(Device("MP", PFET, "Y", "A", "VDD", "VDD", 2 * scale * WIDTH_MIN, LENGTH))
+        count = legs(2 * scale * WIDTH_MIN)
+        for leg in range(count):
+            suffix = f"L{leg}" if count > 1 else ""
+            strong.add(Device(f"MN{suffix}", NFET, "Y", "A", "VSS", "VSS", scale * WIDTH_MIN // count, LENGTH))
+            strong.add(Device(f"MP{suffix}", PFET, "Y", "A", "VDD", "VDD", 2 * scale * WIDTH_MIN // count, LENGTH))
         cells[f"inv_x{scale}"] = strong
 
     cells["nand2"] = logic("nand", 2)
@@ -122,17 +129,30 @@ def logic(kind, count, scale=1, pfet=WIDTH_MIN):
     inputs = ["A", "B", "C", "D"][:count]
     suffix = f"_x{scale}" if scale > 1 or pfet != WIDTH_MIN else ""
     circuit = Circuit(f"switch_bank_{kind}{count}{suffix}", inputs + ["Y", "VDD", "VSS"])
-    nodes = ["VSS" if kind == "nand" else "VDD"] + [f"S{index}" for index in range(1, count)] + ["Y"]
     series, parallel = (NFET, PFET) if kind == "nand" else (PFET, NFET)
     width = {NFET: scale * WIDTH_MIN, PFET: scale * pfet}
-    for index, net in enumerate(inputs):
-        rail = "VSS" if series == NFET else "VDD"
-        circuit.add(Device(f"M{'N' if series == NFET else 'P'}{index}", series, nodes[index + 1], net, nodes[index],
-                           rail, width[series], LENGTH))
-        other = "VDD" if parallel == PFET else "VSS"
-        circuit.add(Device(f"M{'P' if parallel == PFET else 'N'}{index}", parallel, "Y", net, other, other,
-                           width[parallel], LENGTH))
+
+    # Split wide gates into legs in parallel, each a whole stack with its own series nodes
+    count_legs = legs(max(width.values()))
+    for leg in range(count_legs):
+        tail = f"L{leg}" if count_legs > 1 else ""
+        nodes = ["VSS" if kind == "nand" else "VDD"] + [f"S{index}{tail}" for index in range(1, count)] + ["Y"]
+        for index, net in enumerate(inputs):
+            rail = "VSS" if series == NFET else "VDD"
+            circuit.add(Device(f"M{'N' if series == NFET else 'P'}{index}{tail}", series, nodes[index + 1], net,
+                               nodes[index], rail, width[series] // count_legs, LENGTH))
+            other = "VDD" if parallel == PFET else "VSS"
+            circuit.add(Device(f"M{'P' if parallel == PFET else 'N'}{index}{tail}", parallel, "Y", net, other, other,
+                               width[parallel] // count_legs, LENGTH))
     return circuit
+
+
+def legs(width):
+    """Legs in parallel that a device of width nm takes, each at most LEG_MAX wide and on the grid."""
+    count = -(-width // LEG_MAX)
+    while (width // count) % tech.GRID or width % count:
+        count += 1
+    return count
 
 
 def driver(kind, scale):
@@ -145,6 +165,15 @@ def driver(kind, scale):
     if kind == "nor3":
         return logic("nor", 3, scale, NOR_PFET)
     raise ValueError(f"driver: '{kind}' is neither nand3 nor nor3")
+
+
+@cache
+def high_inverter():
+    """Inverter of a least nfet and a pfet eight times as wide, which trips well above VDD / 2."""
+    circuit = Circuit("switch_bank_inv_high", ["A", "Y", "VDD", "VSS"])
+    circuit.add(Device("MN", NFET, "Y", "A", "VSS", "VSS", WIDTH_MIN, LENGTH))
+    circuit.add(Device("MP", PFET, "Y", "A", "VDD", "VDD", 8 * WIDTH_MIN, LENGTH))
+    return circuit
 
 
 @cache
@@ -199,9 +228,9 @@ def timing(sizes, gates, delay, control, prefix="", reference=True):
     With the control's copy through gap_stages slow inverters, the input phase SIN is their AND, rising late and
     falling at once, and the reference phase SREF their OR, rising at once and falling late, so that the input
     switches close only after the reference switches have opened and open before they close again. BOOST rises
-    after the delay chain and falls with the control. Each phase also comes inverted (SINB, SREFB, BOOSTB). Strong
-    inverters drive the reference phase to every selector, SREFB one stage after SREF. Nets and instances take
-    prefix before their names. Without reference, the reference phase is left out.
+    and falls at the delay chain's end. Each phase also comes inverted (SINB, SREFB, BOOSTB). Strong inverters
+    drive the reference phase to every selector, SREFB one stage after SREF. Nets and instances take prefix before
+    their names. Without reference, the reference phase is left out.
     """
     instances = []
 
@@ -223,7 +252,11 @@ def timing(sizes, gates, delay, control, prefix="", reference=True):
         instances += [(f"{prefix}TSREFG", gates["nor2"], [control, late, net["SREFR"]]),
                       (f"{prefix}TSREFI", gates["inv_x8"], [net["SREFR"], net["SREF"]]),
                       (f"{prefix}TSREFB", gates["inv_x4"], [net["SREF"], net["SREFB"]])]
-    instances += [(f"{prefix}TBOOSTG", gates["nand2"], [previous, control, net["BOOSTB"]]),
+
+    # Take BOOST from the chain's end, so that it falls only after the input phase has pulled the gate down.
+    # Released first, the lower plate would take the pass pfet's gate to VSS while the switch's gate still sits a
+    # boost above the input.
+    instances += [(f"{prefix}TBOOSTG", gates["inv"], [previous, net["BOOSTB"]]),
                   (f"{prefix}TBOOSTI", gates["inv"], [net["BOOSTB"], net["BOOST"]])]
     return instances
 
@@ -312,6 +345,8 @@ def switch_bank(sizes=None, kit=tech.KIT):
                     ("RB2", NFET, f"{prefix}RB2", "VRB2", reference_n)):
                 body = "VDD" if model == PFET else "VSS"
                 circuit.add(Device(f"{prefix}{name}", model, plate, gate, level, body, width, length))
+                if units == 1 and model == NFET:
+                    add_cancel(circuit, instances, f"{prefix}{name}", plate, gate, reference_n)
             add_input(circuit, instances, sizes, units, prefix, vin, plate, phase)
 
     # Positive dummy: VINP while sampling, else VREF_BOT
@@ -319,6 +354,7 @@ def switch_bank(sizes=None, kit=tech.KIT):
     nand3, nor3 = driver("nand3", driver_scale(*dummy_p)), driver("nor3", driver_scale(*dummy_n))
     instances.append(("DPBOTG", nor3, ["VSS", "VSS", "SREF", "DPBOT"]))
     circuit.add(Device("DPBOT", NFET, "DUMP", "DPBOT", "VREF_BOT", "VSS", *dummy_n))
+    add_cancel(circuit, instances, "DPBOT", "DUMP", "DPBOT", dummy_n)
     add_input(circuit, instances, sizes, 1, "DP", "VINP", "DUMP")
 
     # Negative dummy: VINN while sampling, else VREF_TOP in the first pass and VRB2 in the second
@@ -326,11 +362,25 @@ def switch_bank(sizes=None, kit=tech.KIT):
                   ("DNRB2G", nor3, ["P2DB", "VSS", "SREF", "DNRB2"])]
     circuit.add(Device("DNTOP", PFET, "DUMN", "DNTOPB", "VREF_TOP", "VDD", *dummy_p))
     circuit.add(Device("DNRB2", NFET, "DUMN", "DNRB2", "VRB2", "VSS", *dummy_n))
+    add_cancel(circuit, instances, "DNRB2", "DUMN", "DNRB2", dummy_n)
     add_input(circuit, instances, sizes, 1, "DN", "VINN", "DUMN")
 
     for name, child, nets in instances:
         circuit.instance(name, child, nets + ["VDD", "VSS"])
     return circuit
+
+
+def add_cancel(circuit, instances, name, plate, gate, size):
+    """Half-size nfet on a one-unit plate that takes back the channel charge of the nfet reference switch name.
+
+    The one-unit plates' nfet reference switches are the kit's least width made long, their gate a large part of a
+    unit. As one opens, its gate's falling edge takes the floating plate below VSS. The cancelling nfet, its drain
+    and source on the plate, has half the switch's gate area and its gate on the switch's gate through an inverter
+    that trips high, so that it forms its channel from the plate as the switch lets go of it.
+    """
+    width, length = size
+    instances.append((f"{name}CANCELI", high_inverter(), [gate, f"{name}CANCEL"]))
+    circuit.add(Device(f"{name}CANCEL", NFET, plate, f"{name}CANCEL", plate, "VSS", width, tech.snap(length // 2)))
 
 
 def add_input(circuit, instances, sizes, units, prefix, vin, plate, phase=""):
