@@ -2,7 +2,7 @@
 
 import pytest
 
-from chutile.blocks.compact import FINGERS_MAX, chains, compact_block, flatten, row_cell
+from chutile.blocks.compact import FINGERS_MAX, chains, compact_block, flatten, inner_nets, row_cell
 from chutile.blocks.switch_bank import gate_cells
 from chutile.circuit import Capacitor, Circuit, Device
 
@@ -51,7 +51,8 @@ def test_flatten_refuses_fingers():
 # Chain series devices through their inner net into one row
 def test_chains_series_through_inner_net():
     devices = [nfet("M1", "S1", "A", "VSS"), nfet("M2", "Y", "B", "S1"), nfet("M3", "Y", "C", "VSS", width=840)]
-    found, inner = chains(devices, {"Y", "VSS"}, 20000)
+    inner = inner_nets(devices, {"Y", "VSS"})
+    found = chains(devices, inner, 20000)
     print([(chain.columns, chain.gates) for chain in found])
     assert "S1" in inner
     assert found[0].columns == ["VSS", "S1", "Y"] and found[0].gates == ["A", "B"]
@@ -63,7 +64,7 @@ def test_chains_series_through_inner_net():
 def test_chains_refuse_gate_on_column(order):
     devices = [nfet("M1", "X", "A", "VSS"), nfet("M2", "A", "X", "VSS")]
     devices = devices if order == 0 else devices[::-1]
-    found, _ = chains(devices, {"X", "A", "VSS"}, 20000)
+    found = chains(devices, inner_nets(devices, {"X", "A", "VSS"}), 20000)
     assert len(found) == 2
 
 
@@ -71,19 +72,19 @@ def test_chains_refuse_gate_on_column(order):
 def test_chains_split_past_fingers_max():
     nets = ["VSS"] + [f"S{index}" for index in range(1, FINGERS_MAX + 1)] + ["Y"]
     devices = [nfet(f"M{index}", nets[index + 1], f"G{index}", nets[index]) for index in range(FINGERS_MAX + 1)]
-    found, _ = chains(devices, {"Y", "VSS"}, 100000)
+    found = chains(devices, inner_nets(devices, {"Y", "VSS"}), 100000)
     print([len(chain.gates) for chain in found])
     assert [len(chain.gates) for chain in found] == [FINGERS_MAX, 1]
-    shorter, _ = chains(devices[:FINGERS_MAX], {"Y", "VSS"}, 100000)
+    shorter = chains(devices[:FINGERS_MAX], inner_nets(devices[:FINGERS_MAX], {"Y", "VSS"}), 100000)
     assert [len(chain.gates) for chain in shorter] == [FINGERS_MAX]
 
 
 # Split a chain that would pass the width given
 def test_chains_split_past_width():
     devices = [nfet("M1", "S1", "A", "VSS"), nfet("M2", "Y", "B", "S1")]
-    whole, _ = chains(devices, {"Y", "VSS"}, 20000)
+    whole = chains(devices, inner_nets(devices, {"Y", "VSS"}), 20000)
     span = whole[0].span()
-    split, _ = chains(devices, {"Y", "VSS"}, span - 5)
+    split = chains(devices, inner_nets(devices, {"Y", "VSS"}), span - 5)
     print(f"two fingers span {span} nm")
     assert len(whole) == 1 and len(split) == 2
 
@@ -91,7 +92,8 @@ def test_chains_split_past_width():
 # Leave an inner net uncontacted and contact the rest
 def test_row_leaves_inner_net_bare():
     devices = [nfet("M1", "S1", "A", "VSS"), nfet("M2", "Y", "B", "S1")]
-    found, inner = chains(devices, {"Y", "VSS"}, 20000)
+    inner = inner_nets(devices, {"Y", "VSS"})
+    found = chains(devices, inner, 20000)
     cell = row_cell("row", found[0], inner)
     ports = {terminal.port for terminal in cell.terminals}
     print(sorted(ports))

@@ -9,12 +9,11 @@ from chutile import netlist
 from chutile.blocks.compact import flatten
 from chutile.blocks.switch_bank import (PORTS, RESET_PORTS, RESET_WIDTH, WIDTH_MIN, Sizes, driver_scale,
                                       reference_size, reset_cell, scaled, switch_bank, top_reset)
-from chutile.layout import Cell
 from chutile.route.wires import STRETCH
 
 from rule_checks import mirror_mismatch, routed_nets
 from test_compact import bars_and_rings
-from test_preamp import traceable
+from test_preamp import moved_bar, traceable
 
 # Port order of the switch bank's issue text
 EXPECTED_PORTS = ("BP[6] BP[5] BP[4] BP[3] BP[2] BP[1] BP[0] BN[6] BN[5] BN[4] BN[3] BN[2] BN[1] BN[0] DUMP DUMN "
@@ -155,17 +154,10 @@ def test_reset_cell_mirrored(built_reset):
     assert mismatch == []
 
 
-# Flag a reset cell with one shape moved off the mirror
-def test_reset_mirror_check_flags_moved_shape(built_reset):
+# Flag a reset cell with one bar moved off the mirror
+def test_reset_mirror_check_flags_moved_bar(built_reset):
     _, cell = built_reset
-    probe = Cell("probe")
-    for name in ("met2", "met3"):
-        for box in cell.boxes(name):
-            probe.rect(name, box.x0, box.y0, box.x1, box.y1)
-    bar = next(box for name, box in probe.shapes if name == "met3" and box.x1 < 0)
-    probe.shapes.remove(("met3", bar))
-    probe.rect("met3", bar.x0 - 50, bar.y0, bar.x1 - 50, bar.y1)
-    assert any(entry.startswith("met3") for entry in mirror_mismatch(probe))
+    assert any(entry.startswith("met2") for entry in mirror_mismatch(moved_bar(cell)))
 
 
 # Route the reset switches without shorts or opens

@@ -86,21 +86,24 @@ def flatten(circuit, prefix="", nets=None):
     return devices, capacitors
 
 
-def chains(devices, fixed, width_max, inner_able=None):
-    """Chain devices of one model, size and body on shared diffusion, in the order given.
-
-    A device joins the right end of a chain through a shared net, inner nets first, while no gate net of the row is
-    also one of its columns, no gate net comes back after another, and the row stays within FINGERS_MAX fingers and
-    width_max nm. fixed lists the nets that must stay contacted (ports and capacitor plates).
-    """
+def inner_nets(devices, fixed):
+    """Nets that may lie bare between two fingers: on two sources or drains, no gate, and not in fixed (ports and
+    capacitor plates)."""
     count = {}
     for device in devices:
         for net in (device.drain, device.source):
             count[net] = count.get(net, 0) + 1
         count[device.gate] = count.get(device.gate, 0) + 100
-    if inner_able is None:
-        inner_able = {net for net, number in count.items() if number == 2 and net not in fixed}
+    return {net for net, number in count.items() if number == 2 and net not in fixed}
 
+
+def chains(devices, inner_able, width_max):
+    """Chain devices of one model, size and body on shared diffusion, in the order given.
+
+    A device joins the right end of a chain through a shared net, inner nets first, while no gate net of the row is
+    also one of its columns, no gate net comes back after another, and the row stays within FINGERS_MAX fingers and
+    width_max nm.
+    """
     found, used = [], set()
     for index, first in enumerate(devices):
         if index in used:
@@ -141,7 +144,7 @@ def chains(devices, fixed, width_max, inner_able=None):
             chain.gates.append(other.gate)
             chain.devices.append(other)
         found.append(chain)
-    return found, inner_able
+    return found
 
 
 def row_cell(name, chain, inner_able):
@@ -228,12 +231,11 @@ def compact_block(name, devices, capacitors, ports, pads, width, unit_of=None, t
     units = {}
     for device in devices:
         units.setdefault(unit_of(device.name), []).append(device)
-    _, inner_able = chains(devices, fixed, inside)
+    inner_able = inner_nets(devices, fixed)
     columns, number = [], 0
     for unit, members in units.items():
-        found, _ = chains(members, fixed, inside, inner_able)
         column = {"n": [], "p": [], "well": []}
-        for chain in found:
+        for chain in chains(members, inner_able, inside):
             key = "n" if chain.kind == "nfet" else ("p" if chain.body == "VDD" else "well")
             column[key].append((chain.body, row_cell(f"{name}_row{number}", chain, inner_able)))
             number += 1
@@ -265,11 +267,14 @@ def compact_block(name, devices, capacitors, ports, pads, width, unit_of=None, t
     # Stack the tiers, each an n band and a p band in their rings, with any other wells above
     rings, base, wells = [], 0, 0
     for index, tier in enumerate(tiers):
-        n_box = _band(put, tier, "n", base + TAP + RING_CLEARANCE)
-        rings.append(_ring(cell, f"{name}_ring_vss{index}", "p", width, n_box, "VSS", kit, origin))
-        well_bottom = rings[-1].y1 + WELL_GAP
-        p_box = _band(put, tier, "p", well_bottom + R["difftap.10"] + TAP + RING_CLEARANCE)
-        rings.append(_ring(cell, f"{name}_ring_vdd{index}", "n", width, p_box, "VDD", kit, origin))
+        start = base
+        for kind, net, key in (("p", "VSS", "n"), ("n", "VDD", "p")):
+            box = _band(put, tier, key, start + TAP + RING_CLEARANCE)
+            ring, outer = _ring(f"{name}_ring_{net.lower()}{index}", kind, origin + TAP, origin + width - TAP, box,
+                                net, kit)
+            cell.place(ring, ring.name)
+            rings.append(outer)
+            start = outer.y1 + WELL_GAP + R["difftap.10"]
         top = rings[-1].y1
         start = rings[-1].y1 + 2 * R["difftap.10"] + WELL_SPACE
         for x, _, well_rows in tier:
@@ -286,14 +291,12 @@ def compact_block(name, devices, capacitors, ports, pads, width, unit_of=None, t
                 for row, row_x, row_y in placed:
                     placement = put(row, row.name, x + row_x, start + TAP + RING_CLEARANCE + row_y)
                     box = placement.bbox() if box is None else box.union(placement.bbox())
-                ring_name = f"{name}_ring_well{wells}"
+                ring, outer = _ring(f"{name}_ring_well{wells}", "n", box.x0 - RING_CLEARANCE,
+                                    tech.snap(box.x1 + RING_CLEARANCE), box, body, kit)
                 wells += 1
-                _, ring = guard_ring(ring_name, "n", box.x0 - RING_CLEARANCE, box.y0 - RING_CLEARANCE,
-                                     tech.snap(box.x1 + RING_CLEARANCE), box.y1 + RING_CLEARANCE, body,
-                                     pads=("bottom", "top"), pad_length=box.width + 2 * RING_CLEARANCE, kit=kit)
-                put(ring, ring_name, -origin, 0)
-                x = box.x1 - origin + RING_CLEARANCE + TAP + 2 * R["difftap.10"] + WELL_SPACE
-                top = max(top, box.y1 + RING_CLEARANCE + TAP)
+                put(ring, ring.name, -origin, 0)
+                x = outer.x1 - origin + 2 * R["difftap.10"] + WELL_SPACE
+                top = max(top, outer.y1)
         base = top + R["difftap.10"] + WELL_GAP
     fill_implants(cell)
 
@@ -346,12 +349,10 @@ def _band(put, tier, key, y0):
     return box
 
 
-def _ring(cell, name, kind, width, box, net, kit, x0=0):
-    """Tap ring around box, full width when width is given, with pads on its bottom and top; its outer box."""
-    left = x0 + TAP
-    right = (x0 + width - TAP) if width is not None else tech.snap(box.x1 + RING_CLEARANCE)
+def _ring(name, kind, left, right, box, net, kit):
+    """Tap ring from left to right inside, around box in height, with a pad along its bottom and its top; the ring
+    and its outer box."""
     y0, y1 = box.y0 - RING_CLEARANCE, box.y1 + RING_CLEARANCE
     _, ring = guard_ring(name, kind, left, y0, right, y1, net, pads=("bottom", "top"), pad_length=right - left,
                          kit=kit)
-    cell.place(ring, name)
-    return Box(left - TAP, y0 - TAP, right + TAP, y1 + TAP)
+    return ring, Box(left - TAP, y0 - TAP, right + TAP, y1 + TAP)

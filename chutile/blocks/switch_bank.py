@@ -423,11 +423,8 @@ def reset_cell(sizes=None, kit=tech.KIT):
     left_capacitors = [capacitor for capacitor in capacitors if _reset_side(capacitor.name) == "P"]
     nets = {net for device in left for net in device.nets} | {net for cap in left_capacitors for net in cap.nets}
     twins = {net: _reset_twin(net) for net in nets if _reset_twin(net) != net}
-
-    def unit(name):
-        return name.split("/")[0] if "/" in name else name[:5]
     cell = compact_block("top_reset", left, left_capacitors, RESET_PORTS, ["TOPP", "VCM", "RESET", "VDD", "VSS"],
-                         RESET_WIDTH, unit_of=unit, twins=twins, labels=True, kit=kit)
+                         RESET_WIDTH, twins=twins, labels=True, kit=kit)
     return circuit, cell
 
 
