@@ -10,7 +10,7 @@ CONFIGS = signoff/sar_frontend.toml
 CORNERS = tt ss_hot ff_cold
 SAMPLES = 40
 
-.PHONY: all build test unit signoff latch-benches comparator-benches cdac-benches noise-long offset-benches benchmark clean
+.PHONY: all build test unit signoff latch-benches comparator-benches cdac-benches noise-long offset-benches settling benchmark clean
 
 all: build
 
@@ -68,6 +68,17 @@ offset-benches: build
 # Run the array's DNL bench at every corner, on the extracted array
 cdac-benches: build
 	signoff sim signoff/sar_frontend.toml cdac_dnl --corner tt,ss_hot,ff_cold
+
+# Run the switch bank's settling bench at the three corners and at slow process, 1.62 V and -40 C, four runs of
+# one thread side by side, each set in its own folder since signoff sim empties its folder first
+settling: build
+	@signoff sim signoff/sar_frontend.toml settling --corner tt,ss_hot,ff_cold -j 3 \
+		--out build/signoff/settling_corners > build/settling_corners.log 2>&1 & corners=$$!; \
+	signoff sim signoff/sar_frontend.toml settling --corner ss_hot --at temp=-40 -j 1 \
+		--out build/signoff/settling_cold > build/settling_cold.log 2>&1 & cold=$$!; \
+	wait $$corners; first=$$?; wait $$cold; second=$$?; \
+	cat build/settling_corners.log build/settling_cold.log; \
+	test $$first -eq 0 && test $$second -eq 0
 
 # Print the build time of each cell. Set BENCHMARK_SOURCE to another checkout to time its library the same way,
 # and BENCHMARK_OUT to keep its views apart. Each build runs in its source's folder, since python -m puts the

@@ -265,7 +265,7 @@ only, and nothing was simulated to confirm them.
        well. If transmission gates cannot settle there, boost their gates within the
        device voltage limits.
      - Study of the switches at slow process, low supply and cold
-     - Partly studied. The switch bank's circuit, with bootstrapped input and reset switches, was run at schematic level at slow process, 1.62 V and -40 C (``python3 benches/switch_study.py --corner ss_hot --temp -40 --parts truth,resistance,entry``): reference switch 1.37 kohm, input switch 2.48 kohm at worst over 0.2 V to 1.6 V, reset switch 0.74 kohm, every selector right in 256 checks, stress 1.93 V and settling 51.0 ns, both met, and the top plates 285.7 mV past a rail, missed (F1). A transmission gate of a 3 um nfet and a 3 um pfet alone gave 1 Mohm at 0.9 V there. The switch bank is not drawn (the reset switches are, as ``top_reset``). The latch was run at slow process, 1.62 V and -40 C: it decides 1 mV right in 1.72 ns against 0.89 ns at ``ss_hot``, with a regeneration time constant of 299 ps against 89 ps (``signoff sim signoff/sar_frontend.toml latch_decision --corner ss_hot --at temp=-40``), so slow and cold is the latch's slowest point too. Pending row ``unbuilt:sar_frontend:study/crossings``
+     - Partly studied. The switch bank's schematic with the extracted array and reset switches was run in the design bench ``settling`` at slow process, 1.62 V and -40 C (``make settling``): reference switch 2.48 kohm, input switch 2.48 kohm at worst over 0.2 V to 1.6 V, reset switch 1.14 kohm, every selector right in 256 checks, stress 1.883 V, top plates 15.6 mV past a rail and settling 74.4 ns, all met. A transmission gate of a 3 um nfet and a 3 um pfet alone gave 1 Mohm at 0.9 V there. The switch bank is not drawn (the reset switches are, as ``top_reset``). The latch was run at slow process, 1.62 V and -40 C: it decides 1 mV right in 1.72 ns against 0.89 ns at ``ss_hot``, with a regeneration time constant of 299 ps against 89 ps (``signoff sim signoff/sar_frontend.toml latch_decision --corner ss_hot --at temp=-40``), so slow and cold is the latch's slowest point too. Pending row ``unbuilt:sar_frontend:study/crossings``
    * - R4
      - medium
      - The Liberty view of the ROM gives no minimum CLK low time. A short precharge
@@ -281,10 +281,10 @@ Front-end review
 ----------------
 
 The review of the front end's plan found the cases F1 to F6. The rows below are those that the switch bank
-covers, with the figures of its study at schematic level, one run of
-``python3 benches/switch_study.py --corner CORNER --parts truth,resistance,entry`` at each corner (and at
-``ss_hot`` with ``--temp -40``). The reset switches are drawn as cell ``top_reset``, clean in DRC, LVS and
-extraction in ``signoff run``, but the switch bank is not drawn, so no row is closed.
+covers, with the figures of one run of ``make settling``: the design bench ``settling`` at ``tt``, ``ss_hot``,
+``ff_cold`` and ``ss_hot`` at -40 C, on the switch bank's schematic with the extracted array and reset switches.
+The reset switches are drawn as cell ``top_reset``, clean in DRC, LVS and extraction in ``signoff run``, but the
+switch bank is not drawn, so no row is closed.
 
 .. list-table::
    :header-rows: 1
@@ -305,12 +305,10 @@ extraction in ``signoff run``, but the switch bank is not drawn, so no row is cl
        that a plate between its switches follows the top plate, so the 64-unit groups
        enter and leave sampling before the rest, the negative dummy changes pass before
        the groups, and the reset switches are 4 um wide.
-     - Study's ``top_excursion_mV``; later the settling bench and spec row ``top_range``
-     - Open: 0, 400.1, 285.7 and 113.0 mV at ``tt``, ``ss_hot``, slow and cold, and
-       ``ff_cold``, against 100 mV. Pfet and nfet references differ in strength by a
-       ratio that changes between corners, so the faster kind drags the plates that the
-       other kind holds. At a decision the old bit now clears before the new one sets,
-       which took ``tt`` from 24.3 mV to 0.
+     - Settling bench's ``top_excursion_mV``; later spec row ``top_range``
+     - Met on the switch bank's schematic: 0, 2.5, 15.6 and 0 mV at ``tt``, ``ss_hot``, slow and cold, and
+       ``ff_cold``, against 100 mV, with the drivers on the reference span and the switches sized by summed
+       current (S1, S4). The first study had 0, 400.1, 285.7 and 113.0 mV. Open until the front end is drawn
    * - F2
      - medium
      - A bootstrapped input switch that closes with its gate at VIN + VDD while its
@@ -318,24 +316,71 @@ extraction in ``signoff run``, but the switch bank is not drawn, so no row is cl
      - The gate goes to VDD first and is boosted after a delay, once both sides have
        nearly met. The study prints the largest gate-source or gate-drain voltage of
        any switch.
-     - Study's ``stress_V``, measured by ``chutile/checks/switching.py`` with its tests
-     - Open: 1.984, 2.019, 1.933 and 2.159 V against 1.98 V, met at slow and cold only.
-       BOOST now falls after the input phase, which took the reset switches' bootstrap off the
-       worst, and cancelling nfets take back the one-unit plates' gate charge. The worst are
-       the negative 8-unit group's switches at the MSB decision of the run to -FS (``tt``,
-       ``ss_hot``, slow and cold), whose plate follows the top plate, and the positive dummy's
-       input pfet at the entry into sampling (``ff_cold``).
+     - Settling bench's ``stress_V``, measured by ``chutile/checks/switching.py`` with its tests
+     - Open: 1.954, 1.895, 1.883 and 2.129 V against 1.98 V, met but at ``ff_cold``, where the supply is itself
+       1.98 V. There the reset switches' starved inverter has 2.129 V as RESET rises and the 64-unit bootstrap's
+       precharge pfet 2.070 V as the plates enter sampling. Four tries are in the switch bank design note
    * - F5
      - low
      - 8 kohm on the 64-unit group gives 125 to 133 ns to a quarter of a 14-bit LSB,
        against 120 ns.
      - Reference switch of the 64-unit group at most 7 kohm at ``ss_hot`` and at slow,
        1.62 V and -40 C.
-     - Study's ``r_ref_kohm`` and ``settle_ns``
-     - Resistance met: 1.22, 2.19, 1.37 and 1.12 kohm. Settling met in the study: 33.9,
-       64.4, 51.0 and 22.3 ns against 120 ns. The tail that set it before was drawn by the
-       study's own 1 Gohm resistors on the top plates, now 1 Tohm. The settling bench on the
-       extracted cells is not built.
+     - Settling bench's ``r_ref_kohm`` and ``settle_ns``
+     - Met on the switch bank's schematic: 2.10, 2.21, 2.48 and 2.02 kohm, and settling over every test 64.0,
+       94.5, 74.4 and 79.0 ns against 120 ns. Open until the switch bank is drawn
+
+Switch bank revision
+--------------------
+
+The revision of the switch bank's plan found the cases S1 to S4 after its first study. The figures are of the same
+run of ``make settling``, in the order ``tt``, ``ss_hot``, slow and cold, and ``ff_cold``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 32 15 8
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - S1
+     - high
+     - With the drivers on VDD a pfet and an nfet reference balance at VCM with a width ratio that differs
+       between corners, so the pulling-up switches won at ``ss_hot`` and a top plate went 400 mV above VDD.
+     - The reference switches' drivers swing between VREF_BOT and VRT2, and the pfets are three times the nfets'
+       width, so that what imbalance remains errs downward at three conditions.
+     - Settling bench, spec row ``top_range``
+     - Met on the schematic: ``top_excursion_mV`` 0, 2.5, 15.6 and 0; ``up_down_ratio_pair64`` 0.890, 1.344,
+       0.676 and 0.630
+   * - S2
+     - high
+     - Entering sampling, the moving plates drag the common mode through the reset switch, and a plate that
+       already sits at its input is carried past the rail.
+     - The input switches close on a slow edge, below about 70 uA into the moving plates at ``ss_hot``.
+     - Settling bench's ``entry_uA`` and the entry's kick in its log
+     - Open: ``entry_uA`` 1366, 834, 756 and 2221 uA, the entry's kick 229, 282, 283 and 263 mV. The top plates
+       stay within the rails at the entry. Two tries of a slow edge (switch bank design note) did not keep the
+       stress, and the kick at ``ff_cold`` grew
+   * - S3
+     - high
+     - A pfet on a boosted node in a row's n-well at VDD is forward-biased, and a driver row on VREF_BOT and VRT2
+       joins those references to the supplies through the substrate and wells.
+     - Drivers' sources on VREF_BOT and VRT2, their wells and taps on VDD and VSS; the bootstraps' pfets in a
+       well on their own node.
+     - Schematic: ``tests/test_switch_bank.py``; layout: LVS of ``switch_bank``
+     - Schematic done; the switch bank is not drawn, so its LVS is not run
+   * - S4
+     - medium
+     - The small groups' long nfets do not saturate in velocity at 0.7 V while short ones do, so their sum pulled
+       about 1.25 times the 64-unit nfet at ``tt``.
+     - Each least-width switch's length passes its group's share of current at ``tt``
+       (``benches/reference_lengths.py``), and the bench prints the summed ratio of each side.
+     - ``tests/test_switch_balance.py``, settling bench's ``up_down_ratio``
+     - Met on the schematic: each group within 10 % of its share at ``tt`` but the one-unit nfets, 1.87 times at
+       the longest length allowed; ``up_down_ratio`` 0.898, 1.541, 0.669 and 0.582
 
 Latch
 -----

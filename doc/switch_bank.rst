@@ -3,9 +3,9 @@ Switch bank design note
 
 The switch bank sets the bottom plates of the capacitor array, and the top-plate reset switches hold the top
 plates at VCM, as the architecture's "Switching" and "Switch bank" sections say. This note covers the circuit of
-both, drawn as SPICE by ``chutile.blocks.switch_bank``, its study at schematic level, and the layout of
-``top_reset``. The switch bank is not laid out yet, and the settling bench on the extracted cells is not built.
-``signoff/pending`` lists both.
+both, drawn as SPICE by ``chutile.blocks.switch_bank``, the settling bench that runs the switch bank's schematic
+with the extracted array and reset switches, and the layout of ``top_reset``. The switch bank is not laid out yet,
+so the settling bench holds its schematic. ``signoff/pending`` lists what stays open.
 
 Ports
 -----
@@ -94,8 +94,8 @@ orders keep plates from moving against each other:
      - No two level pins are joined
 
 Each group's bit passes through a delay of four slow inverters for its rising edge, and both sides decode that
-late bit. Each bit test thus starts its new bit a few nanoseconds late, which the study does not measure. The set
-bit waits, not the cleared one: the other order passes through a code above the input, and at full scale it drives
+late bit. Each bit test thus starts its new bit a few nanoseconds late, which the settling bench counts in each
+test's settling. The set bit waits, not the cleared one: the other order passes through a code above the input, and at full scale it drives
 a top plate past a rail (179 mV at ``tt``, 352 mV at slow and cold and 168 mV at ``ff_cold`` in one run of the
 study at each, at the MSB decision of the run to -FS).
 
@@ -107,6 +107,23 @@ nfet and a pfet eight times as wide, which trips well above VDD / 2, so that its
 the switch lets go of it. The one-unit plates' pfet reference switches have a quarter of that gate area and take
 their plate about 0.1 V above VREF_TOP, within the rails, so they have none.
 
+The reference switches' drivers, every NAND3 and NOR3 and the inverters of the cancelling nfets below, swing
+between VREF_BOT and VRT2, not between VSS and VDD (the review's S1). Their devices' sources sit on those two
+levels, while their wells and taps stay on VDD and VSS, so that no reference is joined to a supply through a well
+or the substrate (S3). Each switch's drive is then the reference span at every supply: a closed pfet's gate sits at
+VREF_BOT, 1.4 V below its source at VREF_TOP, and a closed nfet's at VRT2, 1.41 V above its source at VREF_BOT.
+An open pfet's gate sits at VRT2, 11 mV above VREF_TOP, and an open nfet's at VREF_BOT. Their inputs come from the
+selector's VDD logic, which turns them fully on and off across the smaller swing.
+
+Whenever reference switches close while the top plate floats, every plate of the side and the top plate jump
+together to the level where the switches that pull up and those that pull down pass equal current, as the
+architecture's paragraph on the common mode says. The top plate steps without overshoot only if the summed
+currents of each step's switches are in proportion to the capacitance that they move. Each group's switches are
+therefore sized by their current at VCM with 0.7 V across, not by their small-signal conductance (S4): a short
+switch saturates in velocity there and a long one does not, so the small groups' long nfets, lengthened in
+proportion, passed 1.25 times the 64-unit nfet's current in sum at ``tt``. ``benches/reference_lengths.py`` finds
+the length at which each least-width switch passes its group's share at ``tt``, and ``Sizes`` holds its table.
+
 Gates whose devices would be wider than 3.36 um are drawn as legs in parallel, each a whole stack with its own
 series nodes, so that no finger row grows taller than 3.36 um. The drivers of the one-unit and two-unit groups'
 nfet switches, scaled to those switches' long gates, take eight and four legs.
@@ -114,14 +131,20 @@ nfet switches, scaled to those switches' long gates, take eight and four legs.
 Each reset switch has its own phase generator, driven by RESET, so that ``top_reset`` is the mirror image of
 itself. The reset switches need no reference phase, so their generators leave it out.
 
+The reset switches' generators delay RESET through starved inverters instead of plain slow ones. In a plain slow
+inverter the long devices themselves switch, and a fast edge at its input moves their channel charge onto its weak
+output before they can restore it. A starved inverter switches with short least devices at its output, in series
+with long devices whose gates sit on the rails and set the current, and a MOS pair on its output sets the delay in
+place of the next stage's long gates. The section on the trace of TD0 below gives the figures.
+
 Sizes
 -----
 
-The 64-unit group's switches are below. A group's reference switch has a conductance in proportion to its units:
-its width scales down to the kit's 0.42 um, and below that its length grows, so that every group has the same
-time constant. Its gate driver's devices scale with the switch's gate area. Every device is one finger, since the
-kit's models refuse some sizes split in fingers at ``ss`` (a negative ``pclm``, for one at 3.36 um in four fingers).
-A unit test holds this.
+The 64-unit group's switches are below. A group's reference switch passes a current in proportion to its units:
+its width scales down to the kit's 0.42 um, and below that its length grows to the length of the table further
+down. Its gate driver's devices scale with the switch's gate area. Every device is one finger, since the kit's
+models refuse some sizes split in fingers at ``ss`` (a negative ``pclm``, for one at 3.36 um in four fingers). A
+unit test holds this.
 
 .. list-table::
    :header-rows: 1
@@ -129,7 +152,7 @@ A unit test holds this.
    * - Switch
      - Width and length
    * - Reference pfet, VREF_TOP and VRT2
-     - 3.36 um by 0.15 um, down to 0.42 um by 1.2 um for one unit
+     - 2.52 um by 0.15 um, down to 0.42 um by 1.235 um for one unit
    * - Reference nfet, VREF_BOT and VRB2
      - 0.84 um by 0.15 um, down to 0.42 um by 4.8 um for one unit
    * - Cancelling nfet on a one-unit plate
@@ -140,20 +163,62 @@ A unit test holds this.
      - 1.0 um by 0.15 um
    * - Reset nfet, bootstrapped, and reset pfet
      - 4.0 um by 0.5 um, with a 6 um by 6 um MIM capacitor
+   * - Starved inverter of the reset switches' delay chain
+     - Switches 0.42 um by 0.15 um, long devices 0.42 um by 2 um, load pair 0.42 um by 2.4 um
 
-The pfet references are four times as wide as the nfets, about as strong as them at ``tt`` at the levels that they
-pass. The transmission gate alone does not reach the target: a run at slow process, 1.62 V and -40 C of a gate of a
-3 um nfet and a 3 um pfet gave 1 Mohm at 0.9 V, so the input and reset switches are bootstrapped.
+.. list-table:: Lengths of the least-width reference switches, from ``python3 benches/reference_lengths.py``
+   :header-rows: 1
 
-Study
------
+   * - Units
+     - Pfet
+     - Nfet
+   * - 32
+     - 1.26 um wide, 0.15 um
+     - 0.42 um wide, 0.15 um
+   * - 16
+     - 0.63 um wide, 0.15 um
+     - 0.455 um
+   * - 8
+     - 0.19 um
+     - 1.085 um
+   * - 4
+     - 0.33 um
+     - 2.17 um
+   * - 2
+     - 0.64 um
+     - 4.47 um
+   * - 1 and the dummies
+     - 1.235 um
+     - 4.8 um
 
-``benches/switch_study.py`` builds a deck of both cells with the array as ideal capacitors of the kit's MIM unit
-at the corner, takes the corner from the locked limits file, and runs ngspice in ``build/switch_study/``. Ideal
-sources drive the levels and controls, and a 1 Tohm resistor from each top plate to VCM gives the operating point.
-A ``.spiceinit`` in each run folder holds ngspice to one thread, since ngspice takes its thread count from its own
-``num_threads``, two unless set, and not from ``OMP_NUM_THREADS``. Runs before this note's figures had two
-threads. It has three parts:
+The search stops at 4.8 um. A longer nfet would take too much channel charge off a one-unit plate as it opens,
+so the one-unit nfets pass 1.87 times their share at ``tt``, about 2 % of the side's summed current.
+``tests/test_switch_balance.py`` runs a DC operating point of every group's positive switches as drawn in the
+schematic and holds each within 10 % of its share (the 32-unit nfet, the kit's least device, within 20 %: it passes
+0.93 of its share), and the one-unit nfet between 1.5 and 2 times.
+
+The pfets are three times as wide as the nfets. The ratio of a pfet's current to an nfet's at VCM, each with its
+gate on the reference span, still moves with process and temperature: the 64-unit pair's is 0.89 at ``tt``, 1.34
+at ``ss_hot``, 0.68 at slow process, 1.62 V and -40 C, and 0.63 at ``ff_cold``. No width ratio makes it one at
+every condition. The width is chosen so that the ratio lies below one at three conditions, where a top plate
+that overshoots goes down toward the 300 mV of room below it, and at ``ss_hot``, where it lies above, it stays
+below the 1.41 that the 120 mV of room above a 1.6 V top plate allows by hand: with the up switches r times the
+down switches, the plates jump by 1.4 V times r / (1 + r) while the top plate's final move is 0.7 V.
+
+The transmission gate alone does not reach the input switch's target: a run at slow process, 1.62 V and -40 C of
+a gate of a 3 um nfet and a 3 um pfet gave 1 Mohm at 0.9 V, so the input and reset switches are bootstrapped.
+
+Settling bench
+--------------
+
+The design bench ``settling`` in ``signoff/sar_frontend.toml`` runs ``benches/settling.py`` once for each corner.
+Its deck holds the switch bank's schematic, written by the library, with the extracted ``top_reset`` and ``cdac``
+that signoff hands it, so that the top plates carry the array's real weights and wiring. Ideal sources drive only
+the level and control pins. The operating point has RESET high, so that the top plates have a path to VCM. Every
+part then holds RESET low for 40 ns, while the reset switches' bootstraps charge, since closed from the start they
+would hold the top plates unboosted, about seven times weaker at ``tt``. A ``.spiceinit`` in each run folder holds
+ngspice to one thread, since ngspice takes its thread count from its own ``num_threads`` and not from
+``OMP_NUM_THREADS``.
 
 .. list-table::
    :header-rows: 1
@@ -164,25 +229,61 @@ threads. It has three parts:
    * - ``truth``
      - Every combination of SAMPLE, PASS2, B and E on all 16 selectors, each held 400 ns, every plate checked
        against the switching section's rule
-     - ``truth_errors``, ``truth_checked``
+     - ``truth_errors``
    * - ``resistance``
      - A 1 uA test current out of each 64-unit plate on each reference, then on the input from 0.2 V to 1.6 V, and
-       out of each top plate with RESET high
+       out of each top plate while sampling
      - ``r_ref_kohm``, ``r_in_kohm``, ``r_reset_kohm``, the worst of each
-   * - ``entry``
-     - From code 0 to +FS and from code 16383 to -FS: RESET, the register to 1000000, sampling, RESET falling,
-       the MSB test, two bit tests as a SAR register makes them, and PASS2 rising
-     - ``stress_V``, ``top_excursion_mV``, ``settle_ns``
+   * - ``ratio``
+     - A DC operating point with every plate held at VCM and B = 1000000: the summed current of the switches that
+       pull up over those that pull down, on each side, and of the 64-unit pair
+     - ``up_down_ratio``, the side's ratio farthest from one, and ``up_down_ratio_pair64``
+   * - ``conversion``
+     - Two whole conversions, of -FS (VINP = 0.2 V, VINN = 1.6 V) and then of +FS, each entered from the other's
+       code: RESET rises, the register resets to B = 1000000 under it, the input changes, SAMPLE rises, RESET
+       falls, SAMPLE falls into the MSB test, then B[5] to B[0], the change of pass and E[6] to E[0], one test a
+       half clock, each bit kept at +FS and cleared at -FS
+     - ``stress_V``, ``top_excursion_mV``, ``kick_mV``, ``shoot_fC``, ``settle_ns``, ``entry_uA``
 
-You run it as ``python3 benches/switch_study.py --corner ss_hot --temp -40 --parts truth,resistance,entry``. The
-jump between the two runs to the last code of the other sign happens under RESET and stands in for a finished
-conversion, so the stress and excursion leave out 20 ns around it. The stress, excursion and settling
-measurements are in ``chutile/checks/switching.py``, with their tests in ``tests/test_switching.py``.
+The conversion part's figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``stress_V``
+     - Largest gate-source or gate-drain voltage of any switch of the bank (its own devices and its bootstraps')
+       and of any device of the extracted reset switches, over the whole run. The log also gives each cell's own
+   * - ``top_excursion_mV``
+     - Furthest that either top plate goes below VSS or above VDD
+   * - ``kick_mV``
+     - Furthest that a plate goes past the levels that it moves between in its step, so for a plate that holds
+       its level, its whole move. Since some plates move up to eight slow inverters after the register, a plate
+       may lie between its levels of the step and of the two before it
+   * - ``shoot_fC``
+     - Largest charge that passes through one plate from one level pin to another within one step: at each point
+       the smaller of the summed switch currents into and out of the plate, integrated over the step
+   * - ``settle_ns``
+     - Longest time, over the MSB test and every later test, from the register's change until the top plates'
+       difference stays within a quarter of a 14-bit LSB of its value at the end of the half clock
+   * - ``entry_uA``
+     - Largest summed current into the plates that move as the groups enter sampling
+
+The log also splits the kick and the top plates' excursion by kind of step (the register's reset under RESET, the
+entry, the exit and the tests) and gives when the reference switches start to conduct after each end of
+sampling. The measurements are in ``chutile/checks/switching.py``, with their tests in ``tests/test_switching.py``.
+
+You run it at all four conditions with ``make settling``: ``signoff sim signoff/sar_frontend.toml settling
+--corner tt,ss_hot,ff_cold -j 3`` and ``signoff sim signoff/sar_frontend.toml settling --corner ss_hot --at
+temp=-40`` side by side, each into its own folder under ``build/signoff/``. By hand, with a netlist that holds
+``top_reset`` and ``cdac``, you run ``python3 benches/settling.py --netlist FILE --corner ss_hot --temp -40``, and
+``--parts`` picks parts.
 
 Results
 -------
 
-.. list-table:: Study at schematic level, one run of each command above at each corner
+.. list-table:: Settling bench, one run of ``make settling`` (18 min 41 s for all four, side by side)
    :header-rows: 1
 
    * - Figure
@@ -199,11 +300,11 @@ Results
      - 0
    * - ``r_ref_kohm``
      - at most 7
-     - 1.22
-     - 2.19
-     - 1.37
-     - 1.12
-   * - ``r_in_kohm``
+     - 2.10
+     - 2.21
+     - 2.48
+     - 2.02
+   * - ``r_in_kohm``, 0.2 V to 1.6 V
      - at most 30
      - 1.03
      - 2.20
@@ -211,92 +312,127 @@ Results
      - 0.61
    * - ``r_reset_kohm``
      - at most 18
-     - 0.79
-     - 1.38
-     - 0.74
-     - 0.49
+     - 1.07
+     - 1.89
+     - 1.14
+     - 0.65
    * - ``stress_V``
      - at most 1.98
-     - 1.984
-     - 2.019
-     - 1.933
-     - 2.159
+     - 1.954
+     - 1.895
+     - 1.883
+     - 2.129
+   * - Of it, the switch bank's own
+     - at most 1.98
+     - 1.885
+     - 1.895
+     - 1.883
+     - 2.070
    * - ``top_excursion_mV``
      - at most 100
      - 0
-     - 400.1
-     - 285.7
-     - 113.0
+     - 2.5
+     - 15.6
+     - 0
    * - ``settle_ns``
      - at most 120
-     - 33.9
-     - 64.4
-     - 51.0
-     - 22.3
-   * - Wall time of the run, with other jobs on the machine
-     -
-     - 10.7 min
-     - 10.2 min
-     - 11.1 min
-     - 11.1 min
+     - 64.0
+     - 94.5
+     - 74.4
+     - 79.0
+   * - ``kick_mV``
+     - 
+     - 406.1
+     - 489.1
+     - 564.2
+     - 590.7
+   * - ``shoot_fC``
+     - 
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``up_down_ratio``
+     - 
+     - 0.898
+     - 1.541
+     - 0.669
+     - 0.582
+   * - ``up_down_ratio_pair64``
+     - 
+     - 0.890
+     - 1.344
+     - 0.676
+     - 0.630
+   * - ``entry_uA``
+     - about 70 at ``ss_hot`` (S2)
+     - 1366
+     - 834
+     - 756
+     - 2221
 
-Every resistance meets its target with room at every corner, slow and cold among them, every selector follows the
-switching rule, and the top plates settle in time at every corner. The stress meets its target at slow process,
-1.62 V and -40 C, and misses it at ``tt`` by 4 mV. The top plates' excursion meets its target at ``tt`` only.
+Every selector follows the switching rule, every on-resistance meets its target with room at every condition,
+no charge passes between two level pins, the top plates stay within 100 mV of the rails and settle in time at all
+four. The stress meets its target at ``tt``, ``ss_hot`` and slow and cold, and misses it at ``ff_cold``, where the
+supply is itself 1.98 V. The input switches' current entering sampling misses the architecture's 70 uA by a
+factor of 12 at ``ss_hot``.
 
 .. list-table:: Where the worst cases lie
    :header-rows: 1
 
-   * - Corner
+   * - Condition
      - Worst stress
-     - Worst excursion
+     - Worst excursion and kick
    * - ``tt``
-     - The input nfet of the negative 8-unit group, gate to drain, 1.984 V at 3181.6 ns, at the MSB decision of
-       the run to -FS, where BN[3] on VREF_TOP follows TOPN up
-     - none
+     - The reset switches' first starved inverter, 1.954 V at 40.1 ns as RESET first rises
+     - Kick of BP[6], 406 mV, as the groups leave sampling in the run to +FS
    * - ``ss_hot``
-     - The same switch, 2.019 V at 3182.0 ns
-     - TOPN 400.1 mV above VDD at 1155.9 ns, as the groups other than the 64-unit ones leave sampling
+     - The input nfet of the negative 32-unit group, gate to drain, 1.895 V at the test of B[5] in the run to -FS
+     - TOPP 2.5 mV above VDD as the groups leave sampling in the run to -FS; kick of BN[6], 489 mV, as they
+       leave in the run to +FS
    * - ``ss``, 1.62 V, -40 C
-     - The pfet to VREF_TOP of the negative 8-unit group, gate to drain, 1.933 V at 3182.1 ns
-     - TOPN 285.7 mV at 1150.0 ns
+     - The positive 64-unit group's input pfet, gate to drain, 1.883 V at the entry of the run to +FS
+     - TOPP 15.6 mV above VDD as the groups leave sampling in the run to -FS
    * - ``ff_cold``
-     - The positive dummy's input pfet, gate to drain, 2.159 V at 90.0 ns, at the entry into sampling
-     - TOPP 113.0 mV at 1133.1 ns
+     - The reset switches' starved inverter, 2.129 V as RESET rises before the run to +FS, its series node above
+       VDD. In the switch bank, the negative 64-unit bootstrap's precharge pfet, 2.070 V, as the plates enter
+       sampling in the run to +FS: the switch's gate G dips to -90 mV while its plate BN[6] stays above 0.19 V
+     - No excursion; kick of BP[6], 591 mV, as the groups leave sampling in the run to +FS
 
-The tail figures are sensitive to the simulator's steps. A run of an earlier netlist of the same devices, which
-differed only in the names and order of its subcircuits, gave 23.6 mV of excursion at ``tt``, 177.9 ns of settling
-at ``ss_hot`` and 2.48 kohm for the input switch at slow and cold, against 24.3 mV, 157.0 ns and 2.74 kohm in the
-same study of that time.
+``tests/test_switch_balance.py`` holds ``up_down_ratio_pair64`` at ``tt`` against a DC operating point of the
+64-unit group's pfet and nfet alone, each with 0.7 V across at VCM and its gate on its driver's rail: 0.890 in
+both. A pfet twice as wide (1.811) and the pair swapped (1.124) are each flagged, with 5 % allowed. The same file
+holds each side's summed ratio within a fifth of one at ``tt``.
 
-``tests/test_switch_resistance.py`` holds the study's figures at ``tt`` for the 64-unit group against a DC
-operating point of the one device with 10 mV across it: 1.226 kohm for the pfet to VREF_TOP against the study's
-1.22 kohm, and 1.184 kohm for the nfet to VREF_BOT against 1.19 kohm. It also holds that nfet against a hand
-calculation from the kit's model parameters of its bin: the square law in deep triode with the body effect of k1
-and k2, the mobility's degradation in the vertical field, and the series and diffusion resistance that the kit's
-subcircuit adds. That gives 0.89 kohm (0.62 kohm of channel, 0.08 kohm of rdsw and 0.18 kohm of diffusion),
-25 % under the study's 1.19 kohm, since it leaves out the threshold's short-channel terms and the depth of the
-inversion layer. The test allows a ratio of 1.45 either way, which a factor of 2 breaks.
+``tests/test_switch_resistance.py`` holds the bench's figures at ``tt`` for the 64-unit group against a DC
+operating point of the one device with 10 mV across it and its gate on its driver's rail: 2.111 kohm for the pfet
+to VREF_TOP against the bench's 2.10 kohm, and 1.420 kohm for the nfet to VREF_BOT against 1.42 kohm. It also holds
+that nfet against a hand calculation from the kit's model parameters of its bin: the square law in deep triode with
+the body effect of k1 and k2, the mobility's degradation in the vertical field, and the series and diffusion
+resistance that the kit's subcircuit adds. That gives 1.03 kohm, 27 % under the bench, since it leaves out the
+threshold's short-channel terms and the depth of the inversion layer. The test allows a ratio of 1.45 either way,
+which a factor of 2 breaks.
 
-``tests/test_switch_settle.py`` holds ``settle_ns`` against the RC of the 64-unit group. Every group has the same
-RC, so the top plates follow one pole of time constant R C, with R the group's reference switch and C its 64 units
-at the corner's MIM capacitance (1.27 pF at ``tt``, 1.50 pF at ``ss_hot``). After the last reference switch starts
-to conduct (21.2 ns after sampling ends at ``tt``, 35.5 ns at ``ss_hot``, as the study prints), the groups other
-than the 64-unit one move the top plates' difference by 1.38 V, which takes R C times ln(1.38 V over 42.7 uV) to
-come within a quarter LSB.
+``tests/test_switch_settle.py`` holds the MSB test's settling against the RC of the 64-unit group. The top plates
+follow one pole of time constant R C, with R the bench's ``r_ref_kohm`` and C the group's 64 units at the corner's
+MIM capacitance (1.27 pF at ``tt``, 1.50 pF at ``ss_hot``). After the last reference switch starts to conduct
+(21.3 ns after sampling ends at ``tt``, 35.8 ns at ``ss_hot``, as the bench's log gives), the groups other than the
+64-unit one move the top plates' difference by 1.38 V, which takes R C times ln(1.38 V over 42.7 uV) to come
+within a quarter LSB. The slower MSB test of the two runs settles in 46.4 ns at ``tt`` and 77.6 ns at ``ss_hot``,
+from the same run's waveforms through the bench's own measurement.
 
 .. list-table:: Settling after the last onset
    :header-rows: 1
 
    * - Corner
      - By hand
-     - Study
+     - Bench
    * - ``tt``
-     - 16.1 ns
-     - 12.7 ns
+     - 27.7 ns
+     - 25.1 ns
    * - ``ss_hot``
-     - 34.2 ns
-     - 28.9 ns
+     - 34.5 ns
+     - 41.9 ns
 
 The test allows a ratio of 1.45 either way, which a factor of 2 in R C breaks: a case with R C halved and one
 with it doubled are flagged.
@@ -322,43 +458,54 @@ RESET and the supplies across both. A unit test holds the two halves to mirror i
    * - Figure
      - Value
    * - Drawn box
-     - 26.5 um by 69.0 um, 1827 um2 (``top_reset.area_um2``), each half's columns in tiers of 11.4 um
+     - 27.8 um by 86.6 um, 2403 um2 (``top_reset.area_um2``), each half's columns in tiers of 11.4 um
    * - DRC, LVS, extraction
-     - clean in KLayout's deck and Magic's rules, 64 devices and 6 ports match, 319.9 fF of wiring
+     - clean in KLayout's deck and Magic's rules, 96 devices and 6 ports match, 421.4 fF of wiring
    * - Wiring capacitance on TOPP and on TOPN
-     - 9.4 fF each, 0.009 fF between the two
+     - 13.8 fF each, 0.009 fF between the two
    * - RESET to TOPP and to TOPN
-     - 0.052 fF each
+     - 0.051 fF each
    * - Each bootstrap capacitor's upper and lower plate, and the switch's gate
-     - 11.6 fF, 11.8 fF and 9.0 fF of wiring, against about 72 fF of the 6 um MIM
+     - 11.4 fF, 11.9 fF and 9.8 fF of wiring, against about 72 fF of the 6 um MIM
 
 A first drawing of the cell, not mirrored, put 3.27 fF from RESET onto TOPN against 0.14 fF onto TOPP. As RESET
 fell by 1.8 V, that would have moved the top plates apart by about 2.1 mV on their 2.7 pF (3.1 fF times 1.8 V over
 2.7 pF, a hand estimate), an offset of about 12 LSB at 14 bits. The mirrored cell has no such difference.
 
-You can run the study with the extracted reset switches in place of the schematic's, as
+The first study (see the last section) ran with the extracted reset switches in place of the schematic's, as
 ``python3 benches/switch_study.py --corner tt --parts resistance,entry --reset-netlist NETLIST``, where NETLIST is
 a copy of ``build/signoff/sar_frontend/netlists/top_reset.spice`` from a whole run (each run empties that folder).
-One run at ``tt``, 8.3 minutes with other jobs on the machine, gave:
+One run at ``tt`` of each extracted cell, the one of plain slow inverters before the starved chain and this
+note's, gave:
 
 .. list-table:: Study at ``tt`` with the schematic's and the extracted reset switches
    :header-rows: 1
 
    * - Figure
      - Schematic
-     - Extracted
+     - Extracted, plain chain
+     - Extracted, starved chain
    * - ``r_reset_kohm``
      - 0.79
      - 1.05
+     - 1.08
    * - ``stress_V``
      - 1.98
      - 2.27
+     - 1.98
    * - ``top_excursion_mV``
+     - 0
      - 0
      - 0
    * - ``settle_ns``
      - 33.9
      - 34.5
+     - 33.9
+
+With the starved chain the first study's worst stress is the switch bank's again, the input nfet of the negative 8-unit
+group at 1.979 V and 3181.7 ns. The reset switches' own worst in the same run is 1.954 V, gate to source on the
+long pfet of the first starved inverter, whose series node SP goes 0.15 V above VDD as RESET rises. The reset
+switch is 2.6 % weaker than in the plain chain's drawing, since its gate carries 9.8 fF of wiring against 9.0 fF.
 
 The reset switch is 33 % weaker after extraction, with 18 kohm still far off. The wiring's capacitance on the
 bootstrap's nodes takes a share of the boost from the switch's gate. Three more runs of the resistance part at
@@ -380,11 +527,85 @@ extracted:
 
 The wiring, not the diffusion, weakens the switch. In that cell the capacitor's two plates carried 11.2 fF and
 11.0 fF of it and the switch's gate 9.3 fF, against about 72 fF of the 6 um MIM and the gate's own 4 um by 0.5 um.
-A tighter drawing of the bootstrap, or a larger capacitor, would win it back. The stress of 2.27 V lies on the
-pfet of the TOPN side's second boost delay inverter, gate to source, at 1100.1 ns as RESET falls: its gate, TD0,
-goes about 0.47 V below VSS. The study counts every device of a flat netlist as a switch, so with the
-extracted cell it judges the gates too, which the schematic run leaves out. Whether TD0 does the same in the
-schematic is therefore not known, and why it passes the rail is not traced.
+A tighter drawing of the bootstrap, or a larger capacitor, would win it back.
+
+Trace of TD0
+~~~~~~~~~~~~
+
+In the cell of plain slow inverters the first study's stress of 2.27 V lay on the pfet of the TOPN side's second delay
+inverter, gate to source, at 1100.1 ns as RESET falls: its gate, TD0, went 0.47 V below VSS. The study counts
+every device of a flat netlist as a switch, so with the extracted cell it judges the gates too, which the schematic
+run leaves out. A transient deck outside the repository, run once for each row below, held both sides of each
+version of the cell with 2.7 pF on each top plate, an ideal 1.8 V supply, VCM at 0.9 V and RESET up and down in
+0.1 ns at ``tt``.
+
+.. list-table:: TD0 and the chain at ``tt``
+   :header-rows: 1
+
+   * - Cell
+     - TD0 lowest and highest
+     - Worst of the chain's other nets
+     - RESET to TD3 at mid-supply, up and down
+     - Worst stress in the cell
+   * - Schematic, plain chain
+     - -0.569 V, 2.273 V
+     - -0.364 V, 2.068 V
+     - 5.79 ns, 6.99 ns
+     - 2.369 V
+   * - Extracted, plain chain
+     - -0.472 V, 2.204 V
+     - -0.246 V, 1.983 V
+     - 10.79 ns, 11.55 ns
+     - 2.272 V
+   * - Extracted, plain chain, TD0's 0.76 fF to RESET taken out
+     - -0.415 V, 2.142 V
+     -
+     - 10.69 ns, 11.16 ns
+     - 2.215 V
+   * - Extracted, plain chain, all 5.4 fF of TD0's wiring taken out
+     - -0.547 V, 2.257 V
+     -
+     - 10.09 ns, 9.95 ns
+     - 2.347 V
+   * - Schematic, starved chain
+     - -0.037 V, 1.830 V
+     - -0.015 V, 1.815 V
+     - 6.30 ns, 6.50 ns
+     - 1.894 V
+   * - Extracted, starved chain
+     - -0.086 V, 1.867 V
+     - -0.081 V, 1.888 V
+     - 12.50 ns, 12.80 ns
+     - 1.954 V
+
+The schematic passes the rails further than the extracted cell, so the wiring is not the cause. In the extracted
+cell TD0 carried 5.4 fF of wiring: 2.0 fF to VSS, 1.8 fF to VDD, 0.76 fF to RESET, 0.66 fF to TD1 and less than
+0.13 fF to any other net, none of them a node of the bootstrap. Of these only RESET swings as RESET falls, and
+taking it out leaves TD0 at -0.415 V. Taking out all of TD0's wiring takes it lower, since the wiring to the rails
+holds it.
+
+The cause is the first inverter's own gate charge. Its nfet and pfet are each 0.42 um by 2 um, about 7 fF of
+gate, and TD0 sees about 14 fF of the next inverter's two gates and, extracted, 5.4 fF of wiring. By hand, as RESET
+falls in 0.1 ns, the nfet's channel of about 9 fC leaves half through its drain, TD0, and the pfet's channel forms
+in part from TD0, a few fC more, faster than the weak long devices can restore it. That takes TD0 about 0.5 V
+below VSS, and the same charge takes it above VDD as RESET rises. Each later net of the plain chain passes a rail
+by 0.11 V to 0.36 V the same way, since its input's edge is about as fast as the stage that it drives. With the
+first stage shortened to 0.15 um at schematic level TD0 stayed within 30 mV of the rails, but the kick moved to
+TD1.
+
+In the starved inverter the devices that switch are 0.42 um by 0.15 um, and the long devices' gates never move.
+The gate area that switches on each net of the chain is 6 % of all the gate area on that net, against 50 % in the
+plain chain, which ``tests/test_switch_bank.py`` holds. ``tests/test_reset_chain.py`` runs the chain at schematic
+level and holds every net of it within 0.1 V of the rails and its delay within 20 % of the plain chain's on each
+edge, and flags the plain chain. The load pair's length of 2.4 um keeps RESET to TD3 within 16 % of the plain
+chain's on each edge, both at schematic level and extracted. RESET to TD1, which sets the input phase's late
+rise, is 2.89 ns and 3.15 ns at schematic level against 3.38 ns and 3.71 ns, and 5.88 ns and 6.47 ns extracted
+against 5.86 ns and 5.83 ns. The chain adds 32 transistors, and the cell grows from 1827 um2 to 2403 um2.
+
+In the extracted starved chain TD0 carries 1.14 fF to RESET, and with it taken out TD0's lowest is -0.029 V
+against -0.086 V. The phase generator's nets carry 3.7 fF onto each top plate against 1.2 fF before, equal on both
+sides, 1.15 fF of it from TD0. In the same deck each top plate moves by -0.85 mV in the 20 ns after RESET falls,
+against -2.12 mV in the plain chain's drawing, and both sides move alike.
 
 The router that joins the comparator's bands does not join the switch bank's selectors. A grid router on met3 and
 met4, kept on the branch ``switch-bank-layout`` and not on main, drew ``top_reset`` unmirrored 16 um wide clean in
@@ -406,28 +627,106 @@ over the rows, before it can be drawn in the column's 37.5 um.
 Open problems
 -------------
 
-The study shows why, and they stay open:
+These stay open after the tries of the next section:
 
-- A plate whose switches are both open takes the charge of its switches' gates as they change. The cancelling
-  nfets take back the charge that is left once the switch is open, but not the kick of the fast falling edge
-  itself, since the switch's time constant onto its plate is longer than the edge and the cancelling nfet's gate
-  rises only after its inverter trips. At ``ff_cold`` the positive dummy's plate still dips below VSS for about
-  40 ps at the entry into sampling, which is the worst stress there, 2.159 V against 2.353 V without them. They
-  also load the one-unit plates while both their nfet switches are open, so BN[0] and DUMN reach VREF_TOP later
-  after sampling.
-- A plate that stays on its reference follows the top plate too, by the share of the switches' resistances, when
-  others move as fast. With equal time constants the top plate then steps to its final value without overshoot,
-  but only among switches of one kind. The ratio of a pfet's resistance at VREF_TOP to an nfet's at VREF_BOT
-  differs between corners (in earlier runs of this study with the pfets twice as wide as the nfets it was 2.1 at
-  ``tt``, 1.2 at ``ss_hot`` and 3.1 at ``ff_cold``), so no one width ratio holds at every corner. At ``ss_hot``
-  the negative top plate goes 400 mV above VDD at 1156 ns, when the groups other than the 64-unit ones leave
-  sampling. The same effect sets the worst stress at ``tt``, at ``ss_hot`` and at slow and cold: at the MSB
-  decision of the run to -FS, BN[3] on VREF_TOP follows TOPN up.
-- At ``ff_cold`` the supply is the stress limit, 1.98 V, so any node past a rail breaks it. Besides the dummy's
-  plate, the waveforms of a run of the circuit with both of the last tries below show the reset pfet of TOPP at
-  2.093 V while TOPP is 113 mV below VSS, and the bootstraps' inner nodes past a rail at their rising edges.
+- At ``ff_cold`` the supply is the stress limit, 1.98 V, so any node past a rail breaks it. In the reset switches'
+  starved inverter the series node between the long pfet and the short one goes about 0.15 V above VDD as RESET
+  rises in 0.1 ns, which puts 2.129 V on the long pfet. In the switch bank the 64-unit bootstrap's gate dips to
+  -90 mV as the input phase begins, while its plate holds, which puts 2.070 V on the precharge pfet. By its timing
+  the dip comes as DRIVE falls and the cascode lets go of the gate, through the pass pfet's gate-drain
+  capacitance. That is not traced further.
+- The input switches close at full strength. The current into the plates that move as the groups enter sampling
+  is 834 uA at ``ss_hot`` against the architecture's 70 uA (S2), and the plates that hold are kicked by up to
+  283 mV at the entry. The top plates stay within the rails there, since the reset switches hold them, and the
+  stress is met there at every condition but ``ff_cold``.
+- The plates that hold as the groups leave sampling are kicked by 406 mV to 591 mV. The top plates stay within
+  16 mV of the rails, since the current balance makes the top plate's jump nearly its final move.
+- The switch bank's own delay chains are still plain slow inverters, each driven by a port whose edge in the
+  bench is 0.1 ns. The trace of TD0 above found that mechanism in ``top_reset``. The bench does not judge the
+  bank's gates, so whether the bank's chains pass the rails the same way has not been run.
+- The switch bank is not drawn, so the bench holds its schematic.
 
-The study's resistors from each top plate to VCM were 1 Gohm until this note's figures. A run with them drew the
+Tries of the switch bank revision
+---------------------------------
+
+The review's S1 to S4 asked for the drivers on the reference span, the balance of summed currents, a slow closing
+edge of the switches that move while others hold, and a slow closing edge of the input switches. Each try below
+was run as ``python3 benches/settling.py --parts conversion`` on a copy of the circuit with the change, against the
+extracted array and the extracted reset switches of plain slow inverters. Those runs held RESET high from the
+operating point, so the reset switches held the top plates unboosted until the first RESET fell at 1.1 us, which
+the bench has since mended. The first conversion's entry in those runs is therefore harsher than in the results
+above, and the second's is alike.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Try
+     - Stress of the switch bank, ``ss_hot``, slow and cold, ``ff_cold``
+     - ``top_excursion_mV``, same order
+     - ``settle_ns``, same order
+     - Kept
+   * - 1. Drivers on VREF_BOT and VRT2, current-balanced lengths, pfets three times the nfets' width
+     - 1.896, 1.870, 2.071 V
+     - 4.1, 63.8, 0 mV (0 at ``tt``)
+     - 94.3, 74.1, 78.5 ns (64.1 at ``tt``)
+     - Yes, the circuit of this note
+   * - 2. As 1, with each phase's closing rails through a long device (nfets of 15 um and 8 um, pfets of 6 um and
+       2.5 um, for the 64-unit groups and the rest) and the bootstraps' pass pfet 15 um long
+     - 2.375, 2.160, 2.553 V
+     - 0, 0, 0 mV
+     - 125.4, 97.2, 83.9 ns
+     - No
+   * - 3. As 1, with each input phase's SINB ramped by a 7 um MIM square and a 10 um nfet limiting its NAND2's
+       pull-down, and BOOST from the input phase through four slow inverters
+     - 2.028, 2.053, 2.392 V
+     - 5.4, 102.3, 0 mV
+     - 94.3, 74.0, 79.0 ns
+     - No
+   * - 4. As 1, with the input switches half as wide (0.5 um), on the bench as mended and the reset switches'
+       starved chain
+     - 1.925, 1.953, 2.300 V
+     - 5.9, 19.9, 0 mV
+     - 94.5, 74.4, 78.6 ns
+     - No
+
+Try 1 meets the top plates' target at all four conditions with no further means. The balance of summed currents
+makes each step's jump of the common mode nearly the top plate's final move, and the pfets' width puts the
+imbalance below one at three conditions and at 1.34 for the 64-unit pair at ``ss_hot``. Against the first study's
+circuit, whose drivers ran on VDD and whose small groups' lengths grew in proportion, the excursion fell from
+400.1, 285.7 and 113.0 mV at ``ss_hot``, slow and cold, and ``ff_cold`` to 4.1, 63.8 and 0 mV. It adds no
+capacitance to the top plates, so it costs the noise and settling rows nothing beyond the small groups' longer
+switches, which set the slowest test at ``ss_hot`` (the test of B[1], 94.5 ns).
+
+Try 2 is the slow closing edge of the reference switches. A rail through a long device passes the gates' charge
+of many switches at a limited current, so that their gates ramp when many close at once. It took the kicks as the
+groups leave sampling from 492 to 283 mV at ``ss_hot`` and the excursion to 0 everywhere. The rail is shared with
+the switches that already hold, so a bit test bounces it and slows them too, and the test of B[1] settled in
+125.4 ns at ``ss_hot``, past 120 ns. The long pass pfet's gate capacitance couples DRIVE's fall onto the switch's
+gate as the input phase begins: the stress reached 2.553 V at ``ff_cold`` on the precharge pfet, whose gate is the
+switch's gate, so that gate went about 0.57 V below VSS.
+
+Try 3 is the slow closing edge of the input switches. A first run with the ramp alone left BOOST on its fixed
+chain. The input phase, inverted from the ramp, then rose after BOOST, MDOWN held DRIVE high, and the switches'
+gates never left 0.4 V, so the plates sampled through the pfets alone. BOOST taken from the input phase mends
+that, but the input phase still rises at once from the middle of the ramp, so the bootstrapped nfet closes at full
+strength, and the ramped pfet only delays it. The entry current at ``ss_hot`` fell from 834 to 455 uA, but the
+entry kicks grew to 792 mV at ``ff_cold``. A pfet that follows a ramp limits the current only for plates that fall;
+for plates that rise the nfet must follow a ramp of its gate, whose few femtofarads a limited current of about
+0.3 uA would have to charge, and whose bootstrap shares that gate with its capacitor.
+
+Try 4 weakens the input switches, which hold the plates that stay as the 64-unit groups leave sampling. The
+stress at ``ff_cold`` rose from 2.070 to 2.300 V.
+
+First study
+-----------
+
+The rest of this note records the first study, ``benches/switch_study.py``, which the settling bench replaced. It
+held the switch bank and the reset switches at schematic level with the array as ideal capacitors, the drivers
+on VDD and VSS, and the small groups' lengths in proportion. Its last figures were stress 1.984, 2.019, 1.933 and
+2.159 V, excursion 0, 400.1, 285.7 and 113.0 mV, and settling 33.9, 64.4, 51.0 and 22.3 ns at ``tt``, ``ss_hot``,
+slow and cold, and ``ff_cold``.
+
+The study's resistors from each top plate to VCM were 1 Gohm until its last figures. A run with them drew the
 top plates apart by about 0.55 uV a nanosecond (0.7 nA into 2.5 pF at 0.7 V from VCM), which kept the difference
 more than a quarter LSB from its final value until about 107 ns into the MSB test. That was the tail of 54 to
 82 uV once listed here, and it set ``settle_ns`` at ``tt`` and ``ff_cold``. With 1 Tohm the same tail is gone.
@@ -455,8 +754,7 @@ Four tries of the orders have been run:
 The first two were each run as ``python3 benches/switch_study.py --corner CORNER --parts entry`` on a copy with the
 change. The last two were run as ``python3 benches/switch_study.py --corner CORNER --parts
 truth,resistance,entry`` at the four corners on a copy with the change, with the reset switches still sharing one
-phase generator. The figures of the Results section are of the circuit of this note, with 1 Tohm. The settling
-bench on the extracted array will replace them once the switch bank is drawn.
+phase generator.
 
 Six tries on the stress followed, each against the circuit before them, whose figures were stress 2.117, 2.034,
 1.968 and 2.353 V, excursion 0, 418.6, 316.1 and 119.3 mV, and settling 33.49, 64.95, 50.85 and 21.31 ns at
@@ -488,4 +786,4 @@ parts. Stress on a device other than the study's worst comes from the waveforms 
      - Stress 2.022, 2.024, 1.933 and 2.247 V, the dummy's input pfet the worst at ``tt`` and ``ff_cold``.
        Settling 34.03, 63.96, 50.52 and 21.07 ns, excursion 0, 406.9, 296.1 and 118.1 mV. Not kept
 
-The Results section's figures are of both kept changes with the gates' legs, one run at each corner.
+The first study's last figures, above, are of both kept changes with the gates' legs, one run at each corner.

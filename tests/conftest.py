@@ -32,3 +32,14 @@ def comparator_parts(built_comparator):
     placements = {placement.name: placement for placement in cell.placements}
     return {instance.name: (instance.circuit, placements[instance.name].cell, placements[instance.name])
             for instance in circuit.instances}
+
+
+def load_bench(name):
+    """A bench script of benches/ as a module."""
+    import importlib.util
+
+    path = Path(__file__).resolve().parents[1] / "benches" / f"{name}.py"
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module

@@ -112,7 +112,8 @@ def test_reads_complex_raw():
     (RAW_REAL.replace("\t5.0e-03\n\t5.0e-03", "\t5.0e-03\n\tfive"), "garbled value"),
     (RAW_REAL.replace("Values:", "Points:"), "no 'Values:'"),
     (RAW_REAL.replace("\t1\tv(onoise_total)\tvoltage", "v(onoise_total)"), "garbled variable"),
-], ids=["empty", "count", "points", "value", "values", "variable"])
+    (RAW_REAL.replace("No. Points: 1", "No. Points: 0").partition("Values:")[0] + "Values:\n", "holds no data"),
+], ids=["empty", "count", "points", "value", "values", "variable", "no-points"])
 def test_refuses_bad_raw(text, message):
     print(f"refusing a raw file: {message}")
     with pytest.raises(ValueError, match=message):

@@ -222,6 +222,14 @@ def test_fit_refuses_halving_limit(monkeypatch):
         fit(expected())
 
 
+# Refuse a Fisher information whose determinant is exactly zero, set by hand since tallies reach it only by rounding
+def test_fit_refuses_zero_determinant(monkeypatch):
+    monkeypatch.setattr(scurve.np.linalg, "det", lambda information: 0.0)
+    print("a Fisher information of determinant 0.0 is singular")
+    with pytest.raises(ValueError, match="^fit: the Fisher information is singular"):
+        fit(expected())
+
+
 # Read ngspice output
 def test_counts_ngspice_output():
     found = count_ones(NGSPICE_OUTPUT, LEVELS)

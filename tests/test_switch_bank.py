@@ -1,16 +1,16 @@
 """Switch bank and reset switches."""
 
-import importlib.util
-from pathlib import Path
-
 import pytest
 
 from chutile import netlist
 from chutile.blocks.compact import flatten
-from chutile.blocks.switch_bank import (PORTS, RESET_PORTS, RESET_WIDTH, WIDTH_MIN, Sizes, driver_scale,
-                                      reference_size, reset_cell, scaled, switch_bank, top_reset)
+from chutile.blocks.switch_bank import (LENGTH, PORTS, RESET_DELAY_LOAD, RESET_PORTS, RESET_WIDTH, WIDTH_MIN, Sizes,
+                                      delay_inverter, driver_scale, gate_cells, reference_size, reset_cell,
+                                      scaled, starved_delay, switch_bank, timing, top_reset)
+from chutile.circuit import Circuit
 from chutile.route.wires import STRETCH
 
+from conftest import load_bench
 from rule_checks import mirror_mismatch, routed_nets
 from test_compact import bars_and_rings
 from test_preamp import moved_bar, traceable
@@ -127,6 +127,61 @@ def test_cancel_on_one_unit_plates():
                                                                                  for name, _ in switches)
 
 
+def switched_share(devices, net):
+    """Gate area of the devices that drive net and switch with their gates, over all gate area that the net sees.
+
+    This is the share of the gate charge that a fast edge at the drivers' gates can couple onto the net. Fails on a
+    net that no switching device drives.
+    """
+    drivers = [device for device in devices if net in (device.drain, device.source)
+               and device.gate not in ("VDD", "VSS", net)]
+    if not drivers:
+        raise ValueError(f"no switching device drives {net}")
+    switched = sum(device.width * device.length for device in drivers)
+    load = sum(device.width * device.length for device in devices if device.gate == net)
+    return switched / (switched + load)
+
+
+# Drive each stage of the reset switches' delay chain through short switches, the long devices gated on the rails
+def test_starved_delay():
+    devices = {device.name: device for device in starved_delay(2000, RESET_DELAY_LOAD).devices}
+    print(f"starved delay stage: {', '.join(sorted(devices))}")
+    assert {devices[name].length for name in ("MN", "MP")} == {LENGTH}
+    assert devices["MN"].gate == devices["MP"].gate == "A" and devices["MN"].drain == devices["MP"].drain == "Y"
+    assert (devices["MNL"].gate, devices["MPL"].gate) == ("VDD", "VSS")
+    assert (devices["MNL"].drain, devices["MPL"].drain) == (devices["MN"].source, devices["MP"].source)
+    assert {devices[name].length for name in ("MNL", "MPL")} == {2000}
+    assert {devices[name].gate for name in ("MCN", "MCP")} == {"Y"}
+    assert {devices["MCN"].drain, devices["MCN"].source, devices["MCP"].drain, devices["MCP"].source} == {"VDD",
+                                                                                                          "VSS"}
+
+
+# Keep the share of switched gate charge on every net of the reset switches' chain small
+def test_reset_chain_switched_share():
+    devices, _ = flatten(top_reset())
+    shares = {f"{side}TD{stage}": switched_share(devices, f"{side}TD{stage}") for side in "PN" for stage in range(4)}
+    print("switched share of each chain net: " + ", ".join(f"{net} {share:.3f}" for net, share in shares.items()))
+    assert max(shares.values()) < 0.1
+
+
+# Flag the plain delay inverter's chain, in which half of a net's gate charge switches
+def test_switched_share_flags_plain_chain():
+    plain = Circuit("plain_chain", ["RESET", "VDD", "VSS"])
+    for name, child, nets in timing(Sizes(), gate_cells(), delay_inverter(2000), "RESET", "P", reference=False):
+        plain.instance(name, child, nets + ["VDD", "VSS"])
+    devices, _ = flatten(plain)
+    share = switched_share(devices, "PTD0")
+    print(f"plain chain: PTD0 switched share {share:.3f}")
+    assert share > 0.1
+
+
+# Refuse a net that no switching device drives
+def test_switched_share_refuses_undriven_net():
+    devices, _ = flatten(top_reset())
+    with pytest.raises(ValueError, match="NOWHERE"):
+        switched_share(devices, "NOWHERE")
+
+
 # Build the reset switches' cell once
 @pytest.fixture(scope="module")
 def built_reset():
@@ -141,7 +196,7 @@ def test_reset_cell(built_reset):
     box = cell.bbox()
     labels = {port for port, _, _ in cell.labels}
     print(f"top_reset {box.width / 1000:.2f} um by {box.height / 1000:.2f} um, {len(devices)} devices")
-    assert len(devices) == 62 and len(capacitors) == 2
+    assert len(devices) == 94 and len(capacitors) == 2
     assert labels == set(RESET_PORTS)
     assert box.width <= RESET_WIDTH + 2 * STRETCH, "the router stretches a bar at most STRETCH past the pads"
 
@@ -169,34 +224,27 @@ def test_reset_cell_routed(built_reset):
     assert shorts == [] and opens == []
 
 
-def load_study():
-    """The switch study script as a module."""
-    path = Path(__file__).resolve().parents[1] / "benches" / "switch_study.py"
-    spec = importlib.util.spec_from_file_location("switch_study", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-# Swap the schematic's reset switches for a given netlist in the study's deck
-def test_study_takes_reset_netlist(tmp_path):
-    study = load_study()
-    given = tmp_path / "top_reset.spice"
-    given.write_text(".subckt top_reset TOPP TOPN VCM RESET VDD VSS\n"
-                     "X0 TOPP RESET VCM VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5\n"
-                     "Cw0 RESET TOPN 3e-15\n.ends top_reset\n")
-    text, _, reset_devices = study.dut_netlist(given)
-    print(f"{len(reset_devices)} device of the given reset switches")
-    assert text.count(".subckt top_reset ") == 1 and text.count(".ends top_reset") == 1
+# Take the reset switches and the array from the given netlist into the settling bench's deck
+def test_settling_takes_cells(tmp_path):
+    settling = load_bench("settling")
+    given = (".subckt top_reset TOPP TOPN VCM RESET VDD VSS\n"
+             "X0 TOPP RESET VCM VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5\n"
+             "Cw0 RESET TOPN 3e-15\n.ends top_reset\n"
+             ".subckt cdac TOPP TOPN A VSS\nC1 TOPP A 1e-13\n.ends cdac\n")
+    text, bank_devices, reset_devices = settling.dut_netlist(given)
+    print(f"{len(reset_devices)} device of the given reset switches, {len(bank_devices)} of the bank")
+    assert text.count(".subckt top_reset ") == 1 and text.count(".subckt cdac ") == 1
     assert [device.path for device in reset_devices] == ["x0"]
-    schematic = study.dut_netlist()[2]
-    assert len(schematic) == 64, "62 transistors and 2 capacitors"
+    assert len(bank_devices) > 500
 
 
-# Refuse a reset netlist without the subcircuit top_reset
-def test_study_refuses_reset_netlist_without_cell(tmp_path):
-    study = load_study()
-    given = tmp_path / "other.spice"
-    given.write_text(".subckt other A B\n.ends other\n")
-    with pytest.raises(ValueError, match="top_reset"):
-        study.dut_netlist(given)
+# Refuse a netlist without the reset switches or without the array
+@pytest.mark.parametrize("missing", ["top_reset", "cdac"])
+def test_settling_refuses_netlist_without_cell(missing):
+    settling = load_bench("settling")
+    given = {"top_reset": ".subckt top_reset TOPP TOPN VCM RESET VDD VSS\n.ends top_reset\n",
+             "cdac": ".subckt cdac TOPP TOPN VSS\n.ends cdac\n"}
+    del given[missing]
+    print(f"a netlist without {missing}")
+    with pytest.raises(ValueError, match=missing):
+        settling.dut_netlist("".join(given.values()))

@@ -10,19 +10,23 @@ import pytest
 from chutile.blocks.switch_bank import Sizes
 from chutile.model.weights import kit_header
 
-# The switch study's figures at tt for the 64-unit group, in kohm: the pfet to VREF_TOP and the nfet to VREF_BOT,
-# from one run of `python3 benches/switch_study.py --corner tt`
-STUDY_KOHM = {"pfet": 1.22, "nfet": 1.19}
+# The settling bench's figures at tt for the 64-unit group, in kohm: the positive side's pfet to VREF_TOP and nfet
+# to VREF_BOT, from one run of `make settling`
+BENCH_KOHM = {"pfet": 2.10, "nfet": 1.42}
 
 # Agreement wanted: close enough to catch a factor of 2 or the wrong device
 TOLERANCE = 0.10
+
+# Gate levels of the reference switches at tt: their drivers swing between VREF_BOT and VRT2
+GATE_LOW, GATE_HIGH = 0.2, 1.6 + 1.4 / 128
 
 
 def dc_resistance(kind, width_nm, level, tmp_path):
     """On-resistance in kohm of one switch at tt by a DC operating point with 10 mV across it."""
     model = f"sky130_fd_pr__{kind}_01v8"
-    gate, body = ("0", "vdd") if kind == "pfet" else ("vdd", "0")
+    gate, body = ("low", "vdd") if kind == "pfet" else ("high", "0")
     deck = "\n".join(["* switch resistance", kit_header("tt", "typ"), ".temp 27", "VDD vdd 0 1.8",
+                      f"VHIGH high 0 {GATE_HIGH}", f"VLOW low 0 {GATE_LOW}",
                       f"VL level 0 {level}", "VT plate level -0.01",
                       f"XM1 plate {gate} level {body} {model} w={width_nm / 1000} l=0.15 nf=1",
                       ".control", "op", "print 0.01/abs(i(VT))", ".endc", ".end", ""])
@@ -35,12 +39,12 @@ def dc_resistance(kind, width_nm, level, tmp_path):
 
 
 @pytest.mark.parametrize("kind, level", [("pfet", 1.6), ("nfet", 0.2)])
-def test_study_resistance_by_dc(kind, level, tmp_path):
+def test_bench_resistance_by_dc(kind, level, tmp_path):
     sizes = Sizes()
     width = sizes.reference_p if kind == "pfet" else sizes.reference_n
     found = dc_resistance(kind, width, level, tmp_path)
-    print(f"{kind} of {width} nm at {level} V: {found:.3f} kohm by DC, {STUDY_KOHM[kind]} kohm in the study")
-    assert abs(found - STUDY_KOHM[kind]) <= TOLERANCE * STUDY_KOHM[kind]
+    print(f"{kind} of {width} nm at {level} V: {found:.3f} kohm by DC, {BENCH_KOHM[kind]} kohm in the bench")
+    assert abs(found - BENCH_KOHM[kind]) <= TOLERANCE * BENCH_KOHM[kind]
 
 
 # A number of the kit's model text, bare or first inside braces
@@ -107,7 +111,7 @@ def hand_resistance(text, width, length, gate_source, source_bulk):
 
 
 def kit_models():
-    """Text of the kit's transistor models at tt, from the include of the study's model lines."""
+    """Text of the kit's transistor models at tt, from the include of the bench's model lines."""
     paths = [line.split()[1] for line in kit_header("tt", "typ").splitlines()
              if line.startswith(".include") and line.endswith("models_fet.spice")]
     if len(paths) != 1:
@@ -123,16 +127,16 @@ def hand_agrees(found, expected):
 # Hold the 64-unit group's nfet to VREF_BOT against a hand calculation from the kit's model parameters
 def test_nfet_resistance_by_hand():
     width = Sizes().reference_n
-    found = hand_resistance(kit_models(), width * 1e-9, 150e-9, 1.6, 0.2)
-    print(f"nfet of {width} nm at 0.2 V: {found:.3f} kohm by hand, {STUDY_KOHM['nfet']} kohm in the study")
-    assert hand_agrees(found, STUDY_KOHM["nfet"])
+    found = hand_resistance(kit_models(), width * 1e-9, 150e-9, GATE_HIGH - 0.2, 0.2)
+    print(f"nfet of {width} nm at 0.2 V: {found:.3f} kohm by hand, {BENCH_KOHM['nfet']} kohm in the bench")
+    assert hand_agrees(found, BENCH_KOHM["nfet"])
 
 
-# Flag a study figure off by a factor of 2 either way
+# Flag a bench figure off by a factor of 2 either way
 @pytest.mark.parametrize("factor", [0.5, 2.0])
 def test_hand_check_flags_factor_two(factor):
-    found = hand_resistance(kit_models(), Sizes().reference_n * 1e-9, 150e-9, 1.6, 0.2)
-    assert not hand_agrees(found, factor * STUDY_KOHM["nfet"])
+    found = hand_resistance(kit_models(), Sizes().reference_n * 1e-9, 150e-9, GATE_HIGH - 0.2, 0.2)
+    assert not hand_agrees(found, factor * BENCH_KOHM["nfet"])
 
 
 # Refuse model text without the device or without a bin for the size

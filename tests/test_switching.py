@@ -2,7 +2,8 @@
 
 import pytest
 
-from chutile.checks.switching import dummy_level, largest_stress, plate_level, settle_time, top_excursion
+from chutile.checks.switching import (dummy_level, farthest_ratio, largest_stress, plate_kick, plate_level, settle_time,
+                                     through_charge, top_excursion)
 from chutile.model.noise import Device
 
 NFET = "sky130_fd_pr__nfet_01v8"
@@ -100,6 +101,15 @@ def test_excursion_zero_within_rails():
     assert top_excursion(vectors, ["v(topp)"], 0.0, 1.8).volts == 0.0
 
 
+# Report no plate and the first point when every plate stays within the rails, on them included
+def test_excursion_within_rails_reports_first_point():
+    vectors = waveforms(**{"v(topp)": [0.2, 1.8], "v(topn)": [0.0, 1.6]})
+    worst = top_excursion(vectors, ["v(topp)", "v(topn)"], 0.0, 1.8)
+    print(f"plates on and within the rails: {worst.volts} V, {worst.where} at point {worst.index}")
+    assert worst.volts == 0.0
+    assert worst.where == "within the rails" and worst.index == 0
+
+
 @pytest.mark.parametrize("case", ["missing", "garbled", "unequal", "no-name", "rails"])
 def test_excursion_refuses(case):
     vectors = waveforms(**{"v(topp)": [0.9, 1.0]})
@@ -177,3 +187,126 @@ def test_level_refuses_side():
         plate_level("Q", 0, 0, 0, 0)
     with pytest.raises(ValueError):
         dummy_level("Q", 0, 0)
+
+
+# Flag a holding plate's kick just past a level, and count none within it
+@pytest.mark.parametrize("value, expected", [(1.7001, 0.1001), (1.6, 0.0)])
+def test_kick_of_holding_plate(value, expected):
+    vectors = waveforms(**{"v(bp6)": [1.6, value, 1.6]})
+    worst = plate_kick(vectors, [(0.0, 2e-9, {"v(bp6)": (1.6, 1.6)})])
+    print(f"holding plate at {value} V: kick {worst.volts * 1e3:.1f} mV at {worst.where}")
+    assert worst.volts == pytest.approx(expected, rel=1e-9, abs=1e-12)
+    assert worst.index == (1 if expected else 0)
+
+
+# Let a moving plate lie anywhere between its two levels, and count only what passes them
+def test_kick_of_moving_plate():
+    vectors = waveforms(**{"v(bp5)": [0.2, 0.9, 1.6, 1.65]})
+    worst = plate_kick(vectors, [(0.0, 3.5e-9, {"v(bp5)": (0.2, 1.6)})])
+    print(f"moving plate: kick {worst.volts * 1e3:.1f} mV at point {worst.index}")
+    assert worst.volts == pytest.approx(0.05, rel=1e-9) and worst.index == 3
+
+
+# Pick the larger kick of two plates, in both orders, and only within each plate's window
+@pytest.mark.parametrize("order", [0, 1])
+def test_kick_picks_larger_either_order(order):
+    vectors = waveforms(**{"v(bp6)": [1.6, 1.8, 1.6, 1.6], "v(bn6)": [0.2, 0.2, 0.2, -0.15]})
+    windows = [(0.0, 1.5e-9, {"v(bp6)": (1.6, 1.6)}), (1.5e-9, 3.5e-9, {"v(bn6)": (0.2, 0.2)})]
+    worst = plate_kick(vectors, windows[::-1] if order else windows)
+    print(f"order {order}: {worst.volts * 1e3:.1f} mV at {worst.where}")
+    assert worst.volts == pytest.approx(0.35, rel=1e-9) and worst.where == "v(bn6)"
+
+
+@pytest.mark.parametrize("case", ["missing", "garbled", "unequal", "no-window", "empty-window"])
+def test_kick_refuses(case):
+    vectors = waveforms(**{"v(bp6)": [1.6, 1.7]})
+    windows = [(0.0, 1e-9, {"v(bp6)": (1.6, 1.6)})]
+    if case == "missing":
+        windows = [(0.0, 1e-9, {"v(bp5)": (1.6, 1.6)})]
+    elif case == "garbled":
+        vectors["v(bp6)"] = [1.6, float("nan")]
+    elif case == "unequal":
+        vectors["v(bp6)"] = [1.6]
+    elif case == "no-window":
+        windows = []
+    else:
+        windows = [(5e-9, 6e-9, {"v(bp6)": (1.6, 1.6)})]
+    print(f"refusing {case}")
+    with pytest.raises(ValueError):
+        plate_kick(vectors, windows)
+
+
+# Count the charge that one plate passes from one level to another while two of its switches conduct
+def test_through_charge_of_overlap():
+    currents = {"i(top)": [0.0, -1e-6, -1e-6, -1e-6], "i(bot)": [0.0, 0.5e-6, 2e-6, 2e-6]}
+    vectors = waveforms(**currents)
+    found = through_charge(vectors, {"BP6": ["i(top)", "i(bot)"]}, [(0.0, 3.5e-9)])
+    by_hand = (0.25e-6 + 0.75e-6 + 1e-6) * 1e-9
+    print(f"overlap passes {found.coulombs * 1e15:.4f} fC, {by_hand * 1e15:.4f} fC by hand")
+    assert found.coulombs == pytest.approx(by_hand, rel=1e-9, abs=0)
+    assert found.plate == "BP6" and found.window == 0
+
+
+# Count no charge through a plate that only charges, from one switch
+def test_through_charge_none_when_one_switch_conducts():
+    vectors = waveforms(**{"i(top)": [0.0, -5e-6, -1e-6, 0.0], "i(bot)": [0.0, 0.0, 0.0, 0.0]})
+    found = through_charge(vectors, {"BP6": ["i(top)", "i(bot)"]}, [(0.0, 3.5e-9)])
+    print(f"one switch: {found.coulombs} C through")
+    assert found.coulombs == 0.0
+
+
+# Pick the plate and window with more charge through, in both orders
+@pytest.mark.parametrize("order", [0, 1])
+def test_through_charge_picks_larger_either_order(order):
+    vectors = waveforms(**{"i(a)": [1e-6, 1e-6, 0.0, 0.0], "i(b)": [-1e-6, -1e-6, 0.0, 0.0],
+                           "i(c)": [0.0, 0.0, 2e-6, 2e-6], "i(d)": [0.0, 0.0, -2e-6, -2e-6]})
+    plates = {"BP1": ["i(a)", "i(b)"], "BP2": ["i(c)", "i(d)"]}
+    windows = [(0.0, 1.5e-9), (1.5e-9, 3.5e-9)]
+    if order:
+        plates = dict(reversed(list(plates.items())))
+    found = through_charge(vectors, plates, windows)
+    print(f"order {order}: {found.coulombs * 1e15:.3f} fC on {found.plate} in window {found.window}")
+    assert found.coulombs == pytest.approx(2e-15, rel=1e-9, abs=0)
+    assert found.plate == "BP2" and found.window == 1
+
+
+@pytest.mark.parametrize("case", ["missing", "garbled", "unequal", "no-plate", "no-switch", "no-window", "one-point"])
+def test_through_charge_refuses(case):
+    vectors = waveforms(**{"i(a)": [1e-6, 0.0], "i(b)": [-1e-6, 0.0]})
+    plates, windows = {"BP6": ["i(a)", "i(b)"]}, [(0.0, 1e-9)]
+    if case == "missing":
+        plates = {"BP6": ["i(a)", "i(c)"]}
+    elif case == "garbled":
+        vectors["i(b)"] = [-1e-6, "x"]
+    elif case == "unequal":
+        vectors["i(b)"] = [-1e-6]
+    elif case == "no-plate":
+        plates = {}
+    elif case == "no-switch":
+        plates = {"BP6": []}
+    elif case == "no-window":
+        windows = []
+    else:
+        windows = [(0.0, 0.5e-9)]
+    print(f"refusing {case}")
+    with pytest.raises(ValueError):
+        through_charge(vectors, plates, windows)
+
+
+# Pick the ratio farthest from one, up or down, in both orders
+@pytest.mark.parametrize("order", [0, 1])
+def test_farthest_ratio_either_order(order):
+    ratios = {"positive": 1.5, "negative": 0.6}
+    if order:
+        ratios = dict(reversed(list(ratios.items())))
+    name, value = farthest_ratio(ratios)
+    print(f"order {order}: {name} at {value}")
+    assert (name, value) == ("negative", 0.6)
+
+
+@pytest.mark.parametrize("ratios", [{}, {"positive": 0.0}, {"positive": -1.0}, {"positive": float("nan")},
+                                    {"positive": float("inf")}, {"positive": "1.0"}])
+def test_farthest_ratio_refuses(ratios):
+    print(f"refusing {ratios}")
+    with pytest.raises(ValueError):
+        farthest_ratio(ratios)

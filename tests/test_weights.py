@@ -182,6 +182,13 @@ def test_accepts_limit(line):
     assert read_weights(_with(small(), line), DOCUMENTED).positive.ground * 1e15 == pytest.approx(5.0)
 
 
+# Read a value in meg, the suffix of three letters, as exactly 1e6
+def test_reads_meg_suffix():
+    print("a wiring capacitor of 1e-21meg F adds 1 fF to ground")
+    text = _with(small(), "Cw9 TOPP VSS 1e-21meg")
+    assert read_weights(text, DOCUMENTED).positive.ground * 1e15 == pytest.approx(6.0, rel=1e-9)
+
+
 # Refuse kit headers that do not give one MIM model
 def _header(folder, models=None, parameters=None, global_models=None, switches=".param MC_MM_SWITCH=0\n"
             ".param MC_PR_SWITCH=0\n.param corner_factor=1\n"):

@@ -22,6 +22,9 @@ RESET_PORTS = ["TOPP", "TOPN", "VCM", "RESET", "VDD", "VSS"]
 # Width of the reset switches' cell in nm
 RESET_WIDTH = 24000
 
+# Gate length in nm of the MOS pair that loads each stage of the reset switches' delay chain
+RESET_DELAY_LOAD = 2400
+
 # Smallest width and length of the kit's 1.8 V devices, in nm
 WIDTH_MIN = 420
 LENGTH = 150
@@ -31,6 +34,9 @@ NOR_PFET = 2 * WIDTH_MIN
 
 # Widest device of a gate, above which the gate is drawn as legs in parallel
 LEG_MAX = 3360
+
+# Rails of the reference switches' gate drivers
+SPAN = ("VRT2", "VREF_BOT")
 
 
 @dataclass
@@ -44,12 +50,16 @@ class Sizes:
     raised level pass_stages later than the negative dummy. A group's bit sets decision_stages such inverters
     after the register sets it, and the negative dummy leaves VRB2 dummy_stages after PASS2 falls. The reset
     switches are wide, so that they hold the top plates while the register resets under RESET, and long, for
-    little leakage onto the top plates at 125 C. The pfet reference switches are four times as wide as the nfets,
-    about as strong at tt at the levels that they pass.
+    little leakage onto the top plates at 125 C. The pfet reference switches are three times as wide as the nfets,
+    a little weaker than them at tt with 0.7 V across at VCM, so that what imbalance remains errs downward. Below
+    the kit's least width the switches take the lengths of reference_p_lengths and reference_n_lengths, as (units,
+    nm), which benches/reference_lengths.py finds.
     """
 
-    reference_p: int = 3360
+    reference_p: int = 2520
     reference_n: int = 840
+    reference_p_lengths: tuple = ((8, 190), (4, 330), (2, 640), (1, 1235))
+    reference_n_lengths: tuple = ((16, 455), (8, 1085), (4, 2170), (2, 4470), (1, 4800))
     input_n: int = 1000
     input_p: int = 1000
     boot_side: int = 5000
@@ -72,16 +82,21 @@ def scaled(width, units):
     return max(WIDTH_MIN, tech.snap(width * units // 64))
 
 
-def reference_size(width, units):
-    """Width and length of a group's reference switch, its conductance in proportion to the group.
+def reference_size(width, units, lengths=()):
+    """Width and length of a group's reference switch, its current in proportion to the group.
 
-    Below the kit's least width the switch keeps that width and grows in length instead, so that every group
-    settles with the same time constant. A group faster than the rest would drag the floating plates of the others
-    through the top plate when the reference switches close after sampling.
+    Below the kit's least width the switch keeps that width and grows in length instead: to the length that
+    lengths gives for the group, as (units, nm) pairs, or else in proportion. The summed currents of the switches
+    that move and of those that hold at each step then balance, so that the floating plates and the top plate
+    do not jump together past the rails. A short switch saturates in velocity with 0.7 V across and a long one
+    does not, so a length in proportion passes too much.
     """
     wanted = width * units / 64
     if wanted >= WIDTH_MIN:
         return tech.snap(int(wanted)), LENGTH
+    given = dict(lengths)
+    if units in given:
+        return WIDTH_MIN, given[units]
     return WIDTH_MIN, tech.snap(int(LENGTH * WIDTH_MIN / wanted))
 
 
@@ -118,32 +133,35 @@ def gate_cells():
 
 
 @cache
-def logic(kind, count, scale=1, pfet=WIDTH_MIN):
+def logic(kind, count, scale=1, pfet=WIDTH_MIN, span=False):
     """NAND or NOR gate of count inputs, its nfets scale times the least and its pfets scale times pfet wide.
 
     The series devices run from the supply to the output in the order of the inputs, so the last input sits
-    nearest the output.
+    nearest the output. With span, the devices' sources sit on the ports HIGH and LOW, the rails of the output's
+    swing, while their wells and taps stay on VDD and VSS.
     """
     if kind not in ("nand", "nor"):
         raise ValueError(f"logic: '{kind}' is neither nand nor nor")
     inputs = ["A", "B", "C", "D"][:count]
-    suffix = f"_x{scale}" if scale > 1 or pfet != WIDTH_MIN else ""
-    circuit = Circuit(f"switch_bank_{kind}{count}{suffix}", inputs + ["Y", "VDD", "VSS"])
+    suffix = (f"_x{scale}" if scale > 1 or pfet != WIDTH_MIN else "") + ("_span" if span else "")
+    rails = ["HIGH", "LOW"] if span else []
+    circuit = Circuit(f"switch_bank_{kind}{count}{suffix}", inputs + ["Y"] + rails + ["VDD", "VSS"])
+    high, low = ("HIGH", "LOW") if span else ("VDD", "VSS")
     series, parallel = (NFET, PFET) if kind == "nand" else (PFET, NFET)
     width = {NFET: scale * WIDTH_MIN, PFET: scale * pfet}
+    source = {NFET: low, PFET: high}
+    body = {NFET: "VSS", PFET: "VDD"}
 
     # Split wide gates into legs in parallel, each a whole stack with its own series nodes
     count_legs = legs(max(width.values()))
     for leg in range(count_legs):
         tail = f"L{leg}" if count_legs > 1 else ""
-        nodes = ["VSS" if kind == "nand" else "VDD"] + [f"S{index}{tail}" for index in range(1, count)] + ["Y"]
+        nodes = [source[series]] + [f"S{index}{tail}" for index in range(1, count)] + ["Y"]
         for index, net in enumerate(inputs):
-            rail = "VSS" if series == NFET else "VDD"
             circuit.add(Device(f"M{'N' if series == NFET else 'P'}{index}{tail}", series, nodes[index + 1], net,
-                               nodes[index], rail, width[series] // count_legs, LENGTH))
-            other = "VDD" if parallel == PFET else "VSS"
-            circuit.add(Device(f"M{'P' if parallel == PFET else 'N'}{index}{tail}", parallel, "Y", net, other, other,
-                               width[parallel] // count_legs, LENGTH))
+                               nodes[index], body[series], width[series] // count_legs, LENGTH))
+            circuit.add(Device(f"M{'P' if parallel == PFET else 'N'}{index}{tail}", parallel, "Y", net,
+                               source[parallel], body[parallel], width[parallel] // count_legs, LENGTH))
     return circuit
 
 
@@ -159,20 +177,24 @@ def driver(kind, scale):
     """Three-input gate that drives a reference switch: NAND3 for a pfet, NOR3 for an nfet, its devices scale times
     the least (a NOR3's series pfets NOR_PFET wide each), so that every switch's gate ramps alike whatever its
     size. The third input, nearest the output, takes the phase, which arrives last.
+
+    The gate swings between its rails HIGH and LOW, which the bank ties to VRT2 and VREF_BOT. Each switch's drive
+    is then the reference span at every supply, and the pfets and nfets mirror each other about VCM.
     """
     if kind == "nand3":
-        return logic("nand", 3, scale)
+        return logic("nand", 3, scale, span=True)
     if kind == "nor3":
-        return logic("nor", 3, scale, NOR_PFET)
+        return logic("nor", 3, scale, NOR_PFET, span=True)
     raise ValueError(f"driver: '{kind}' is neither nand3 nor nor3")
 
 
 @cache
 def high_inverter():
-    """Inverter of a least nfet and a pfet eight times as wide, which trips well above VDD / 2."""
-    circuit = Circuit("switch_bank_inv_high", ["A", "Y", "VDD", "VSS"])
-    circuit.add(Device("MN", NFET, "Y", "A", "VSS", "VSS", WIDTH_MIN, LENGTH))
-    circuit.add(Device("MP", PFET, "Y", "A", "VDD", "VDD", 8 * WIDTH_MIN, LENGTH))
+    """Inverter of a least nfet and a pfet eight times as wide, which trips well above the middle of its rails
+    HIGH and LOW. Its wells and taps sit on VDD and VSS."""
+    circuit = Circuit("switch_bank_inv_high", ["A", "Y", "HIGH", "LOW", "VDD", "VSS"])
+    circuit.add(Device("MN", NFET, "Y", "A", "LOW", "VSS", WIDTH_MIN, LENGTH))
+    circuit.add(Device("MP", PFET, "Y", "A", "HIGH", "VDD", 8 * WIDTH_MIN, LENGTH))
     return circuit
 
 
@@ -182,6 +204,27 @@ def delay_inverter(length):
     circuit = Circuit(f"switch_bank_delay_l{length}", ["A", "Y", "VDD", "VSS"])
     circuit.add(Device("MN", NFET, "Y", "A", "VSS", "VSS", WIDTH_MIN, length))
     circuit.add(Device("MP", PFET, "Y", "A", "VDD", "VDD", WIDTH_MIN, length))
+    return circuit
+
+
+@cache
+def starved_delay(length, load):
+    """Slow inverter whose output a fast input edge cannot kick past a rail, for a chain driven from a port.
+
+    Short switches at the output carry little gate charge. Long devices in series with them, their gates on the
+    rails, set the current, and a MOS pair of gate length load on the output sets the delay. In the plain delay
+    inverter the long devices switch, and a 0.1 ns edge at its input couples their channel charge onto its weak
+    output: a chain of them driven by RESET took its first output 0.57 V past a rail at schematic level.
+    """
+    circuit = Circuit(f"switch_bank_starved_l{length}_c{load}", ["A", "Y", "VDD", "VSS"])
+    circuit.add(Device("MN", NFET, "Y", "A", "SN", "VSS", WIDTH_MIN, LENGTH))
+    circuit.add(Device("MNL", NFET, "SN", "VDD", "VSS", "VSS", WIDTH_MIN, length))
+    circuit.add(Device("MP", PFET, "Y", "A", "SP", "VDD", WIDTH_MIN, LENGTH))
+    circuit.add(Device("MPL", PFET, "SP", "VSS", "VDD", "VDD", WIDTH_MIN, length))
+
+    # Load the output with a gate of each kind, as the next plain delay inverter would
+    circuit.add(Device("MCN", NFET, "VSS", "Y", "VSS", "VSS", WIDTH_MIN, load))
+    circuit.add(Device("MCP", PFET, "VDD", "Y", "VDD", "VDD", WIDTH_MIN, load))
     return circuit
 
 
@@ -246,6 +289,7 @@ def timing(sizes, gates, delay, control, prefix="", reference=True):
 
     # Input phase, reference phase and boost
     net = {name: prefix + name for name in ("SIN", "SINB", "SREF", "SREFB", "SREFR", "BOOST", "BOOSTB")}
+
     instances += [(f"{prefix}TSING", gates["nand2"], [late, control, net["SINB"]]),
                   (f"{prefix}TSINI", gates["inv"], [net["SINB"], net["SIN"]])]
     if reference:
@@ -287,8 +331,9 @@ def switch_bank(sizes=None, kit=tech.KIT):
 
     Each selector decodes SAMPLE, PASS2, B[k] and E[k] with its own gates: a NAND3 drives each pfet reference
     switch and a NOR3 each nfet, with the reference phase as the last input. The input and reference phases do not
-    overlap, so that a selector opens its old switch before it closes the new one. The study at schematic level
-    still finds plates and top plates pushed past the rails when plates move together (switch bank design note).
+    overlap, so that a selector opens its old switch before it closes the new one. The drivers swing between
+    VREF_BOT and VRT2, and the switches pass currents in proportion to their groups, so that the top plates step
+    to their final values when plates move together (switch bank design note).
     """
     tech.check_kit(kit)
     sizes = sizes or Sizes()
@@ -325,16 +370,16 @@ def switch_bank(sizes=None, kit=tech.KIT):
             phase = "M" if units == GROUPS[0] else ""
 
             # Decode the raised level and each reference's gate, the drivers scaled with the switches
-            reference_p = reference_size(sizes.reference_p, units)
-            reference_n = reference_size(sizes.reference_n, units)
+            reference_p = reference_size(sizes.reference_p, units, sizes.reference_p_lengths)
+            reference_n = reference_size(sizes.reference_n, units, sizes.reference_n_lengths)
             nand3, nor3 = driver("nand3", driver_scale(*reference_p)), driver("nor3", driver_scale(*reference_n))
             instances += [
                 (f"{prefix}RAISEB", gates["nand2"], [raise_net, "P2L", f"{prefix}RB"]),
                 (f"{prefix}RAISE", gates["inv"], [f"{prefix}RB", f"{prefix}R"]),
-                (f"{prefix}TOPG", nand3, [bit_net, f"{prefix}RB", phase + "SREFB", f"{prefix}TOPB"]),
-                (f"{prefix}RT2G", nand3, [bit_net, f"{prefix}R", phase + "SREFB", f"{prefix}RT2B"]),
-                (f"{prefix}BOTG", nor3, [bit_net, f"{prefix}R", phase + "SREF", f"{prefix}BOT"]),
-                (f"{prefix}RB2G", nor3, [bit_net, f"{prefix}RB", phase + "SREF", f"{prefix}RB2"]),
+                (f"{prefix}TOPG", nand3, [bit_net, f"{prefix}RB", phase + "SREFB", f"{prefix}TOPB", *SPAN]),
+                (f"{prefix}RT2G", nand3, [bit_net, f"{prefix}R", phase + "SREFB", f"{prefix}RT2B", *SPAN]),
+                (f"{prefix}BOTG", nor3, [bit_net, f"{prefix}R", phase + "SREF", f"{prefix}BOT", *SPAN]),
+                (f"{prefix}RB2G", nor3, [bit_net, f"{prefix}RB", phase + "SREF", f"{prefix}RB2", *SPAN]),
             ]
 
             # Close the plate to one level
@@ -350,16 +395,17 @@ def switch_bank(sizes=None, kit=tech.KIT):
             add_input(circuit, instances, sizes, units, prefix, vin, plate, phase)
 
     # Positive dummy: VINP while sampling, else VREF_BOT
-    dummy_p, dummy_n = reference_size(sizes.reference_p, 1), reference_size(sizes.reference_n, 1)
+    dummy_p = reference_size(sizes.reference_p, 1, sizes.reference_p_lengths)
+    dummy_n = reference_size(sizes.reference_n, 1, sizes.reference_n_lengths)
     nand3, nor3 = driver("nand3", driver_scale(*dummy_p)), driver("nor3", driver_scale(*dummy_n))
-    instances.append(("DPBOTG", nor3, ["VSS", "VSS", "SREF", "DPBOT"]))
+    instances.append(("DPBOTG", nor3, ["VSS", "VSS", "SREF", "DPBOT", *SPAN]))
     circuit.add(Device("DPBOT", NFET, "DUMP", "DPBOT", "VREF_BOT", "VSS", *dummy_n))
     add_cancel(circuit, instances, "DPBOT", "DUMP", "DPBOT", dummy_n)
     add_input(circuit, instances, sizes, 1, "DP", "VINP", "DUMP")
 
     # Negative dummy: VINN while sampling, else VREF_TOP in the first pass and VRB2 in the second
-    instances += [("DNTOPG", nand3, ["P2DB", "VDD", "SREFB", "DNTOPB"]),
-                  ("DNRB2G", nor3, ["P2DB", "VSS", "SREF", "DNRB2"])]
+    instances += [("DNTOPG", nand3, ["P2DB", "VDD", "SREFB", "DNTOPB", *SPAN]),
+                  ("DNRB2G", nor3, ["P2DB", "VSS", "SREF", "DNRB2", *SPAN])]
     circuit.add(Device("DNTOP", PFET, "DUMN", "DNTOPB", "VREF_TOP", "VDD", *dummy_p))
     circuit.add(Device("DNRB2", NFET, "DUMN", "DNRB2", "VRB2", "VSS", *dummy_n))
     add_cancel(circuit, instances, "DNRB2", "DUMN", "DNRB2", dummy_n)
@@ -379,7 +425,7 @@ def add_cancel(circuit, instances, name, plate, gate, size):
     that trips high, so that it forms its channel from the plate as the switch lets go of it.
     """
     width, length = size
-    instances.append((f"{name}CANCELI", high_inverter(), [gate, f"{name}CANCEL"]))
+    instances.append((f"{name}CANCELI", high_inverter(), [gate, f"{name}CANCEL", *SPAN]))
     circuit.add(Device(f"{name}CANCEL", NFET, plate, f"{name}CANCEL", plate, "VSS", width, tech.snap(length // 2)))
 
 
@@ -399,7 +445,9 @@ def top_reset(sizes=None, kit=tech.KIT):
     sizes = sizes or Sizes()
     circuit = Circuit("top_reset", list(RESET_PORTS))
     gates = gate_cells()
-    delay = delay_inverter(sizes.delay_length)
+
+    # Delay RESET through starved inverters, since RESET's fast edges would kick a plain chain past the rails
+    delay = starved_delay(sizes.delay_length, RESET_DELAY_LOAD)
     boot = bootstrap(sizes.reset_n, sizes.reset_boot_side, sizes.reset_length)
 
     # Give each top plate its own phases, so that the two sides are mirror images of each other

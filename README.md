@@ -11,8 +11,8 @@ You describe each circuit once, as kit devices and nets. The library draws it fr
 | `latch` | StrongARM latch (clocked tail, 4 um input pair, cross-coupled pairs, reset pfets on every internal node) and an RS latch of NAND gates, inside a p tap and an n tap guard ring. The right half is the left half mirrored, wiring included | DRC, LVS and extraction in `signoff run` |
 | `comparator` | Three preamplifier stages with output offset storage on MIM coupling capacitors, a 0.6 pF MIM load on each first-stage output, the latch, and the bias mirror from IBIAS. Each stage in its own guard rings | DRC, LVS and extraction in `signoff run`; rows `decision`, `recovery`, `noise`, `offset` and `offset_worst` met at every corner; the planted fault `oos_caps_tenth` fails `noise` |
 | `cdac` | Both sides' capacitor arrays in one array of 3 um MIM units: groups of 64 to 1 units and a dummy a side, every group's centroid at the centre, a ring of dummies on VSS | DRC, LVS and extraction in `signoff run`; DNL from its extracted weights in the design bench `cdac_dnl` |
-| `top_reset` | The top-plate reset switches: a bootstrapped 4 um nfet beside a 4 um pfet on each top plate, each with its own phase generator, as a compact block of finger rows in guard rings. The TOPN half is the TOPP half mirrored, wiring included | DRC, LVS and extraction in `signoff run`. Studied with the switch bank at schematic level |
-| `switch_bank` | A selector for each group and dummy, with bootstrapped input switches | Circuit only, studied at schematic level by `benches/switch_study.py`; not drawn, so not in `signoff run`. Settling met in the study; stress and top-plate excursion miss |
+| `top_reset` | The top-plate reset switches: a bootstrapped 4 um nfet beside a 4 um pfet on each top plate, each with its own phase generator of starved inverters, as a compact block of finger rows in guard rings. The TOPN half is the TOPP half mirrored, wiring included | DRC, LVS and extraction in `signoff run`. Extracted, it holds the top plates in the design bench `settling` |
+| `switch_bank` | A selector for each group and dummy, with bootstrapped input switches and reference switches whose drivers swing between VREF_BOT and VRT2 | Circuit only, not drawn, so not in `signoff run`. The design bench `settling` runs its schematic with the extracted array and reset switches (`make settling`); the switch bank design note gives its figures and what misses |
 | `sar_frontend` | Capacitor arrays, switches and comparator, laid out whole | Not drawn yet; every open row is in `signoff/pending` |
 
 The latch's ports are below. OUTP goes high when INP is above INN at the rising edge of STROBE.
@@ -71,8 +71,10 @@ The specification is locked. `signoff/*.limits.toml` are equal copies of the loc
 | `signoff sim signoff/sar_frontend.toml offset --corner tt --samples 40` | Comparator residual offset by binary search over 40 mismatch samples |
 | `make offset-benches` | The offset bench at every corner |
 | `signoff sim signoff/sar_frontend.toml cdac_dnl --corner tt` | DNL and INL of the extracted array in the behavioural two-step loop, with its group weights |
-| `python3 benches/switch_study.py --corner ss_hot --temp -40` | Switch bank study at schematic level: truth table, on-resistances, stress, top plates and settling |
-| `python3 benches/switch_study.py --corner tt --reset-netlist FILE` | The same study with another netlist of `top_reset`, such as a copy of the extracted one |
+| `signoff sim signoff/sar_frontend.toml settling --corner tt` | Switch bank's schematic with the extracted array and reset switches: truth table, on-resistances, up and down currents, and two whole conversions with stress, top plates, kick, charge through and settling |
+| `make settling` | The settling bench at the three corners and at slow process, 1.62 V and -40 C, four runs side by side |
+| `python3 benches/settling.py --netlist FILE --corner ss_hot --temp -40` | The same bench by hand, with a netlist that holds `top_reset` and `cdac` |
+| `python3 benches/reference_lengths.py` | Lengths of the least-width reference switches that pass their group's share of current at tt |
 | `make benchmark` | Build time of each cell, one fresh interpreter a cell. `BENCHMARK_SOURCE=DIR` times another checkout the same way |
 
 ## Layout
@@ -93,7 +95,7 @@ The specification is locked. `signoff/*.limits.toml` are equal copies of the loc
 | `chutile/blocks/cdac.py` | The capacitor array |
 | `chutile/blocks/compact.py` | Compact blocks: a flattened netlist chained into finger rows, a column of rows for each gate, n and p bands in guard rings, port pads below, optionally mirrored about the axis, routed by the router |
 | `chutile/blocks/switch_bank.py` | The switch bank's and the reset switches' circuits, and the reset switches' layout |
-| `chutile/checks/switching.py` | Switch stress, top-plate excursion, settling time and the switching rule, for the switch study |
+| `chutile/checks/switching.py` | Switch stress, top-plate excursion, plate kick, charge through a plate, settling time, the ratio farthest from one and the switching rule, for the settling bench |
 | `chutile/model/` | Group weights read from an extracted netlist, the behavioural two-step loop with its DNL and INL, the comparator's noise budget from `.noise`, and the S-curve's probit fit |
 | `benches/` | ngspice decks and scripts of the benches |
 | `signoff/` | Sign-off configuration, locked limits and the pending list |
