@@ -329,20 +329,18 @@ class Step:
     kind: str = "test"
 
 
-def conversions(corner, steps=None):
+def conversions(corner):
     """States of two whole conversions, of -FS and then +FS, each entered from the other's code.
 
     Each conversion: RESET rises, the register resets to B = 1000000 under it, the input changes, SAMPLE rises,
     RESET falls, SAMPLE falls into the MSB test, then one test a half clock for B[5] to B[0], the change of pass
-    and E[6] to E[0], each test's bit kept at +FS and cleared at -FS as a SAR register would. steps, if given,
-    cuts each conversion after that many tests after the MSB test. Returns the states and the windows of the bit
-    tests, (begin, end).
+    and E[6] to E[0], each test's bit kept at +FS and cleared at -FS as a SAR register would. Returns the states,
+    the windows of the bit tests as (begin, end), and the stop time.
     """
     level = levels(corner)
     half = 0.5 / float(corner.params["fclk"])
     span = level["VREF_TOP"] - level["VREF_BOT"]
     tests = [("B", bit) for bit in BITS[1:]] + [("PASS2", None)] + [("E", bit) for bit in BITS]
-    tests = tests[:steps] if steps is not None else tests
     length = SAMPLE_FALL + (len(tests) + 2) * half
     states, windows = [], []
 
@@ -434,11 +432,11 @@ def plate_switches(devices):
     return plates
 
 
-def conversion(folder, corner, text, bank_devices, reset_devices, steps=None):
+def conversion(folder, corner, text, bank_devices, reset_devices):
     """Two whole conversions, each entered from the other's code: stress, top plates, kick, charge through and
     settling."""
     vdd, level = corner.vdd, levels(corner)
-    states, windows, stop = conversions(corner, steps)
+    states, windows, stop = conversions(corner)
     lines = ["* conversions", corner.header, text, *dut_lines(), *supplies(corner, level)]
 
     # Drive the controls and inputs from the states
@@ -475,14 +473,17 @@ def measure(vectors, corner, states, windows, stop, devices, currents):
     vectors = {name.lower(): values for name, values in vectors.items()}
     time = vectors["time"]
 
-    # Measure stress, top plates, kick and charge through over every state
-    stress = largest_stress(devices, vectors, lambda net: net)
+    # Measure stress in each cell, the larger of the two the whole's, then top plates, kick and charge through
+    worsts = []
     for cell, instance in (("switch bank", "xdut."), ("reset switches", "xres.")):
         own = largest_stress([device for device in devices if device.path.startswith(instance)], vectors,
                              lambda net: net)
         print(f"largest stress in the {cell} {own.volts:.3f} V at {own.where}, {time[own.index] * 1e9:.1f} ns",
               flush=True)
+        worsts.append(own)
+    stress = max(worsts, key=lambda worst: worst.volts)
     excursion = top_excursion(vectors, ["v(topp)", "v(topn)"], 0.0, vdd)
+
     # Let a plate lie between its levels of this state and the two before it, since the bank moves some plates
     # up to dummy_stages slow inverters after the register, later than the next change of the controls
     spans = []
@@ -570,7 +571,6 @@ def main(arguments=None):
     parser.add_argument("--temp", type=float, help="temperature in C instead of the corner's, for a run by hand")
     parser.add_argument("--folder", type=Path, help="run folder; default $SIGNOFF_DIR, or build/settling/CORNER")
     parser.add_argument("--parts", default="truth,resistance,ratio,conversion", help="parts to run, comma separated")
-    parser.add_argument("--steps", type=int, help="tests after the MSB test in each conversion; default all")
     options = parser.parse_args(arguments)
     try:
         if options.netlist is None:
@@ -599,7 +599,7 @@ def main(arguments=None):
                   f"64-unit pair {found['pair64']:.3f}; farthest from one on the {name} side", flush=True)
             figures.update(up_down_ratio=worst, up_down_ratio_pair64=found["pair64"])
         if "conversion" in parts:
-            figures.update(conversion(folder, corner, text, bank_devices, reset_devices, options.steps))
+            figures.update(conversion(folder, corner, text, bank_devices, reset_devices))
         for name, value in figures.items():
             print(f"{name} = {value:.6g}", flush=True)
     except (OSError, ValueError, RuntimeError) as error:
