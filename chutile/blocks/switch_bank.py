@@ -32,8 +32,12 @@ LENGTH = 150
 # Pfet width of the NOR gates that drive the nfet switches, whose series pfets would close them slowly
 NOR_PFET = 2 * WIDTH_MIN
 
-# Widest device of a gate, above which the gate is drawn as legs in parallel
-LEG_MAX = 3360
+# Widest device of a gate, above which the gate is drawn as legs in parallel: the widest finger of a gate row's band
+LEG_MAX = 1680
+
+# Widest bootstrap capacitor of the switch bank, the room of the lane beside the gate rows; a larger one is drawn
+# longer instead, with the same area
+BOOT_WIDTH_MAX = 3600
 
 # Rails of the reference switches' gate drivers
 SPAN = ("VRT2", "VREF_BOT")
@@ -120,7 +124,7 @@ def gate_cells():
     # Devices wider than LEG_MAX are legs in parallel instead.
     for scale in (4, 8):
         strong = Circuit(f"switch_bank_inv_x{scale}", ["A", "Y", "VDD", "VSS"])
-        count = legs(2 * scale * WIDTH_MIN)
+        count = legs(2 * scale * WIDTH_MIN, scale * WIDTH_MIN)
         for leg in range(count):
             suffix = f"L{leg}" if count > 1 else ""
             strong.add(Device(f"MN{suffix}", NFET, "Y", "A", "VSS", "VSS", scale * WIDTH_MIN // count, LENGTH))
@@ -153,7 +157,7 @@ def logic(kind, count, scale=1, pfet=WIDTH_MIN, span=False):
     body = {NFET: "VSS", PFET: "VDD"}
 
     # Split wide gates into legs in parallel, each a whole stack with its own series nodes
-    count_legs = legs(max(width.values()))
+    count_legs = legs(*width.values())
     for leg in range(count_legs):
         tail = f"L{leg}" if count_legs > 1 else ""
         nodes = [source[series]] + [f"S{index}{tail}" for index in range(1, count)] + ["Y"]
@@ -165,10 +169,10 @@ def logic(kind, count, scale=1, pfet=WIDTH_MIN, span=False):
     return circuit
 
 
-def legs(width):
-    """Legs in parallel that a device of width nm takes, each at most LEG_MAX wide and on the grid."""
-    count = -(-width // LEG_MAX)
-    while (width // count) % tech.GRID or width % count:
+def legs(*widths):
+    """Legs in parallel that devices of widths nm take together, each leg at most LEG_MAX wide and on the grid."""
+    count = -(-max(widths) // LEG_MAX)
+    while any((width // count) % tech.GRID or width % count for width in widths):
         count += 1
     return count
 
@@ -229,16 +233,19 @@ def starved_delay(length, load):
 
 
 @cache
-def bootstrap(width, side, length):
+def bootstrap(width, side, length, cap_width=None):
     """Bootstrapped nfet switch from A to Y: its gate at VDD while S is high, raised by the capacitor's VDD above A
     once BOOST is high.
 
     While S is low the gate sits at VSS through a cascode, the capacitor's lower plate at VSS and its upper plate
     at VDD. When S rises the upper plate drives the gate to VDD, unboosted, so that the plate can come near the
     input. When BOOST rises the lower plate goes to A and lifts the gate to A plus nearly VDD. The pfet that
-    charges the upper plate and the pfet that passes it to the gate sit in a well on the upper plate.
+    charges the upper plate and the pfet that passes it to the gate sit in a well on the upper plate. The capacitor
+    is a square of side nm, or with cap_width a rectangle that wide of the same area.
     """
-    circuit = Circuit(f"switch_bank_boot_w{width}_l{length}_c{side}",
+    cap_width = cap_width or side
+    cap_length = tech.snap(-(-side * side // cap_width))
+    circuit = Circuit(f"switch_bank_boot_w{width}_l{length}_c{side}" + (f"_{cap_width}" if cap_width != side else ""),
                       ["A", "Y", "S", "SB", "BOOST", "BOOSTB", "VDD", "VSS"])
     device = [
         # Switch
@@ -261,7 +268,7 @@ def bootstrap(width, side, length):
     ]
     for name, model, drain, gate, source, body, size in device:
         circuit.add(Device(name, model, drain, gate, source, body, size, length if name == "MS" else LENGTH))
-    circuit.add(Capacitor("CBOOT", MIM, "HIGH", "LOW", side, side))
+    circuit.add(Capacitor("CBOOT", MIM, "HIGH", "LOW", cap_width, cap_length))
     return circuit
 
 
@@ -432,7 +439,7 @@ def add_cancel(circuit, instances, name, plate, gate, size):
 def add_input(circuit, instances, sizes, units, prefix, vin, plate, phase=""):
     """Input switch of one selector: the bootstrapped nfet and the pfet beside it, on the phases named phase."""
     side = max(sizes.boot_side_least, tech.snap(sizes.boot_side * units // 64))
-    boot = bootstrap(scaled(sizes.input_n, units), side, LENGTH)
+    boot = bootstrap(scaled(sizes.input_n, units), side, LENGTH, min(side, BOOT_WIDTH_MAX))
     nets = [phase + name for name in ("SIN", "SINB", "BOOST", "BOOSTB")]
     instances.append((f"{prefix}IN", boot, [vin, plate] + nets))
     circuit.add(Device(f"{prefix}INP", PFET, plate, phase + "SINB", vin, "VDD", scaled(sizes.input_p, units), LENGTH))

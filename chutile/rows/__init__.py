@@ -1,0 +1,1 @@
+"""Rows of gates joined by channel tracks."""
