@@ -83,16 +83,22 @@ settling: build
 # Print the build time of each cell. Set BENCHMARK_SOURCE to another checkout to time its library the same way,
 # and BENCHMARK_OUT to keep its views apart. Each build runs in its source's folder, since python -m puts the
 # current folder first on the path.
-BENCHMARK_CELLS = latch cdac comparator
+BENCHMARK_CELLS = latch cdac comparator top_reset
 BENCHMARK_SOURCE = $(CURDIR)
 BENCHMARK_OUT = build/benchmark
 
+# The switch bank's slices, timed one by one and then all together in one interpreter
+BENCHMARK_SLICES = selector_p6 selector_n6 selector_p5 selector_n5 selector_p4 selector_n4 selector_p3 selector_n3 \
+	selector_p2 selector_n2 selector_p1 selector_n1 selector_p0 selector_n0 selector_dp selector_dn phase_m \
+	phase_sl phase_pass
+
 benchmark: build/.installed
-	@for cell in $(BENCHMARK_CELLS); do \
+	@for cell in $(BENCHMARK_CELLS) $(BENCHMARK_SLICES) "$(BENCHMARK_SLICES)"; do \
 		start=$$(date +%s%N); \
 		(cd $(BENCHMARK_SOURCE) && PYTHONPATH=$(BENCHMARK_SOURCE) $(PYTHON) -m chutile.build --out $(abspath $(BENCHMARK_OUT)) $$cell >/dev/null) || exit $$?; \
 		elapsed=$$(( ($$(date +%s%N) - start) / 1000000 )); \
-		printf '%s: %d.%03d s\n' $$cell $$((elapsed / 1000)) $$((elapsed % 1000)); \
+		case "$$cell" in *" "*) name="all $$(echo $$cell | wc -w) slices";; *) name=$$cell;; esac; \
+		printf '%s: %d.%03d s\n' "$$name" $$((elapsed / 1000)) $$((elapsed % 1000)); \
 	done
 
 clean:

@@ -306,7 +306,7 @@ switch bank is not drawn, so no row is closed.
        enter and leave sampling before the rest, the negative dummy changes pass before
        the groups, and the reset switches are 4 um wide.
      - Settling bench's ``top_excursion_mV``; later spec row ``top_range``
-     - Met on the switch bank's schematic: 0, 2.5, 15.6 and 0 mV at ``tt``, ``ss_hot``, slow and cold, and
+     - Met on the switch bank's schematic: 0, 1.9, 15.5 and 0 mV at ``tt``, ``ss_hot``, slow and cold, and
        ``ff_cold``, against 100 mV, with the drivers on the reference span and the switches sized by summed
        current (S1, S4). The first study had 0, 400.1, 285.7 and 113.0 mV. Open until the front end is drawn
    * - F2
@@ -318,8 +318,8 @@ switch bank is not drawn, so no row is closed.
        any switch.
      - Settling bench's ``stress_V``, measured by ``chutile/checks/switching.py`` with its tests
      - Open: 1.954, 1.895, 1.883 and 2.129 V against 1.98 V, met but at ``ff_cold``, where the supply is itself
-       1.98 V. There the reset switches' starved inverter has 2.129 V as RESET rises and the 64-unit bootstrap's
-       precharge pfet 2.070 V as the plates enter sampling. Four tries are in the switch bank design note
+       1.98 V. There the reset switches' starved inverter has 2.129 V as RESET rises and a bootstrap's precharge
+       pfet 2.073 V as the plates enter sampling. Four tries are in the switch bank design note
    * - F5
      - low
      - 8 kohm on the 64-unit group gives 125 to 133 ns to a quarter of a 14-bit LSB,
@@ -353,7 +353,7 @@ run of ``make settling``, in the order ``tt``, ``ss_hot``, slow and cold, and ``
      - The reference switches' drivers swing between VREF_BOT and VRT2, and the pfets are three times the nfets'
        width, so that what imbalance remains errs downward at three conditions.
      - Settling bench, spec row ``top_range``
-     - Met on the schematic: ``top_excursion_mV`` 0, 2.5, 15.6 and 0; ``up_down_ratio_pair64`` 0.890, 1.344,
+     - Met on the schematic: ``top_excursion_mV`` 0, 1.9, 15.5 and 0; ``up_down_ratio_pair64`` 0.890, 1.344,
        0.676 and 0.630
    * - S2
      - high
@@ -361,7 +361,7 @@ run of ``make settling``, in the order ``tt``, ``ss_hot``, slow and cold, and ``
        already sits at its input is carried past the rail.
      - The input switches close on a slow edge, below about 70 uA into the moving plates at ``ss_hot``.
      - Settling bench's ``entry_uA`` and the entry's kick in its log
-     - Open: ``entry_uA`` 1366, 834, 756 and 2221 uA, the entry's kick 229, 282, 283 and 263 mV. The top plates
+     - Open: ``entry_uA`` 1365, 834, 756 and 2221 uA, the entry's kick 229, 282, 284 and 263 mV. The top plates
        stay within the rails at the entry. Two tries of a slow edge (switch bank design note) did not keep the
        stress, and the kick at ``ff_cold`` grew
    * - S3
@@ -370,8 +370,11 @@ run of ``make settling``, in the order ``tt``, ``ss_hot``, slow and cold, and ``
        joins those references to the supplies through the substrate and wells.
      - Drivers' sources on VREF_BOT and VRT2, their wells and taps on VDD and VSS; the bootstraps' pfets in a
        well on their own node.
-     - Schematic: ``tests/test_switch_bank.py``; layout: LVS of ``switch_bank``
-     - Schematic done; the switch bank is not drawn, so its LVS is not run
+     - Schematic: ``tests/test_switch_bank.py``; layout: LVS of each slice of the switch bank in ``signoff run``
+     - Met on the 19 slices: the drivers' rows have rails on VRT2 and VREF_BOT and tap cells with pins on VDD and
+       VSS, the bootstraps' pfets sit in island wells on their capacitors' upper plates, and each slice's LVS
+       matches. A rail tied to a tap shorted VRT2 to VDD in LVS while the slices were drawn. The slices are not
+       stacked into ``switch_bank`` yet
    * - S4
      - medium
      - The small groups' long nfets do not saturate in velocity at 0.7 V while short ones do, so their sum pulled

@@ -4,8 +4,9 @@ Switch bank design note
 The switch bank sets the bottom plates of the capacitor array, and the top-plate reset switches hold the top
 plates at VCM, as the architecture's "Switching" and "Switch bank" sections say. This note covers the circuit of
 both, drawn as SPICE by ``chutile.blocks.switch_bank``, the settling bench that runs the switch bank's schematic
-with the extracted array and reset switches, and the layout of ``top_reset``. The switch bank is not laid out yet,
-so the settling bench holds its schematic. ``signoff/pending`` lists what stays open.
+with the extracted array and reset switches, the layout of ``top_reset``, and the switch bank drawn as slices of the
+column. The slices are not stacked into one ``switch_bank`` cell yet, so the settling bench still holds the switch
+bank's schematic. ``signoff/pending`` lists what stays open.
 
 Ports
 -----
@@ -124,9 +125,10 @@ switch saturates in velocity there and a long one does not, so the small groups'
 proportion, passed 1.25 times the 64-unit nfet's current in sum at ``tt``. ``benches/reference_lengths.py`` finds
 the length at which each least-width switch passes its group's share at ``tt``, and ``Sizes`` holds its table.
 
-Gates whose devices would be wider than 3.36 um are drawn as legs in parallel, each a whole stack with its own
-series nodes, so that no finger row grows taller than 3.36 um. The drivers of the one-unit and two-unit groups'
-nfet switches, scaled to those switches' long gates, take eight and four legs.
+Gates whose devices would be wider than 1.68 um are drawn as legs in parallel, each a whole stack with its own
+series nodes, so that every device fits a band of the gate rows below (Layout). The drivers of the nfet switches of
+the groups of 16, 8, 4, 2 and 1 units, scaled to those switches' long gates, take 2, 4, 9, 15 and 16 legs, and the
+64-unit group's pfet drivers take two.
 
 Each reset switch has its own phase generator, driven by RESET, so that ``top_reset`` is the mirror image of
 itself. The reset switches need no reference phase, so their generators leave it out.
@@ -158,7 +160,8 @@ unit test holds this.
    * - Cancelling nfet on a one-unit plate
      - 0.42 um by 2.4 um, half the nfet reference switch's gate area
    * - Input nfet, bootstrapped
-     - 1.0 um by 0.15 um, with a 5 um by 5 um MIM capacitor
+     - 1.0 um by 0.15 um, with a MIM capacitor of 25 um2, 3.6 um by 6.945 um, the widest that the lane beside
+       the gate rows holds
    * - Input pfet
      - 1.0 um by 0.15 um
    * - Reset nfet, bootstrapped, and reset pfet
@@ -283,7 +286,8 @@ temp=-40`` side by side, each into its own folder under ``build/signoff/``. By h
 Results
 -------
 
-.. list-table:: Settling bench, one run of ``make settling`` (18 min 41 s for all four, side by side)
+.. list-table:: Settling bench on the switch bank's schematic, one run of ``make settling`` on this revision's circuit
+   (41 min for all four side by side, while other runs shared the machine)
    :header-rows: 1
 
    * - Figure
@@ -302,7 +306,7 @@ Results
      - at most 7
      - 2.10
      - 2.21
-     - 2.48
+     - 2.47
      - 2.02
    * - ``r_in_kohm``, 0.2 V to 1.6 V
      - at most 30
@@ -324,27 +328,27 @@ Results
      - 2.129
    * - Of it, the switch bank's own
      - at most 1.98
-     - 1.885
+     - 1.896
      - 1.895
      - 1.883
-     - 2.070
+     - 2.073
    * - ``top_excursion_mV``
      - at most 100
      - 0
-     - 2.5
-     - 15.6
+     - 1.9
+     - 15.5
      - 0
    * - ``settle_ns``
      - at most 120
-     - 64.0
-     - 94.5
+     - 64.3
+     - 94.6
      - 74.4
-     - 79.0
+     - 78.6
    * - ``kick_mV``
      - 
      - 406.1
-     - 489.1
-     - 564.2
+     - 489.3
+     - 564.1
      - 590.7
    * - ``shoot_fC``
      - 
@@ -366,7 +370,7 @@ Results
      - 0.630
    * - ``entry_uA``
      - about 70 at ``ss_hot`` (S2)
-     - 1366
+     - 1365
      - 834
      - 756
      - 2221
@@ -388,15 +392,17 @@ factor of 12 at ``ss_hot``.
      - Kick of BP[6], 406 mV, as the groups leave sampling in the run to +FS
    * - ``ss_hot``
      - The input nfet of the negative 32-unit group, gate to drain, 1.895 V at the test of B[5] in the run to -FS
-     - TOPP 2.5 mV above VDD as the groups leave sampling in the run to -FS; kick of BN[6], 489 mV, as they
+     - TOPP 1.9 mV above VDD as the groups leave sampling in the run to -FS; kick of BN[6], 489 mV, as they
        leave in the run to +FS
    * - ``ss``, 1.62 V, -40 C
      - The positive 64-unit group's input pfet, gate to drain, 1.883 V at the entry of the run to +FS
-     - TOPP 15.6 mV above VDD as the groups leave sampling in the run to -FS
+     - TOPP 15.5 mV above VDD as the groups leave sampling in the run to -FS
    * - ``ff_cold``
      - The reset switches' starved inverter, 2.129 V as RESET rises before the run to +FS, its series node above
-       VDD. In the switch bank, the negative 64-unit bootstrap's precharge pfet, 2.070 V, as the plates enter
-       sampling in the run to +FS: the switch's gate G dips to -90 mV while its plate BN[6] stays above 0.19 V
+       VDD. In the switch bank, the positive dummy's bootstrap precharge pfet, 2.073 V at 132.6 ns, as the plates
+       enter sampling in the run to -FS. In the run on the first study's bootstrap capacitor, a 5 um square, it was
+       the negative 64-unit bootstrap's, 2.070 V, where the switch's gate G dipped to -90 mV while its plate BN[6]
+       stayed above 0.19 V
      - No excursion; kick of BP[6], 591 mV, as the groups leave sampling in the run to +FS
 
 ``tests/test_switch_balance.py`` holds ``up_down_ratio_pair64`` at ``tt`` against a DC operating point of the
@@ -620,9 +626,205 @@ since their drivers tie a gate to the row's own supply column. A second script o
 this note's circuit, drew each of the groups of 64, 8 and 1 units as one mirrored block 37 um wide, the positive
 selector left of the axis and the negative one as its image, with the bit's inverters and delay left outside. None
 routed in 200 net orders (13 s to 16 s each). A selector carries about 45 devices and 25 nets
-in a column of gates, and each gate wants five or six spines within its own 1.6 um. The switch bank needs
-gates whose nfet and pfet share each poly finger, as standard cells do, with a router that runs inputs and outputs
-over the rows, before it can be drawn in the column's 37.5 um.
+in a column of gates, and each gate wants five or six spines within its own 1.6 um. The switch bank is therefore
+drawn as rows of gates whose nfet and pfet share each poly finger, as standard cells do, joined by a channel
+assignment over the rows, as the next section says.
+
+Slices of the switch bank
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``chutile.blocks.selectors`` cuts the switch bank's circuit into 19 slices of the column: one for each of the 16
+selectors, and three phase generators, ``phase_m`` (the 64-unit groups' phases, from SAMPLE), ``phase_sl`` (the
+other groups' phases, from SAMPLE delayed) and ``phase_pass`` (the raised level's delay P2L and the negative dummy's
+P2DB, from PASS2). Each positive selector also holds its group's bit delay and the inverters of the bit and of E,
+whose outputs the negative selector of the same group takes. Every instance and device of the switch bank is in
+exactly one slice, which a unit test holds. ``chutile.rows`` draws each slice from its flattened circuit.
+
+*Gates.* ``chutile.rows.gates`` draws each gate as a cell of one row height, 5.0 um:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Height above the row's lower edge
+     - What lies there
+   * - 0 to 0.48 um
+     - Lower rail, met1
+   * - 0.6 um, up to 1.68 um wide
+     - Nfet band, every finger bottom-aligned
+   * - 2.77 um
+     - Gate contacts and every pin, each a met1 pad with via1
+   * - 3.1 um, up to 1.68 um wide
+     - Pfet band in the row's n-well, which starts at 2.92 um
+   * - 4.52 um to 5.0 um
+     - Upper rail, met1
+
+An nfet and the pfet above it share one poly finger. Columns of diffusion lie on a grid of 0.42 um slots, each
+finger spans at least two slots between its columns, and each pin lies on its own slot: a gate's contact between
+two columns, a column's li brought to the pin line. A column on a rail runs in li to the rail, and a series node
+that no other column, gate or cell uses is left bare. A device wider than the band is drawn as fingers in
+parallel, the same device to LVS. The bootstrap's two pfets on the capacitor's upper plate sit in an island well
+tied to that plate, with a gap of 1.27 um in the row's well on either side, inside the bootstrap's own cell. Tap
+cells put an n tap and a p tap at each row's ends and at most every 12 um. A row's rails are VDD and VSS, or, in
+the rows of the reference switches and their drivers, VRT2 and VREF_BOT. Those rows' taps have pins of their own,
+so that every well and tap is on VDD and VSS (S3).
+
+*Channels.* Every pin leaves its row upward on a met2 stub into the channel above the row, so no pin enters a
+channel from above. ``chutile.rows.channel`` gives each net of a channel a met3 track from its leftmost point to its
+rightmost by the left-edge rule. That needs exactly as many tracks as the most nets that overlap at one x, and the
+channel is cut to that height. A net refused a track is named, a point off the 0.21 um grid is refused, and the same
+spans always give the same tracks. A net with pins in several rows joins its channels through its line, or else a
+met4 riser in one of the eight columns that the lines leave free, shared by risers of channels apart.
+
+*Lines.* The levels, the controls, the supplies and the phases run along the column as met4 lines at fixed x, 34
+columns at a pitch of 0.63 um, and every slice draws every one of them the whole of its height, bare where it does
+not use it. The collectors of the array's 16 bottom plates run through every slice as met1 lines at the x of the
+array's collectors, 0.4 um apart in the column's outer 3 um at each side. A slice's plate joins its own line in its
+top channel, and the label of the plate is on that line at the slice's upper edge. A unit test reads the array's
+and every selector's GDS and holds each plate label to its collector's x. Each bootstrap capacitor sits in the lane
+over its side's collectors, 1.34 um clear of every other met3, and joins the top channel by two met4 stubs. The gate
+rows lie between x = 4.2 um and 30.03 um, between the lines of the rails at each end, where the rails join them.
+
+.. list-table:: Slices, from ``make build`` and ``signoff run signoff/sar_frontend.toml --only drc,lvs,pex`` on
+   this revision. Every slice is 37.5 um wide.
+   :header-rows: 1
+
+   * - Slice
+     - Height
+     - Rows (of them on the drivers' rails)
+     - Devices
+     - Wiring
+   * - ``selector_p6``
+     - 42.87 um
+     - 4 (2)
+     - 77
+     - 465.5 fF
+   * - ``selector_n6``
+     - 33.89 um
+     - 3 (2)
+     - 59
+     - 381.6 fF
+   * - ``selector_p5``
+     - 40.98 um
+     - 4 (2)
+     - 65
+     - 432.3 fF
+   * - ``selector_n5``
+     - 32.00 um
+     - 3 (2)
+     - 47
+     - 348.3 fF
+   * - ``selector_p4``
+     - 42.87 um
+     - 4 (2)
+     - 77
+     - 461.3 fF
+   * - ``selector_n4``
+     - 33.89 um
+     - 3 (2)
+     - 59
+     - 378.9 fF
+   * - ``selector_p3``
+     - 51.23 um
+     - 5 (3)
+     - 101
+     - 556.5 fF
+   * - ``selector_n3``
+     - 41.61 um
+     - 4 (3)
+     - 83
+     - 464.9 fF
+   * - ``selector_p2``
+     - 70.46 um
+     - 7 (5)
+     - 161
+     - 778.6 fF
+   * - ``selector_n2``
+     - 58.95 um
+     - 6 (5)
+     - 143
+     - 666.1 fF
+   * - ``selector_p1``
+     - 87.17 um
+     - 9 (7)
+     - 245
+     - 1007.6 fF
+   * - ``selector_n1``
+     - 76.92 um
+     - 8 (7)
+     - 227
+     - 907.1 fF
+   * - ``selector_p0``
+     - 110.97 um
+     - 12 (10)
+     - 275
+     - 1244.9 fF
+   * - ``selector_n0``
+     - 100.73 um
+     - 11 (10)
+     - 257
+     - 1144.2 fF
+   * - ``selector_dp``
+     - 44.30 um
+     - 5 (4)
+     - 113
+     - 462.1 fF
+   * - ``selector_dn``
+     - 53.91 um
+     - 6 (5)
+     - 132
+     - 589.1 fF
+   * - ``phase_m``
+     - 16.71 um
+     - 2 (0)
+     - 34
+     - 157.1 fF
+   * - ``phase_sl``
+     - 22.55 um
+     - 3 (0)
+     - 50
+     - 219.2 fF
+   * - ``phase_pass``
+     - 21.92 um
+     - 3 (0)
+     - 36
+     - 201.2 fF
+   * - All 19
+     - 983.9 um, summed
+     -
+     - 2241
+     -
+
+Every slice is clean in the kit's KLayout deck and in Magic's rules, matches its schematic in LVS, and extracts, in
+that run. ``selector_p6`` is listed in ``signoff/sar_frontend.toml`` with its 19 ports, and the other slices are in
+the configuration's list of cells, so that each whole ``signoff run`` judges all of them.
+
+The slices summed are 984 um tall, 3.5 times the array's 277 um. The drivers of the long nfet switches of the
+groups of 4, 2 and 1 units and of the dummies, with 9 to 16 legs each, fill most of 53 of the 102 rows: the selectors of
+those groups and the dummies are 603 um of the 984. Their size follows from scaling each driver with its switch's
+gate area, so that every switch's gate ramps alike. A smaller driver for those gates is the largest means to a
+shorter bank, and it needs the settling bench's balance of up and down currents run again.
+
+.. list-table:: Build time from one run of ``make benchmark``, each cell in a fresh interpreter, while four runs of
+   the settling bench took four of the machine's eight cores
+   :header-rows: 1
+
+   * - Cell
+     - Build
+   * - ``comparator``
+     - 9.0 s
+   * - ``top_reset``, routed by the spine router in up to 200 net orders
+     - 262.0 s
+   * - ``selector_p6``
+     - 0.41 s
+   * - ``selector_p0``, the tallest slice
+     - 0.45 s
+   * - Each of the 19 slices alone
+     - 0.40 s to 0.46 s
+   * - All 19 slices, in one interpreter
+     - 0.67 s
+
+A fresh interpreter takes most of a slice's time: the 19 slices together build in 0.67 s, against 9.0 s for the
+comparator. The slices are placed and routed in one pass, without the spine router's search over net orders.
 
 Open problems
 -------------
@@ -631,13 +833,14 @@ These stay open after the tries of the next section:
 
 - At ``ff_cold`` the supply is the stress limit, 1.98 V, so any node past a rail breaks it. In the reset switches'
   starved inverter the series node between the long pfet and the short one goes about 0.15 V above VDD as RESET
-  rises in 0.1 ns, which puts 2.129 V on the long pfet. In the switch bank the 64-unit bootstrap's gate dips to
-  -90 mV as the input phase begins, while its plate holds, which puts 2.070 V on the precharge pfet. By its timing
-  the dip comes as DRIVE falls and the cascode lets go of the gate, through the pass pfet's gate-drain
+  rises in 0.1 ns, which puts 2.129 V on the long pfet. In the switch bank a bootstrap's precharge pfet takes
+  2.073 V as the input phase begins, the positive dummy's in this revision's run and the negative 64-unit
+  group's, 2.070 V, in the run before it, where the switch's gate dipped to -90 mV while its plate held. By its
+  timing the dip comes as DRIVE falls and the cascode lets go of the gate, through the pass pfet's gate-drain
   capacitance. That is not traced further.
 - The input switches close at full strength. The current into the plates that move as the groups enter sampling
   is 834 uA at ``ss_hot`` against the architecture's 70 uA (S2), and the plates that hold are kicked by up to
-  283 mV at the entry. The top plates stay within the rails there, since the reset switches hold them, and the
+  284 mV at the entry. The top plates stay within the rails there, since the reset switches hold them, and the
   stress is met there at every condition but ``ff_cold``.
 - The plates that hold as the groups leave sampling are kicked by 406 mV to 591 mV. The top plates stay within
   16 mV of the rails, since the current balance makes the top plate's jump nearly its final move.
