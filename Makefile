@@ -83,7 +83,7 @@ settling: build
 # Print the build time of each cell. Set BENCHMARK_SOURCE to another checkout to time its library the same way,
 # and BENCHMARK_OUT to keep its views apart. Each build runs in its source's folder, since python -m puts the
 # current folder first on the path.
-BENCHMARK_CELLS = latch cdac comparator top_reset
+BENCHMARK_CELLS = latch cdac comparator top_reset switch_bank
 BENCHMARK_SOURCE = $(CURDIR)
 BENCHMARK_OUT = build/benchmark
 

@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import subprocess
 import sys
 import tomllib
@@ -21,8 +22,12 @@ from chutile.model.weights import kit_header  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "sar_frontend.limits.toml"
 
-# Cells that the bench takes from the given netlist, as extracted
-CELLS = ("top_reset", "cdac")
+# Cells that the bench takes from the given netlist, as extracted; with --schematic-bank the switch bank is its
+# schematic instead
+CELLS = ("switch_bank", "top_reset", "cdac")
+
+# Inner net of a bootstrapped input switch in a flat netlist, as the extraction names it from the instance
+BOOTSTRAP_NET = re.compile(r"^x[a-z0-9]*in_")
 
 # Distinct levels of the truth-table run, so that each plate's level names its switch
 TRUTH_LEVELS = {"VINP": 1.0, "VINN": 0.8, "VREF_TOP": 1.6, "VRT2": 1.5, "VREF_BOT": 0.2, "VRB2": 0.3}
@@ -121,12 +126,13 @@ def subcircuit(text, name):
     raise ValueError(f"the netlist holds no subcircuit {name}")
 
 
-def dut_netlist(cells_text):
-    """Netlist of the switch bank's schematic with the reset switches and the array of the given netlist, such as
-    the extracted ones: the text, and the switch bank's and reset switches' kit devices."""
-    bank = netlist.write(switch_bank())
-    given = "\n".join(subcircuit(cells_text, name) for name in CELLS)
-    text = bank + "\n" + given + "\n"
+def dut_netlist(cells_text, schematic_bank=False):
+    """Netlist of the switch bank, the reset switches and the array of the given netlist, such as the extracted
+    ones, or with schematic_bank the switch bank's schematic instead of the given one: the text, and the switch
+    bank's and reset switches' kit devices."""
+    names = CELLS[1:] if schematic_bank else CELLS
+    given = "\n".join(subcircuit(cells_text, name) for name in names)
+    text = (netlist.write(switch_bank()) + "\n" if schematic_bank else "") + given + "\n"
     return text, flatten(text, "switch_bank"), flatten(text, "top_reset")
 
 
@@ -407,29 +413,54 @@ def plate_levels(step, level):
     return found
 
 
-def switches(devices, instance, ports):
+def switches(devices, instance, ports, plates=()):
     """The switches of a flattened cell, with their nets as the bench's vectors: the cell's own devices and those of
-    its bootstrapped input switches, whose instances end in IN. The gates' devices stay within the supply."""
+    its bootstrapped input switches, whose instances end in IN. The gates' devices stay within the supply.
+
+    A flat netlist, such as the extracted bank, has no instances: with plates given, its switches are then the
+    devices on a plate and those on an inner net of a bootstrapped switch.
+    """
     chosen = []
+    flat = bool(plates) and all("." not in device.path for device in devices)
     for device in devices:
         parts = device.path.split(".")
-        if len(parts) == 1 or parts[0].endswith("in"):
+        if flat:
+            take = any(plain(net).upper() in plates or BOOTSTRAP_NET.match(net) for net in device.nets)
+        else:
+            take = len(parts) == 1 or parts[0].endswith("in")
+        if take:
             nets = tuple(f"v({plain(net)})" if net in ports else f"v({instance}.{net})" for net in device.nets)
             chosen.append(type(device)(f"{instance}.{device.path}", device.model, nets))
     return chosen
 
 
 def plate_switches(devices):
-    """Each plate's switches to a level, as the vectors of their drain currents, which flow out of the plate."""
+    """Each plate's switches to a level, as (vector of the device's current, vector of the plate, vector of the
+    level) triples, whichever end of the device an extraction put on the plate."""
     plates = {}
     for device in devices:
         if "fet" not in device.model:
             continue
-        drain, _, source, _ = device.nets
-        if plain(drain).upper() in PLATES["P"] + PLATES["N"] and plain(source).upper() in LEVELS:
-            name = f"i(@m.xdut.{device.path}.m{device.model}[id])"
-            plates.setdefault(plain(drain).upper(), []).append(name)
+        drain, _, source, _ = (plain(net).upper() for net in device.nets)
+        name = f"i(@m.xdut.{device.path}.m{device.model}[id])"
+        for plate, level in ((drain, source), (source, drain)):
+            if plate in PLATES["P"] + PLATES["N"] and level in LEVELS:
+                plates.setdefault(plate, []).append((name, f"v({plate.lower()})", f"v({level.lower()})"))
     return plates
+
+
+def out_of_plate(current, plate_volts, level_volts):
+    """Current out of a plate through one switch at each point: the device's current, as ngspice gives it, with the
+    direction from the plate towards the level where the plate is the higher of the two.
+
+    ngspice gives a device's id in the direction that the device conducts in, whichever of its ends is named the
+    drain: a pfet charging a plate gives a positive id with either end on the plate. A switch passes current from
+    its higher end to its lower one, so the voltages across it set the direction.
+    """
+    if not len(current) == len(plate_volts) == len(level_volts):
+        raise ValueError(f"vectors of {len(current)}, {len(plate_volts)} and {len(level_volts)} points")
+    return [abs(amps) * ((plate > level) - (plate < level))
+            for amps, plate, level in zip(current, plate_volts, level_volts)]
 
 
 def conversion(folder, corner, text, bank_devices, reset_devices):
@@ -454,12 +485,14 @@ def conversion(folder, corner, text, bank_devices, reset_devices):
         lines.append(f"{name} {name} 0 PWL({' '.join(words)})")
 
     # Save the nets of every switch, the plates, the top plates and the switches' currents
-    devices = (switches(bank_devices, "xdut", {port.lower() for port in switch_bank().ports})
+    devices = (switches(bank_devices, "xdut", {port.lower() for port in switch_bank().ports},
+                        PLATES["P"] + PLATES["N"])
                + switches(reset_devices, "xres", {"topp", "topn", "vcm", "reset", "vdd", "vss"}))
     currents = plate_switches(bank_devices)
     plates = [f"v({plate.lower()})" for plate in PLATES["P"] + PLATES["N"]]
     saved = sorted({net for device in devices for net in device.nets} | {"v(topp)", "v(topn)"} | set(plates))
-    saved += sorted(name[2:-1] for names in currents.values() for name in names)
+    saved += sorted({f"v({level.lower()})" for level in LEVELS} - set(saved))
+    saved += sorted({name[2:-1] for triples in currents.values() for name, _, _ in triples})
     lines += [".options reltol=1e-5 vntol=1e-8", ".control", f"save {' '.join(saved)}", f"tran 0.5n {stop:.9g}",
               "set filetype=ascii", "write conversion.raw all", ".endc", ".end"]
     print(f"running two conversions, {stop * 1e6:.2f} us, {len(saved)} vectors", flush=True)
@@ -472,6 +505,19 @@ def measure(vectors, corner, states, windows, stop, devices, currents):
     vdd, level = corner.vdd, levels(corner)
     vectors = {name.lower(): values for name, values in vectors.items()}
     time = vectors["time"]
+
+    # Turn each switch's current into the current out of its plate
+    signed = {}
+    for plate, triples in currents.items():
+        signed[plate] = []
+        for name, plate_vector, level_vector in triples:
+            name = name.lower()
+            missing = [vector for vector in (name, plate_vector, level_vector) if vector not in vectors]
+            if missing:
+                raise ValueError(f"the run saved no {', '.join(missing)}")
+            vectors[f"{name}:out"] = out_of_plate(vectors[name], vectors[plate_vector], vectors[level_vector])
+            signed[plate].append(f"{name}:out")
+    currents = signed
 
     # Measure stress in each cell, the larger of the two the whole's, then top plates, kick and charge through
     worsts = []
@@ -493,8 +539,7 @@ def measure(vectors, corner, states, windows, stop, devices, currents):
         spans.append((step.time, end, {name: (min(found[name] for found in recent),
                                               max(found[name] for found in recent)) for name in recent[-1]}))
     kick = plate_kick(vectors, spans)
-    through = through_charge(vectors, {plate: [name.lower() for name in names] for plate, names in currents.items()},
-                             [(begin, end) for begin, end, _ in spans])
+    through = through_charge(vectors, currents, [(begin, end) for begin, end, _ in spans])
 
     # Settle: the time in each test until the difference of the top plates stays within a quarter LSB
     quarter = 2 * (level["VREF_TOP"] - level["VREF_BOT"]) / 2 ** 14 / 4
@@ -513,7 +558,7 @@ def measure(vectors, corner, states, windows, stop, devices, currents):
         moving = [plate for plate in currents if allowed[f"v({plate.lower()})"][0] != allowed[f"v({plate.lower()})"][1]]
         for index, value in enumerate(time):
             if begin <= value <= end:
-                entry = max(entry, sum(abs(sum(vectors[name.lower()][index] for name in currents[plate]))
+                entry = max(entry, sum(abs(sum(vectors[name][index] for name in currents[plate]))
                                        for plate in moving))
     print(f"largest current into the moving plates entering sampling {entry * 1e6:.1f} uA", flush=True)
 
@@ -562,11 +607,13 @@ def measure(vectors, corner, states, windows, stop, devices, currents):
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description="Switch bank settling bench: the switch bank's schematic with the "
-                                                 "extracted reset switches and array.")
+    parser = argparse.ArgumentParser(description="Switch bank settling bench: the extracted switch bank, reset "
+                                                 "switches and array.")
     parser.add_argument("--netlist", type=Path, default=os.environ.get("SIGNOFF_NETLIST"),
-                        help="netlist that holds top_reset and cdac, such as the extracted ones; "
+                        help="netlist that holds switch_bank, top_reset and cdac, such as the extracted ones; "
                              "default $SIGNOFF_NETLIST")
+    parser.add_argument("--schematic-bank", action="store_true",
+                        help="take the switch bank's schematic instead of the netlist's switch_bank")
     parser.add_argument("--corner", help="corner of the limits file, for a run by hand; default the one signoff sets")
     parser.add_argument("--temp", type=float, help="temperature in C instead of the corner's, for a run by hand")
     parser.add_argument("--folder", type=Path, help="run folder; default $SIGNOFF_DIR, or build/settling/CORNER")
@@ -585,7 +632,9 @@ def main(arguments=None):
         if unknown:
             raise ValueError(f"unknown parts {', '.join(sorted(unknown))}")
         print(f"settling at {corner.name}, {corner.vdd} V, {corner.temp:g} C, cells from {options.netlist}", flush=True)
-        text, bank_devices, reset_devices = dut_netlist(Path(options.netlist).read_text())
+        text, bank_devices, reset_devices = dut_netlist(Path(options.netlist).read_text(), options.schematic_bank)
+        print(f"switch bank: {'its schematic' if options.schematic_bank else 'from the netlist'}, "
+              f"{len(bank_devices)} devices", flush=True)
         figures = {}
         if "truth" in parts:
             figures["truth_errors"] = truth(folder, corner, text)

@@ -7,12 +7,13 @@ from chutile import netlist
 from chutile.blocks.cdac import cdac
 from chutile.blocks.comparator import comparator
 from chutile.blocks.latch import latch
-from chutile.blocks.selectors import SLICES, slice_cell
+from chutile.blocks.selectors import SLICES, bank_cell, slice_cell
 from chutile.blocks.switch_bank import reset_cell
 
-# Cells that the project builds, by name: every slice of the switch bank too
+# Cells that the project builds, by name: the switch bank and every slice of it too
 CELLS = {"latch": latch, "comparator": comparator, "cdac": cdac, "top_reset": reset_cell}
 CELLS.update({name: (lambda name=name: slice_cell(name)) for name in SLICES})
+CELLS["switch_bank"] = bank_cell
 
 
 def build(names, folder):

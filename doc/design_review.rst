@@ -265,7 +265,7 @@ only, and nothing was simulated to confirm them.
        well. If transmission gates cannot settle there, boost their gates within the
        device voltage limits.
      - Study of the switches at slow process, low supply and cold
-     - Partly studied. The switch bank's schematic with the extracted array and reset switches was run in the design bench ``settling`` at slow process, 1.62 V and -40 C (``make settling``): reference switch 2.48 kohm, input switch 2.48 kohm at worst over 0.2 V to 1.6 V, reset switch 1.14 kohm, every selector right in 256 checks, stress 1.883 V, top plates 15.6 mV past a rail and settling 74.4 ns, all met. A transmission gate of a 3 um nfet and a 3 um pfet alone gave 1 Mohm at 0.9 V there. The switch bank is not drawn (the reset switches are, as ``top_reset``). The latch was run at slow process, 1.62 V and -40 C: it decides 1 mV right in 1.72 ns against 0.89 ns at ``ss_hot``, with a regeneration time constant of 299 ps against 89 ps (``signoff sim signoff/sar_frontend.toml latch_decision --corner ss_hot --at temp=-40``), so slow and cold is the latch's slowest point too. Pending row ``unbuilt:sar_frontend:study/crossings``
+     - Partly studied. The extracted switch bank, array and reset switches were run in the design bench ``settling`` at slow process, 1.62 V and -40 C (``make settling``): reference switch 2.55 kohm, input switch 11.53 kohm at worst over 0.2 V to 1.6 V, reset switch 1.14 kohm, every selector right in 256 checks, stress 1.902 V and the top plates within the rails, all met, but settling 128.7 ns against 120 ns. A transmission gate of a 3 um nfet and a 3 um pfet alone gave 1 Mohm at 0.9 V there. The latch was run at slow process, 1.62 V and -40 C: it decides 1 mV right in 1.72 ns against 0.89 ns at ``ss_hot``, with a regeneration time constant of 299 ps against 89 ps (``signoff sim signoff/sar_frontend.toml latch_decision --corner ss_hot --at temp=-40``), so slow and cold is the latch's slowest point too. Pending row ``unbuilt:sar_frontend:study/crossings``
    * - R4
      - medium
      - The Liberty view of the ROM gives no minimum CLK low time. A short precharge
@@ -282,9 +282,9 @@ Front-end review
 
 The review of the front end's plan found the cases F1 to F6. The rows below are those that the switch bank
 covers, with the figures of one run of ``make settling``: the design bench ``settling`` at ``tt``, ``ss_hot``,
-``ff_cold`` and ``ss_hot`` at -40 C, on the switch bank's schematic with the extracted array and reset switches.
-The reset switches are drawn as cell ``top_reset``, clean in DRC, LVS and extraction in ``signoff run``, but the
-switch bank is not drawn, so no row is closed.
+slow and cold (``ss_hot`` at -40 C) and ``ff_cold``, in that order, on the extracted switch bank, array and reset
+switches. All three are drawn and clean in DRC, LVS and extraction in ``signoff run``. The front end is not drawn
+whole, so no row is closed.
 
 .. list-table::
    :header-rows: 1
@@ -306,9 +306,9 @@ switch bank is not drawn, so no row is closed.
        enter and leave sampling before the rest, the negative dummy changes pass before
        the groups, and the reset switches are 4 um wide.
      - Settling bench's ``top_excursion_mV``; later spec row ``top_range``
-     - Met on the switch bank's schematic: 0, 1.9, 15.5 and 0 mV at ``tt``, ``ss_hot``, slow and cold, and
-       ``ff_cold``, against 100 mV, with the drivers on the reference span and the switches sized by summed
-       current (S1, S4). The first study had 0, 400.1, 285.7 and 113.0 mV. Open until the front end is drawn
+     - Met on the extracted bank: 0 mV at all four, against 100 mV, with the drivers on the reference span and the
+       switches sized by summed current (S1, S4); 0, 0, 10.4 and 0 mV on the schematic. The first study had 0,
+       400.1, 285.7 and 113.0 mV. Open until the front end is drawn
    * - F2
      - medium
      - A bootstrapped input switch that closes with its gate at VIN + VDD while its
@@ -317,9 +317,10 @@ switch bank is not drawn, so no row is closed.
        nearly met. The study prints the largest gate-source or gate-drain voltage of
        any switch.
      - Settling bench's ``stress_V``, measured by ``chutile/checks/switching.py`` with its tests
-     - Open: 1.954, 1.895, 1.883 and 2.129 V against 1.98 V, met but at ``ff_cold``, where the supply is itself
-       1.98 V. There the reset switches' starved inverter has 2.129 V as RESET rises and a bootstrap's precharge
-       pfet 2.073 V as the plates enter sampling. Four tries are in the switch bank design note
+     - Open: 2.091, 1.957, 1.902 and 2.224 V on the extracted bank against 1.98 V, missed at ``tt`` and
+       ``ff_cold`` on the negative dummy bootstrap's MLOW as the register resets, traced to the plates' lines
+       under its capacitor; 1.954, 1.902, 1.885 and 2.129 V on the schematic, where the reset switches' starved
+       inverter has 2.129 V at ``ff_cold``. The tries are in the switch bank design note
    * - F5
      - low
      - 8 kohm on the 64-unit group gives 125 to 133 ns to a quarter of a 14-bit LSB,
@@ -327,14 +328,16 @@ switch bank is not drawn, so no row is closed.
      - Reference switch of the 64-unit group at most 7 kohm at ``ss_hot`` and at slow,
        1.62 V and -40 C.
      - Settling bench's ``r_ref_kohm`` and ``settle_ns``
-     - Met on the switch bank's schematic: 2.10, 2.21, 2.48 and 2.02 kohm, and settling over every test 64.0,
-       94.5, 74.4 and 79.0 ns against 120 ns. Open until the switch bank is drawn
+     - Open: the reference switch meets its target on the extracted bank, 2.13, 2.22, 2.55 and 2.05 kohm, but the
+       settling over every test takes 107.9, 157.0, 128.7 and 135.3 ns against 120 ns, against 63.4, 93.0, 73.0
+       and 78.5 ns on the schematic, since the small groups' plates carry their lines' wiring and the reference
+       switches start later. Seven tries of the stacked bank are in the switch bank design note
 
 Switch bank revision
 --------------------
 
 The revision of the switch bank's plan found the cases S1 to S4 after its first study. The figures are of the same
-run of ``make settling``, in the order ``tt``, ``ss_hot``, slow and cold, and ``ff_cold``.
+run of ``make settling`` on the extracted bank, in the order ``tt``, ``ss_hot``, slow and cold, and ``ff_cold``.
 
 .. list-table::
    :header-rows: 1
@@ -353,28 +356,28 @@ run of ``make settling``, in the order ``tt``, ``ss_hot``, slow and cold, and ``
      - The reference switches' drivers swing between VREF_BOT and VRT2, and the pfets are three times the nfets'
        width, so that what imbalance remains errs downward at three conditions.
      - Settling bench, spec row ``top_range``
-     - Met on the schematic: ``top_excursion_mV`` 0, 1.9, 15.5 and 0; ``up_down_ratio_pair64`` 0.890, 1.344,
-       0.676 and 0.630
+     - Met on the extracted bank: ``top_excursion_mV`` 0 at all four; ``up_down_ratio_pair64`` 0.900, 1.349, 0.678
+       and 0.627
    * - S2
      - high
      - Entering sampling, the moving plates drag the common mode through the reset switch, and a plate that
        already sits at its input is carried past the rail.
      - The input switches close on a slow edge, below about 70 uA into the moving plates at ``ss_hot``.
      - Settling bench's ``entry_uA`` and the entry's kick in its log
-     - Open: ``entry_uA`` 1365, 834, 756 and 2221 uA, the entry's kick 229, 282, 284 and 263 mV. The top plates
-       stay within the rails at the entry. Two tries of a slow edge (switch bank design note) did not keep the
-       stress, and the kick at ``ff_cold`` grew
+     - Open: ``entry_uA`` 890, 558, 441 and 1417 uA on the extracted bank, the entry's kick 230, 595, 702 and
+       227 mV. The top plates stay within the rails at the entry. Two tries of a slow edge (switch bank design
+       note) did not keep the stress, and the kick at ``ff_cold`` grew
    * - S3
      - high
      - A pfet on a boosted node in a row's n-well at VDD is forward-biased, and a driver row on VREF_BOT and VRT2
        joins those references to the supplies through the substrate and wells.
      - Drivers' sources on VREF_BOT and VRT2, their wells and taps on VDD and VSS; the bootstraps' pfets in a
        well on their own node.
-     - Schematic: ``tests/test_switch_bank.py``; layout: LVS of each slice of the switch bank in ``signoff run``
-     - Met on the 19 slices: the drivers' rows have rails on VRT2 and VREF_BOT and tap cells with pins on VDD and
-       VSS, the bootstraps' pfets sit in island wells on their capacitors' upper plates, and each slice's LVS
-       matches. A rail tied to a tap shorted VRT2 to VDD in LVS while the slices were drawn. The slices are not
-       stacked into ``switch_bank`` yet
+     - Schematic: ``tests/test_switch_bank.py``; layout: LVS of ``switch_bank`` and of each slice in ``signoff run``
+     - Met: the drivers' rows have rails on VRT2 and VREF_BOT and tap cells with pins on VDD and VSS, the
+       bootstraps' pfets sit in island wells on their capacitors' upper plates, and the LVS of each slice and of
+       the stacked ``switch_bank`` matches. A rail tied to a tap shorted VRT2 to VDD in LVS while the slices were
+       drawn
    * - S4
      - medium
      - The small groups' long nfets do not saturate in velocity at 0.7 V while short ones do, so their sum pulled
@@ -383,7 +386,7 @@ run of ``make settling``, in the order ``tt``, ``ss_hot``, slow and cold, and ``
        (``benches/reference_lengths.py``), and the bench prints the summed ratio of each side.
      - ``tests/test_switch_balance.py``, settling bench's ``up_down_ratio``
      - Met on the schematic: each group within 10 % of its share at ``tt`` but the one-unit nfets, 1.87 times at
-       the longest length allowed; ``up_down_ratio`` 0.898, 1.541, 0.669 and 0.582
+       the longest length allowed; ``up_down_ratio`` on the extracted bank 0.906, 1.547, 0.669 and 0.579
 
 Latch
 -----

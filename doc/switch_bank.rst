@@ -3,10 +3,9 @@ Switch bank design note
 
 The switch bank sets the bottom plates of the capacitor array, and the top-plate reset switches hold the top
 plates at VCM, as the architecture's "Switching" and "Switch bank" sections say. This note covers the circuit of
-both, drawn as SPICE by ``chutile.blocks.switch_bank``, the settling bench that runs the switch bank's schematic
-with the extracted array and reset switches, the layout of ``top_reset``, and the switch bank drawn as slices of the
-column. The slices are not stacked into one ``switch_bank`` cell yet, so the settling bench still holds the switch
-bank's schematic. ``signoff/pending`` lists what stays open.
+both, drawn as SPICE by ``chutile.blocks.switch_bank``, the layout of ``top_reset``, the switch bank drawn as slices
+of the column and stacked into ``switch_bank``, and the settling bench, which runs the extracted switch bank, reset
+switches and array. ``signoff/pending`` lists what stays open.
 
 Ports
 -----
@@ -56,19 +55,25 @@ which makes its rule the positive side's, and the negative dummy decodes PASS2 a
 The input switch is an nfet with a bootstrapped gate beside a pfet. While the input phase is low, a cascode pulls
 the gate to VSS and a MIM capacitor charges to VDD. When the input phase rises, the capacitor's upper plate drives
 the gate to VDD, unboosted, so that the plate comes near the input through the nfet and the pfet. When BOOST rises,
-a chain of four slow inverters later, the capacitor's lower plate goes to the input and lifts the gate to the input
-plus nearly VDD. The gate is thus boosted only once both sides have nearly met, as the review's F2 asks. The two
-pfets on the capacitor's upper plate sit in a well on that plate.
+at the end of a chain of slow inverters, the capacitor's lower plate goes to the input and lifts the gate to the
+input plus nearly VDD. The gate is thus boosted only once both sides have nearly met, as the review's F2 asks. The
+two pfets on the capacitor's upper plate sit in a well on that plate. The chain is four inverters long in the reset
+switches and six in the switch bank, whose drawn bootstraps' gates and upper plates carry about 12 fF of wiring each
+that the precharge pfet must charge back before the boost (Layout, Tries of the stacked bank). Every group's
+bootstrap capacitor is the 64-unit group's, 25 um2, so that the gate's and the upper plate's wiring take a small
+share of its charge.
 
 When the input phase falls, the cascode pulls the gate to VSS while the lower plate still sits on the input. BOOST
-falls at the end of the same chain, four slow inverters later, and only then does the lower plate go to VSS. In the
+falls at the end of the same chain, and only then does the lower plate go to VSS. In the
 other order, BOOST falling with the input phase, the lower plate fell first and took the pass pfet's gate to VSS
 while the switch's gate still sat a boost above the input, 2.12 V from gate to drain on MPASS at ``tt``.
 
 One control drives each switch kind through non-overlapping phases. The input phase rises two slow inverters after
 SAMPLE and falls at once. The reference phase rises at once and falls two slow inverters late. BOOST rises and
-falls four slow inverters after the control. Strong inverters carry the reference phase to every selector. Five
-orders keep plates from moving against each other:
+falls at the chain's end. Strong inverters carry the reference phase to every selector, and gates four least
+devices strong the input phase, BOOST, P2L and P2DB, since in the drawn bank each runs on a met4 line of about
+200 fF along the column (Layout, Tries of the stacked bank). Five orders keep plates from moving against each
+other:
 
 .. list-table::
    :header-rows: 1
@@ -126,9 +131,11 @@ proportion, passed 1.25 times the 64-unit nfet's current in sum at ``tt``. ``ben
 the length at which each least-width switch passes its group's share at ``tt``, and ``Sizes`` holds its table.
 
 Gates whose devices would be wider than 1.68 um are drawn as legs in parallel, each a whole stack with its own
-series nodes, so that every device fits a band of the gate rows below (Layout). The drivers of the nfet switches of
-the groups of 16, 8, 4, 2 and 1 units, scaled to those switches' long gates, take 2, 4, 9, 15 and 16 legs, and the
-64-unit group's pfet drivers take two.
+series nodes, so that every device fits a band of the gate rows below (Layout). A reference switch's driver scales
+with the switch's gate area up to eight least devices (``DRIVER_MAX``). Eight ramp even the one-unit nfet's gate,
+0.42 um by 4.8 um and about 17 fF, in some tens of picoseconds. Scaled without that bound, the drivers of the
+groups of 4, 2 and 1 units took 9, 15 and 16 legs and most of the bank's rows (Layout). The drivers of the nfet
+switches of the groups of 16 units and below now take two to four legs, and the 64-unit group's pfet drivers two.
 
 Each reset switch has its own phase generator, driven by RESET, so that ``top_reset`` is the mirror image of
 itself. The reset switches need no reference phase, so their generators leave it out.
@@ -144,9 +151,10 @@ Sizes
 
 The 64-unit group's switches are below. A group's reference switch passes a current in proportion to its units:
 its width scales down to the kit's 0.42 um, and below that its length grows to the length of the table further
-down. Its gate driver's devices scale with the switch's gate area. Every device is one finger, since the kit's
-models refuse some sizes split in fingers at ``ss`` (a negative ``pclm``, for one at 3.36 um in four fingers). A
-unit test holds this.
+down. Its gate driver's devices scale with the switch's gate area, up to eight least devices. Every device is one
+finger in the schematic, since the kit's models refuse some sizes split in fingers at ``ss`` (a negative ``pclm``,
+for one at 3.36 um in four fingers). A unit test holds this. The layout draws a device wider than a gate row's band
+as separate devices in parallel, each one finger, which LVS merges.
 
 .. list-table::
    :header-rows: 1
@@ -161,7 +169,7 @@ unit test holds this.
      - 0.42 um by 2.4 um, half the nfet reference switch's gate area
    * - Input nfet, bootstrapped
      - 1.0 um by 0.15 um, with a MIM capacitor of 25 um2, 3.6 um by 6.945 um, the widest that the lane beside
-       the gate rows holds
+       the gate rows holds. The smaller groups' switches scale down and keep the same capacitor
    * - Input pfet
      - 1.0 um by 0.15 um
    * - Reset nfet, bootstrapped, and reset pfet
@@ -215,9 +223,10 @@ Settling bench
 --------------
 
 The design bench ``settling`` in ``signoff/sar_frontend.toml`` runs ``benches/settling.py`` once for each corner.
-Its deck holds the switch bank's schematic, written by the library, with the extracted ``top_reset`` and ``cdac``
-that signoff hands it, so that the top plates carry the array's real weights and wiring. Ideal sources drive only
-the level and control pins. The operating point has RESET high, so that the top plates have a path to VCM. Every
+Its deck holds the extracted ``switch_bank``, ``top_reset`` and ``cdac`` that signoff hands it, so that the plates
+carry the bank's wiring and the top plates the array's real weights. With ``--schematic-bank`` it takes the switch
+bank's schematic, written by the library, in place of the extracted bank. Ideal sources drive only the level and
+control pins. The operating point has RESET high, so that the top plates have a path to VCM. Every
 part then holds RESET low for 40 ns, while the reset switches' bootstraps charge, since closed from the start they
 would hold the top plates unboosted, about seven times weaker at ``tt``. A ``.spiceinit`` in each run folder holds
 ngspice to one thread, since ngspice takes its thread count from its own ``num_threads`` and not from
@@ -257,7 +266,9 @@ The conversion part's figures:
      - Meaning
    * - ``stress_V``
      - Largest gate-source or gate-drain voltage of any switch of the bank (its own devices and its bootstraps')
-       and of any device of the extracted reset switches, over the whole run. The log also gives each cell's own
+       and of any device of the extracted reset switches, over the whole run. The log also gives each cell's own.
+       In the extracted bank, which is flat, the bench takes every device on a plate and every device on an inner
+       net of a bootstrapped switch, as the extraction names it
    * - ``top_excursion_mV``
      - Furthest that either top plate goes below VSS or above VDD
    * - ``kick_mV``
@@ -266,7 +277,9 @@ The conversion part's figures:
        may lie between its levels of the step and of the two before it
    * - ``shoot_fC``
      - Largest charge that passes through one plate from one level pin to another within one step: at each point
-       the smaller of the summed switch currents into and out of the plate, integrated over the step
+       the smaller of the summed switch currents into and out of the plate, integrated over the step. A switch's
+       current out of its plate is its drain current, or the negative of it where the extraction put its source on
+       the plate
    * - ``settle_ns``
      - Longest time, over the MSB test and every later test, from the register's change until the top plates'
        difference stays within a quarter of a 14-bit LSB of its value at the end of the half clock
@@ -280,14 +293,22 @@ sampling. The measurements are in ``chutile/checks/switching.py``, with their te
 You run it at all four conditions with ``make settling``: ``signoff sim signoff/sar_frontend.toml settling
 --corner tt,ss_hot,ff_cold -j 3`` and ``signoff sim signoff/sar_frontend.toml settling --corner ss_hot --at
 temp=-40`` side by side, each into its own folder under ``build/signoff/``. By hand, with a netlist that holds
-``top_reset`` and ``cdac``, you run ``python3 benches/settling.py --netlist FILE --corner ss_hot --temp -40``, and
-``--parts`` picks parts.
+``switch_bank``, ``top_reset`` and ``cdac``, such as the three files of ``signoff extract signoff/sar_frontend.toml
+switch_bank top_reset cdac`` joined, you run ``python3 benches/settling.py --netlist FILE --corner ss_hot --temp
+-40``, and ``--parts`` picks parts. ``--schematic-bank`` runs the bank's schematic with a netlist that holds only
+``top_reset`` and ``cdac``.
 
 Results
 -------
 
-.. list-table:: Settling bench on the switch bank's schematic, one run of ``make settling`` on this revision's circuit
-   (41 min for all four side by side, while other runs shared the machine)
+Each cell gives the schematic's figure, then the extracted bank's. The extracted figures are from the two commands
+of ``make settling``, ``signoff sim signoff/sar_frontend.toml settling --corner tt,ss_hot,ff_cold -j 3`` and
+``signoff sim signoff/sar_frontend.toml settling --corner ss_hot --at temp=-40``, run side by side in 27 min. The
+schematic's are from ``python3 benches/settling.py --netlist FILE --schematic-bank --corner C`` at each condition
+(``--corner ss_hot --temp -40`` for slow and cold), FILE the extracted ``top_reset`` and ``cdac`` of ``signoff
+extract`` joined, run at the same time in 19 min. Both are of this revision's circuit and bank.
+
+.. list-table:: Settling bench, schematic / extracted
    :header-rows: 1
 
    * - Figure
@@ -298,134 +319,175 @@ Results
      - ``ff_cold``
    * - ``truth_errors`` of 256
      - 0
-     - 0
-     - 0
-     - 0
-     - 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
    * - ``r_ref_kohm``
      - at most 7
-     - 2.10
-     - 2.21
-     - 2.47
-     - 2.02
+     - 2.10 / 2.13
+     - 2.21 / 2.22
+     - 2.47 / 2.55
+     - 2.02 / 2.05
    * - ``r_in_kohm``, 0.2 V to 1.6 V
      - at most 30
-     - 1.03
-     - 2.20
-     - 2.48
-     - 0.61
+     - 1.03 / 3.56
+     - 2.20 / 4.84
+     - 2.48 / 11.53
+     - 0.61 / 1.42
    * - ``r_reset_kohm``
      - at most 18
-     - 1.07
-     - 1.89
-     - 1.14
-     - 0.65
+     - 1.07 / 1.07
+     - 1.89 / 1.89
+     - 1.14 / 1.14
+     - 0.65 / 0.65
    * - ``stress_V``
      - at most 1.98
-     - 1.954
-     - 1.895
-     - 1.883
-     - 2.129
-   * - Of it, the switch bank's own
-     - at most 1.98
-     - 1.896
-     - 1.895
-     - 1.883
-     - 2.073
+     - 1.954 / 2.091
+     - 1.902 / 1.957
+     - 1.885 / 1.902
+     - 2.129 / 2.224
    * - ``top_excursion_mV``
      - at most 100
-     - 0
-     - 1.9
-     - 15.5
-     - 0
+     - 0.0 / 0.0
+     - 0.0 / 0.0
+     - 10.4 / 0.0
+     - 0.0 / 0.0
    * - ``settle_ns``
      - at most 120
-     - 64.3
-     - 94.6
-     - 74.4
-     - 78.6
+     - 63.4 / 107.9
+     - 93.0 / 157.0
+     - 73.0 / 128.7
+     - 78.5 / 135.3
    * - ``kick_mV``
      - 
-     - 406.1
-     - 489.3
-     - 564.1
-     - 590.7
+     - 406.4 / 389.0
+     - 487.6 / 595.2
+     - 564.6 / 701.7
+     - 590.5 / 440.0
    * - ``shoot_fC``
      - 
-     - 0
-     - 0
-     - 0
-     - 0
+     - 0.2 / 1.3
+     - 9.3 / 14.5
+     - 0.5 / 3.1
+     - 0.1 / 0.7
    * - ``up_down_ratio``
      - 
-     - 0.898
-     - 1.541
-     - 0.669
-     - 0.582
+     - 0.898 / 0.906
+     - 1.541 / 1.547
+     - 0.669 / 0.669
+     - 0.582 / 0.579
    * - ``up_down_ratio_pair64``
      - 
-     - 0.890
-     - 1.344
-     - 0.676
-     - 0.630
+     - 0.890 / 0.900
+     - 1.344 / 1.349
+     - 0.676 / 0.678
+     - 0.630 / 0.627
    * - ``entry_uA``
      - about 70 at ``ss_hot`` (S2)
-     - 1365
-     - 834
-     - 756
-     - 2221
+     - 1800 / 890
+     - 1059 / 557
+     - 1030 / 441
+     - 2853 / 1417
 
-Every selector follows the switching rule, every on-resistance meets its target with room at every condition,
-no charge passes between two level pins, the top plates stay within 100 mV of the rails and settle in time at all
-four. The stress meets its target at ``tt``, ``ss_hot`` and slow and cold, and misses it at ``ff_cold``, where the
-supply is itself 1.98 V. The input switches' current entering sampling misses the architecture's 70 uA by a
-factor of 12 at ``ss_hot``.
+On the extracted bank every selector follows the switching rule, every on-resistance meets its target, the top
+plates stay within the rails and no appreciable charge passes between two level pins at all four conditions. Three
+targets are missed:
 
-.. list-table:: Where the worst cases lie
+- ``settle_ns`` at ``ss_hot`` (157.0 ns), slow and cold (128.7 ns) and ``ff_cold`` (135.3 ns), against 120 ns. It
+  is met at ``tt`` (107.9 ns).
+- ``stress_V`` at ``tt`` (2.091 V) and ``ff_cold`` (2.224 V), against 1.98 V. It is met at ``ss_hot`` and slow and
+  cold.
+- ``entry_uA``, 441 uA to 1417 uA, against the architecture's 70 uA (S2), as at schematic level.
+
+.. list-table:: Figures that the extraction moves by more than a fifth, and why
+   :header-rows: 1
+
+   * - Figure
+     - Move
+     - Trace
+   * - ``settle_ns``
+     - 1.69 to 1.76 times
+     - The last reference switch starts to conduct later after sampling ends, 31.2 ns against 21.5 ns at ``tt``
+       and 52.5 ns against 36.2 ns at ``ss_hot`` (the bench's log), since the slow inverters of the groups' delays
+       drive their wiring as well as the next stage's gate. After that the small groups' plates settle slower:
+       each plate's line adds 36 fF to 165 fF (the plates' wiring above), 1.8 to 2.8 times a one-unit or
+       two-unit plate's own capacitance, while every group's switch is sized for its units alone. The 64-unit
+       group's MSB test settles in 55.2 ns and 94.6 ns at ``tt`` in the two runs, against 32.7 ns and 46.7 ns
+   * - ``r_in_kohm``
+     - 2.2 to 4.7 times, still under 30 kohm
+     - The bootstrap's gate and upper plate carry about 12 fF of wiring each against the capacitor's 52 fF, so the
+       boost lifts the gate by less, and the nfet conducts less in the middle of the range, where the pfet is
+       weak too: the worst input moves from 1.6 V to 1.2 V at slow and cold, 11.5 kohm against 2.48 kohm
+   * - ``stress_V``
+     - up to 7 %, but past 1.98 V at ``tt``
+     - The negative dummy bootstrap's MLOW, gate to drain, 60.1 ns into the run as the register resets under
+       RESET: its lower plate goes below VSS while MLOW alone holds it. That capacitor lies over the plates' met1
+       lines in the lane, and the one-unit and dummy plates move there (BN[0] by 226 mV at that step), so the
+       traced cause is the plates' lines coupling into the capacitor's lower plate. That coupling is not
+       measured apart
+   * - ``kick_mV``
+     - 1.22 and 1.24 times at ``ss_hot`` and slow and cold, 0.75 times at ``ff_cold``
+     - The largest kick moves from the 64-unit plates as the groups leave sampling to the negative dummy as they
+       enter it (DUMN by 595 mV and 702 mV at 120 ns), which the plates' lines beside it couple
+   * - ``entry_uA``
+     - 0.43 to 0.53 times
+     - The plates' wiring slows the input switches' edge into the moving plates
+   * - ``shoot_fC``
+     - 1.6 to 7.7 times, at most 14.5 fC
+     - The plates' lines couple each plate's move into its neighbours while their switches change
+   * - ``top_excursion_mV``
+     - from 10.4 mV to 0 at slow and cold
+     - The top plate's jump as the groups leave sampling is smaller with the plates' own wiring on the common
+       mode
+
+.. list-table:: Where the worst cases lie on the extracted bank
    :header-rows: 1
 
    * - Condition
      - Worst stress
-     - Worst excursion and kick
+     - Worst kick
    * - ``tt``
-     - The reset switches' first starved inverter, 1.954 V at 40.1 ns as RESET first rises
-     - Kick of BP[6], 406 mV, as the groups leave sampling in the run to +FS
+     - The negative dummy bootstrap's MLOW, gate to drain, 2.091 V at 60.1 ns as the register resets under RESET.
+       The reset switches' first starved inverter has 1.954 V at 40.1 ns as RESET first rises
+     - BN[5], 389 mV, as the groups leave sampling in the run to -FS
    * - ``ss_hot``
-     - The input nfet of the negative 32-unit group, gate to drain, 1.895 V at the test of B[5] in the run to -FS
-     - TOPP 1.9 mV above VDD as the groups leave sampling in the run to -FS; kick of BN[6], 489 mV, as they
-       leave in the run to +FS
+     - The same MLOW, 1.957 V at 60.1 ns
+     - DUMN, 595 mV, as the groups enter sampling at 120 ns
    * - ``ss``, 1.62 V, -40 C
-     - The positive 64-unit group's input pfet, gate to drain, 1.883 V at the entry of the run to +FS
-     - TOPP 15.5 mV above VDD as the groups leave sampling in the run to -FS
+     - The same MLOW, 1.902 V at 60.1 ns
+     - DUMN, 702 mV, as the groups enter sampling at 120 ns
    * - ``ff_cold``
-     - The reset switches' starved inverter, 2.129 V as RESET rises before the run to +FS, its series node above
-       VDD. In the switch bank, the positive dummy's bootstrap precharge pfet, 2.073 V at 132.6 ns, as the plates
-       enter sampling in the run to -FS. In the run on the first study's bootstrap capacitor, a 5 um square, it was
-       the negative 64-unit bootstrap's, 2.070 V, where the switch's gate G dipped to -90 mV while its plate BN[6]
-       stayed above 0.19 V
-     - No excursion; kick of BP[6], 591 mV, as the groups leave sampling in the run to +FS
+     - The same MLOW, 2.224 V at 60.1 ns. The reset switches' starved inverter has 2.129 V as RESET rises, its
+       series node above VDD
+     - BP[6], 440 mV, as the groups leave sampling in the run to +FS
+
+The top plates stay within the rails at all four conditions.
 
 ``tests/test_switch_balance.py`` holds ``up_down_ratio_pair64`` at ``tt`` against a DC operating point of the
 64-unit group's pfet and nfet alone, each with 0.7 V across at VCM and its gate on its driver's rail: 0.890 in
 both. A pfet twice as wide (1.811) and the pair swapped (1.124) are each flagged, with 5 % allowed. The same file
 holds each side's summed ratio within a fifth of one at ``tt``.
 
-``tests/test_switch_resistance.py`` holds the bench's figures at ``tt`` for the 64-unit group against a DC
-operating point of the one device with 10 mV across it and its gate on its driver's rail: 2.111 kohm for the pfet
-to VREF_TOP against the bench's 2.10 kohm, and 1.420 kohm for the nfet to VREF_BOT against 1.42 kohm. It also holds
-that nfet against a hand calculation from the kit's model parameters of its bin: the square law in deep triode with
-the body effect of k1 and k2, the mobility's degradation in the vertical field, and the series and diffusion
-resistance that the kit's subcircuit adds. That gives 1.03 kohm, 27 % under the bench, since it leaves out the
-threshold's short-channel terms and the depth of the inversion layer. The test allows a ratio of 1.45 either way,
-which a factor of 2 breaks.
+``tests/test_switch_resistance.py`` holds the bench's figures at ``tt`` on the extracted bank for the 64-unit
+group against a DC operating point of the one device with 10 mV across it and its gate on its driver's rail:
+2.111 kohm for the pfet to VREF_TOP against the bench's 2.13 kohm, and 1.420 kohm for the nfet to VREF_BOT against
+1.43 kohm. It also holds that nfet against a hand calculation from the kit's model parameters of its bin: the square
+law in deep triode with the body effect of k1 and k2, the mobility's degradation in the vertical field, and the
+series and diffusion resistance that the kit's subcircuit adds. That gives 1.03 kohm, 28 % under the bench, since
+it leaves out the threshold's short-channel terms and the depth of the inversion layer. The test allows a ratio of
+1.4 either way, which a factor of 2 breaks. It allowed 1.45 until the bench's figure moved from 1.42 to 1.43 kohm,
+where half the bench's figure came within 1.45 of the hand figure.
 
-``tests/test_switch_settle.py`` holds the MSB test's settling against the RC of the 64-unit group. The top plates
-follow one pole of time constant R C, with R the bench's ``r_ref_kohm`` and C the group's 64 units at the corner's
-MIM capacitance (1.27 pF at ``tt``, 1.50 pF at ``ss_hot``). After the last reference switch starts to conduct
-(21.3 ns after sampling ends at ``tt``, 35.8 ns at ``ss_hot``, as the bench's log gives), the groups other than the
-64-unit one move the top plates' difference by 1.38 V, which takes R C times ln(1.38 V over 42.7 uV) to come
-within a quarter LSB. The slower MSB test of the two runs settles in 46.4 ns at ``tt`` and 77.6 ns at ``ss_hot``,
-from the same run's waveforms through the bench's own measurement.
+``tests/test_switch_settle.py`` holds the MSB test's settling on the schematic against the RC of the 64-unit
+group. The top plates follow one pole of time constant R C, with R the bench's ``r_ref_kohm`` and C the group's
+64 units at the corner's MIM capacitance (1.27 pF at ``tt``, 1.50 pF at ``ss_hot``). After the last reference
+switch starts to conduct (21.5 ns after sampling ends at ``tt``, 36.2 ns at ``ss_hot``, as the bench's log gives),
+the groups other than the 64-unit one move the top plates' difference by 1.38 V, which takes R C times ln(1.38 V
+over 42.7 uV) to come within a quarter LSB. The slower MSB test of the two runs settles in 46.7 ns at ``tt`` and
+78.0 ns at ``ss_hot``, from the same run's waveforms through the bench's own measurement. On the extracted bank the
+same tail is 63.3 ns and 72.5 ns, 2.3 and 2.1 times the hand figure, since the small groups' plates carry their
+lines' wiring. The file keeps that case as a listed miss.
 
 .. list-table:: Settling after the last onset
    :header-rows: 1
@@ -435,10 +497,10 @@ from the same run's waveforms through the bench's own measurement.
      - Bench
    * - ``tt``
      - 27.7 ns
-     - 25.1 ns
+     - 25.2 ns
    * - ``ss_hot``
      - 34.5 ns
-     - 41.9 ns
+     - 41.8 ns
 
 The test allows a ratio of 1.45 either way, which a factor of 2 in R C breaks: a case with R C halved and one
 with it doubled are flagged.
@@ -677,12 +739,14 @@ met4 riser in one of the eight columns that the lines leave free, shared by rise
 
 *Lines.* The levels, the controls, the supplies and the phases run along the column as met4 lines at fixed x, 34
 columns at a pitch of 0.63 um, and every slice draws every one of them the whole of its height, bare where it does
-not use it. The collectors of the array's 16 bottom plates run through every slice as met1 lines at the x of the
-array's collectors, 0.4 um apart in the column's outer 3 um at each side. A slice's plate joins its own line in its
-top channel, and the label of the plate is on that line at the slice's upper edge. A unit test reads the array's
-and every selector's GDS and holds each plate label to its collector's x. Each bootstrap capacitor sits in the lane
-over its side's collectors, 1.34 um clear of every other met3, and joins the top channel by two met4 stubs. The gate
-rows lie between x = 4.2 um and 30.03 um, between the lines of the rails at each end, where the rails join them.
+not use it. The phases lie in blocks between the lines of the levels, which hold still, and no phase lies beside a
+line of the register's bits, which would kick it as the register switches. The collectors of the array's 16 bottom
+plates run through every slice as met1 lines at the x of the array's collectors, 0.4 um apart in the column's outer
+3 um at each side. A slice's plate joins its own line in its top channel, and the label of the plate is on that line
+at the slice's upper edge. A unit test reads the array's and every selector's GDS and holds each plate label to its
+collector's x. Each bootstrap capacitor sits in the lane over its side's collectors, 1.34 um clear of every other
+met3, and joins the top channel by two met4 stubs. The gate rows lie between x = 4.2 um and 30.03 um, between the
+lines of the rails at each end, where the rails join them.
 
 .. list-table:: Slices, from ``make build`` and ``signoff run signoff/sar_frontend.toml --only drc,lvs,pex`` on
    this revision. Every slice is 37.5 um wide.
@@ -697,157 +761,308 @@ rows lie between x = 4.2 um and 30.03 um, between the lines of the rails at each
      - 42.87 um
      - 4 (2)
      - 77
-     - 465.5 fF
+     - 468.5 fF
    * - ``selector_n6``
-     - 33.89 um
+     - 33.26 um
      - 3 (2)
      - 59
-     - 381.6 fF
+     - 375.5 fF
    * - ``selector_p5``
-     - 40.98 um
-     - 4 (2)
-     - 65
-     - 432.3 fF
-   * - ``selector_n5``
-     - 32.00 um
-     - 3 (2)
-     - 47
-     - 348.3 fF
-   * - ``selector_p4``
      - 42.87 um
      - 4 (2)
+     - 65
+     - 459.0 fF
+   * - ``selector_n5``
+     - 32.62 um
+     - 3 (2)
+     - 47
+     - 358.8 fF
+   * - ``selector_p4``
+     - 42.24 um
+     - 4 (2)
      - 77
-     - 461.3 fF
+     - 465.1 fF
    * - ``selector_n4``
-     - 33.89 um
+     - 34.52 um
      - 3 (2)
      - 59
-     - 378.9 fF
+     - 388.9 fF
    * - ``selector_p3``
-     - 51.23 um
+     - 51.85 um
      - 5 (3)
      - 101
-     - 556.5 fF
+     - 572.6 fF
    * - ``selector_n3``
      - 41.61 um
      - 4 (3)
      - 83
-     - 464.9 fF
+     - 464.6 fF
    * - ``selector_p2``
-     - 70.46 um
-     - 7 (5)
-     - 161
-     - 778.6 fF
+     - 51.85 um
+     - 5 (3)
+     - 101
+     - 571.8 fF
    * - ``selector_n2``
-     - 58.95 um
-     - 6 (5)
-     - 143
-     - 666.1 fF
+     - 41.61 um
+     - 4 (3)
+     - 83
+     - 465.5 fF
    * - ``selector_p1``
-     - 87.17 um
-     - 9 (7)
-     - 245
-     - 1007.6 fF
-   * - ``selector_n1``
-     - 76.92 um
-     - 8 (7)
-     - 227
-     - 907.1 fF
-   * - ``selector_p0``
-     - 110.97 um
-     - 12 (10)
-     - 275
-     - 1244.9 fF
-   * - ``selector_n0``
-     - 100.73 um
-     - 11 (10)
-     - 257
-     - 1144.2 fF
-   * - ``selector_dp``
-     - 44.30 um
-     - 5 (4)
+     - 50.59 um
+     - 5 (3)
      - 113
-     - 462.1 fF
-   * - ``selector_dn``
-     - 53.91 um
+     - 573.0 fF
+   * - ``selector_n1``
+     - 41.61 um
+     - 4 (3)
+     - 95
+     - 480.9 fF
+   * - ``selector_p0``
+     - 69.19 um
+     - 7 (5)
+     - 119
+     - 755.3 fF
+   * - ``selector_n0``
+     - 60.84 um
      - 6 (5)
-     - 132
-     - 589.1 fF
+     - 101
+     - 670.4 fF
+   * - ``selector_dp``
+     - 29.48 um
+     - 3 (2)
+     - 41
+     - 298.9 fF
+   * - ``selector_dn``
+     - 39.72 um
+     - 4 (3)
+     - 54
+     - 411.6 fF
    * - ``phase_m``
-     - 16.71 um
+     - 14.82 um
      - 2 (0)
-     - 34
-     - 157.1 fF
+     - 44
+     - 147.4 fF
    * - ``phase_sl``
-     - 22.55 um
-     - 3 (0)
-     - 50
-     - 219.2 fF
+     - 30.27 um
+     - 4 (0)
+     - 60
+     - 281.2 fF
    * - ``phase_pass``
-     - 21.92 um
+     - 21.29 um
      - 3 (0)
-     - 36
-     - 201.2 fF
+     - 40
+     - 194.2 fF
    * - All 19
-     - 983.9 um, summed
-     -
-     - 2241
+     - 773.12 um, summed
+     - 77
+     - 1419
      -
 
 Every slice is clean in the kit's KLayout deck and in Magic's rules, matches its schematic in LVS, and extracts, in
 that run. ``selector_p6`` is listed in ``signoff/sar_frontend.toml`` with its 19 ports, and the other slices are in
 the configuration's list of cells, so that each whole ``signoff run`` judges all of them.
 
-The slices summed are 984 um tall, 3.5 times the array's 277 um. The drivers of the long nfet switches of the
-groups of 4, 2 and 1 units and of the dummies, with 9 to 16 legs each, fill most of 53 of the 102 rows: the selectors of
-those groups and the dummies are 603 um of the 984. Their size follows from scaling each driver with its switch's
-gate area, so that every switch's gate ramps alike. A smaller driver for those gates is the largest means to a
-shorter bank, and it needs the settling bench's balance of up and down currents run again.
+The slices summed are 773 um tall, 2.8 times the array's 277 um. They were 984 um before the drivers' bound of
+eight least devices (Circuit): the drivers of the long nfet switches of the groups of 4, 2 and 1 units and of the
+dummies then took 9 to 16 legs each and filled most of 53 of 102 rows, and the selectors of those groups and the
+dummies were 603 um of the 984.
 
-.. list-table:: Build time from one run of ``make benchmark``, each cell in a fresh interpreter, while four runs of
-   the settling bench took four of the machine's eight cores
+.. list-table:: Build time from one run of ``make benchmark`` on this revision, each cell in a fresh interpreter, with
+   the machine otherwise idle
    :header-rows: 1
 
    * - Cell
      - Build
    * - ``comparator``
-     - 9.0 s
+     - 9.2 s
    * - ``top_reset``, routed by the spine router in up to 200 net orders
-     - 262.0 s
+     - 230.4 s
    * - ``selector_p6``
-     - 0.41 s
+     - 0.34 s
    * - ``selector_p0``, the tallest slice
-     - 0.45 s
+     - 0.36 s
    * - Each of the 19 slices alone
-     - 0.40 s to 0.46 s
+     - 0.34 s to 0.45 s
    * - All 19 slices, in one interpreter
-     - 0.67 s
+     - 0.56 s
+   * - ``switch_bank``, the 19 slices stacked
+     - 0.56 s
 
-A fresh interpreter takes most of a slice's time: the 19 slices together build in 0.67 s, against 9.0 s for the
+A fresh interpreter takes most of a slice's time: the 19 slices together build in 0.56 s, against 9.2 s for the
 comparator. The slices are placed and routed in one pass, without the spine router's search over net orders.
+
+The stacked bank
+~~~~~~~~~~~~~~~~
+
+``switch_bank`` stacks the 19 slices by abutment. Its upper edge meets the array's lower edge, and the slices lie
+from there down in this order:
+
+.. list-table::
+   :header-rows: 1
+
+   * - From the upper edge
+     - Slices
+   * - One-unit groups and the dummies
+     - ``selector_p0``, ``selector_n0``, ``selector_dp``, ``selector_dn``
+   * - Groups of 2 to 32 units
+     - ``selector_p1``, ``selector_n1`` and so on to ``selector_n5``
+   * - Their phases
+     - ``phase_sl``
+   * - The 64-unit groups and their phases
+     - ``selector_p6``, ``selector_n6``, ``phase_m``
+   * - PASS2's delays
+     - ``phase_pass``
+
+The smallest groups lie nearest the array, since a plate's line adds the most to the smallest group's capacitance
+and slows it most. Each plate's met1 line runs from its via in its own slice's top channel up to the bank's upper
+edge, and no further down. The bank's ports run on their lines the whole height. Any other net's line runs from
+the highest slice that uses it to the lowest and stops at its last via there: the phases of the groups of 32 units
+and below from ``selector_p0`` to ``phase_sl``, those of the 64-unit groups from ``selector_p6`` to ``phase_m``, on
+the same columns, each group's BB and EB from its positive selector to the negative one below it, and P2L and
+P2DB from ``phase_pass`` up. Unit tests hold these stops, refuse an order in which two nets would share a column,
+hold each plate line to its own slice and up, and read the array's and the bank's GDS and hold every plate label
+to its collector's x. The plates are labelled on their lines at the upper edge, and every other port on its line
+at the lower edge.
+
+.. list-table:: ``switch_bank``, from ``make build`` and ``signoff run signoff/sar_frontend.toml --only
+   drc,lvs,pex`` on this revision
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Drawn box
+     - 37.5 um by 773.12 um, 28992 um2 (``switch_bank.area_um2``)
+   * - DRC, LVS, extraction
+     - clean in KLayout's deck and Magic's rules; 1419 transistors, 16 MIM capacitors and 40 ports match;
+       7304 fF of wiring
+   * - Beside the column's floorplan
+     - The floorplan fixes the column's width, 37.5 um, which the bank meets, and gives no height. The bank is
+       773 um tall, beside the array's 277 um, the reset switches' 87 um and the comparator's 168 um
+
+.. list-table:: Wiring on each plate of the extracted bank, summed from the extracted netlist's capacitors by a
+   script outside the repository, run once on this revision, with the largest part of each
+   :header-rows: 1
+
+   * - Plate
+     - Positive side
+     - Negative side
+     - Largest part
+   * - 64 units
+     - 130.5 fF
+     - 138.5 fF
+     - 63 fF and 68 fF to the 32-unit plate's line beside it
+   * - 32 units
+     - 153.1 fF
+     - 164.7 fF
+     - the lines beside it
+   * - 16 units
+     - 131.0 fF
+     - 145.4 fF
+     - the lines beside it
+   * - 8 units
+     - 115.0 fF
+     - 123.9 fF
+     - the lines beside it
+   * - 4 units
+     - 92.8 fF
+     - 101.0 fF
+     - 34 fF and 39 fF to the 8-unit plate's line
+   * - 2 units
+     - 62.8 fF
+     - 72.2 fF
+     - 23 fF and 29 fF to the 4-unit plate's line
+   * - 1 unit
+     - 36.8 fF
+     - 56.2 fF
+     - VSS and the lines beside it, 8 fF or less each
+   * - Dummy
+     - 32.1 fF
+     - 48.6 fF
+     - VSS, 11 fF and 17 fF
+
+The plates' lines are 0.26 um wide at the collectors' pitch of 0.4 um, 0.14 um apart, so a line couples to the
+lines beside it along the length that both run, about 0.11 fF/um each side in the first stack's extraction. A
+one-unit plate of 19.8 fF with 56 fF of wiring settles 3.8 times slower than at schematic level, since its switch
+is sized for its unit alone.
+
+Tries of the stacked bank
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each try was drawn, passed DRC and LVS, and was extracted. The first, third, fourth and fifth were run in part in
+the settling bench on their extraction, and the sixth whole.
+
+1. *The groups from the largest down, every collector's line the whole height of every slice.* The bank was 984 um
+   tall. BN[0] carried 280 fF of wiring, 111 fF of it to each line beside it, and BN[6] 193 fF. In the bench's
+   truth part at ``tt`` on this extraction, ten plate readings lay 6 mV to 40 mV off their level at the end of
+   the 400 ns of their combination: BN[0] reached 1.458 V of VRT2's 1.5 V, its one-unit switch charging 15 times
+   its unit. The run was stopped after the truth part.
+2. *The smallest groups nearest the array, each plate's line from its own slice up.* BN[0] carried 72 fF, BN[1]
+   111 fF, BN[2] 149 fF and BN[6] 174 fF. Not run in the bench.
+3. *The drivers bounded to eight least devices (Circuit).* The bank fell to 760 um and the plates' wiring to within
+   3 fF of the table above. In the bench the truth part left 5 plate readings off at ``tt``, 1 at ``ss_hot``, 14 at
+   ``ff_cold`` and 69 at slow process, 1.62 V and -40 C. The groups of 32 units and below entered sampling with
+   their bootstrapped nfets off. Their input phase and BOOST ran about 500 um along the bank on met4 lines of about
+   200 fF each, SIN beside SINB and BOOST beside BOOSTB with 64 fF between each pair, driven by least gates. BOOST
+   rose with SIN, so MDOWN let go of DRIVE before DRIVE fell, and the switch's gate stayed near 0 V (the negative
+   32-unit switch's at -0.03 V at the end of its combination at ``tt``, in a rerun of the truth deck that saved it).
+   The plates crept to VINN through the input pfets alone, BN[5] 23 mV short after 400 ns. The runs were stopped
+   after the truth, resistance and ratio parts.
+4. *The input phase, BOOST, P2L and P2DB from gates four least devices strong, and each phase line between two
+   bit lines (Lines).* The truth part passed at ``tt``, ``ss_hot`` and ``ff_cold`` and left 24 plate readings off
+   at slow process, 1.62 V and -40 C, up to 152 mV. There the 32-unit group's bootstrap gate went to 1.17 V as the
+   input phase began, sharing the upper plate's charge with its own wiring, and the precharge pfet, on while the
+   gate was below VDD, was still charging them back when BOOST rose, 7 ns after the input phase at that condition.
+   The lower plate's rise went out through that pfet, the gate ended at 1.68 V against an input of 0.8 V, and the
+   plate crept towards VINN through the input pfet, in a rerun of the truth deck that saved the bootstrap's nets.
+   The runs were stopped after the truth part.
+5. *BOOST six slow inverters after the control in the switch bank instead of four, and every bootstrap capacitor of
+   the bank at least 3.6 um square instead of 3 um (Circuit).* The truth part passed at ``tt``, ``ss_hot`` and
+   ``ff_cold`` and left 2 plate readings off at slow process, 1.62 V and -40 C, BP[5] 40 mV short of VINP and
+   BN[4] 11 mV past VINN, both as the groups entered sampling from the references. The runs were stopped after
+   the truth part.
+6. *Every bootstrap capacitor of the bank the 64-unit group's, 25 um2, 3.6 um by 6.945 um (Circuit).* The truth
+   part passed at all four conditions. The stress rose to 2.675 V at ``tt``, 2.463 V at ``ss_hot``, 2.461 V at
+   slow and cold and 2.830 V at ``ff_cold``, each time on a bootstrap's MDRIVEP, gate to source, 60.1 ns into the
+   run, as the register resets under RESET: the bits beside the input phase's line, B[3] and E[3], fell in
+   0.1 ns and kicked it to about -0.9 V. The run also gave ``shoot_fC`` near 1000 fC at every condition, which
+   traced to the bench: ngspice gives a device's current in the direction that it conducts in, whichever end is
+   named its drain, so the sign that the bench took from the device's ends was wrong for the extraction's
+   reversed fingers, and at schematic level it read every pfet's current the wrong way, which hid any current
+   between a pfet and an nfet of one plate. The bench now takes the direction from the voltages across the switch
+   (``out_of_plate`` in ``benches/settling.py``, with its test).
+7. *The phases in blocks between the lines of the levels, none beside a bit's line (Lines), and the bench's
+   currents directed by voltage.* This is the bank of the results below.
 
 Open problems
 -------------
 
-These stay open after the tries of the next section:
+These stay open after the tries of the next section and of the stacked bank:
 
+- The extracted bank settles in 157.0 ns at ``ss_hot``, 128.7 ns at slow and cold and 135.3 ns at ``ff_cold``
+  against 120 ns (Results). The means not yet tried are a switch for each small group sized for its plate's
+  wiring as well as its units, shorter delays of the slow inverters between the groups, and plate lines kept
+  further apart or on alternate layers, which the lane has room for.
+- The extracted bank's stress misses at ``tt`` (2.091 V) and ``ff_cold`` (2.224 V) on the negative dummy
+  bootstrap's MLOW as the register resets. The traced cause is the plates' met1 lines under that bootstrap's
+  capacitor; a met2 sheet on VSS between the lines and the capacitor's lower plate is the first means to try.
 - At ``ff_cold`` the supply is the stress limit, 1.98 V, so any node past a rail breaks it. In the reset switches'
   starved inverter the series node between the long pfet and the short one goes about 0.15 V above VDD as RESET
-  rises in 0.1 ns, which puts 2.129 V on the long pfet. In the switch bank a bootstrap's precharge pfet takes
-  2.073 V as the input phase begins, the positive dummy's in this revision's run and the negative 64-unit
-  group's, 2.070 V, in the run before it, where the switch's gate dipped to -90 mV while its plate held. By its
-  timing the dip comes as DRIVE falls and the cascode lets go of the gate, through the pass pfet's gate-drain
-  capacitance. That is not traced further.
+  rises in 0.1 ns, which puts 2.129 V on the long pfet. At schematic level a bootstrap's precharge pfet takes
+  2.073 V as the input phase begins; by its timing the dip of the switch's gate comes as DRIVE falls and the
+  cascode lets go of the gate, through the pass pfet's gate-drain capacitance. That is not traced further.
 - The input switches close at full strength. The current into the plates that move as the groups enter sampling
-  is 834 uA at ``ss_hot`` against the architecture's 70 uA (S2), and the plates that hold are kicked by up to
-  284 mV at the entry. The top plates stay within the rails there, since the reset switches hold them, and the
-  stress is met there at every condition but ``ff_cold``.
-- The plates that hold as the groups leave sampling are kicked by 406 mV to 591 mV. The top plates stay within
-  16 mV of the rails, since the current balance makes the top plate's jump nearly its final move.
+  is 558 uA at ``ss_hot`` on the extracted bank against the architecture's 70 uA (S2), and the plates that hold are
+  kicked by up to 702 mV at the entry, the negative dummy's. The top plates stay within the rails there, since the
+  reset switches hold them.
+- The plates that hold as the groups leave sampling are kicked by 389 mV to 606 mV on the extracted bank. The top
+  plates stay within the rails.
 - The switch bank's own delay chains are still plain slow inverters, each driven by a port whose edge in the
   bench is 0.1 ns. The trace of TD0 above found that mechanism in ``top_reset``. The bench does not judge the
   bank's gates, so whether the bank's chains pass the rails the same way has not been run.
-- The switch bank is not drawn, so the bench holds its schematic.
+- Wire resistance is not extracted (the configuration's default of capacitance alone). The plates' met1 lines,
+  up to about 700 um long at 0.26 um, and the references' met4 lines, 773 um at 0.33 um, are left out by hand:
+  about 0.34 kohm on the longest plate line at the kit's 0.125 ohm a square, and about 0.11 kohm on a reference
+  line at 0.047 ohm a square, against the 64-unit switch's 2.1 kohm.
 
 Tries of the switch bank revision
 ---------------------------------

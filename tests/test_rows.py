@@ -10,7 +10,9 @@ import pytest
 
 from chutile import tech
 from chutile.blocks.cdac import cdac
-from chutile.blocks.selectors import LINE_ORDER, SLICES, device_stack, line_column, part, slice_cell
+from chutile.blocks.selectors import (LINE_ORDER, SLICES, STACK, bank_cell, bank_reach, device_stack, line_column,
+                                     part, slice_cell)
+from chutile.blocks.switch_bank import PORTS
 from chutile.circuit import Device
 from chutile.rows.channel import GAP, ChannelError, assign, density
 from chutile.rows.gates import SLOT, Chain, Stack, gate_cell
@@ -218,3 +220,80 @@ def test_two_builds_of_a_slice_are_the_same(tmp_path):
     for view in ("gds/selector_p6.gds", "spice/selector_p6.spice"):
         first, second = (tmp_path / run / view for run in ("first", "second"))
         assert first.read_bytes() == second.read_bytes(), view
+
+
+# The switch bank stacked
+
+def test_bank_stacks_every_slice_once_by_abutment():
+    assert sorted(STACK) == sorted(SLICES)
+    _, cell = bank_cell()
+    y = 0
+    for placement in sorted(cell.placements, key=lambda placement: placement.y):
+        box = placement.bbox()
+        assert (box.y0, box.x0, box.x1) == (y, COLUMN_LEFT, COLUMN_RIGHT), placement.name
+        y = box.y1
+    assert y == cell.bbox().height
+
+
+def test_bank_plates_at_the_collectors_read_from_both_layouts(tmp_path):
+    print("writing the array and the switch bank, and reading their plate labels back")
+    _, array = cdac()
+    array.write_gds(tmp_path / "cdac.gds")
+    collectors = gds_labels(tmp_path / "cdac.gds", "met1")
+    circuit, cell = bank_cell()
+    cell.write_gds(tmp_path / "switch_bank.gds")
+    plates = gds_labels(tmp_path / "switch_bank.gds", "met1")
+    assert plates == collectors
+    assert sorted(plates) == sorted(port for port in PORTS if port.startswith(("BP", "BN", "DUM")))
+    assert sorted(circuit.ports) == sorted(PORTS)
+
+
+def test_bank_labels_every_other_port_on_its_line():
+    _, cell = bank_cell()
+    labels = {port: (layer, box) for port, layer, box in cell.labels}
+    assert sorted(labels) == sorted(PORTS)
+    for port in PORTS:
+        layer, box = labels[port]
+        if layer == "met4":
+            assert (box.centre[0], box.y0) == (line_x(line_column(port)), 0), port
+
+
+def test_bank_reach_stops_each_inner_line_at_its_users():
+    reach = bank_reach()
+    sin = line_column("SIN")
+    assert reach["selector_p6"][sin] == (True, False)
+    assert reach["phase_m"][sin] == (False, True)
+    assert reach["selector_p0"][sin] == (True, False)
+    assert reach["phase_sl"][sin] == (False, True)
+    assert reach["phase_pass"][sin] == (False, False)
+    assert reach["selector_p5"][line_column("BB5")] == (True, False)
+    assert reach["selector_n5"][line_column("BB5")] == (False, True)
+    assert reach["selector_n4"][line_column("VINP")] == (True, True)
+
+
+def test_bank_reach_refuses_two_nets_on_one_column():
+    with pytest.raises(ValueError, match="^phase_sl: BOOST and MBOOST would share column 25$"):
+        bank_reach(["phase_m", "phase_sl", "selector_p6"])
+
+
+def test_bank_runs_each_plate_line_from_its_own_slice_up():
+    _, cell = bank_cell()
+    collectors = {}
+    for port, layer, box in cell.labels:
+        if layer == "met1":
+            collectors[port] = box.centre[0]
+    top = cell.bbox().height
+    for placement in cell.placements:
+        circuit = part(placement.name)
+        own = [port for port in circuit.ports if port in collectors]
+        for port, x in collectors.items():
+            lines = [box.moved(placement.x, placement.y) for box in placement.cell.boxes("met1")
+                     if (box.x0 + box.x1) // 2 == x and box.width == 260]
+            if own == [port]:
+                assert len(lines) == 1 and lines[0].y1 == placement.bbox().y1 and lines[0].y0 > placement.y
+            elif STACK.index(placement.name) < max(STACK.index(name) for name in STACK
+                                                   if port in part(name).ports):
+                assert [(line.y0, line.y1) for line in lines] == [(placement.y, placement.bbox().y1)], port
+            else:
+                assert lines == [], f"{placement.name} {port}"
+    assert top > 0

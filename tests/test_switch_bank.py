@@ -80,7 +80,8 @@ def test_reference_conductance_in_proportion():
     assert max(ratios.values()) / min(ratios.values()) == pytest.approx(1.0, abs=0.01)
 
 
-@pytest.mark.parametrize("size, expected", [((420, 150), 1), ((3360, 150), 8), ((420, 2400), 16), ((425, 150), 2)])
+@pytest.mark.parametrize("size, expected", [((420, 150), 1), ((3360, 150), 8), ((420, 1050), 7), ((420, 1205), 8),
+                                            ((420, 4800), 8), ((425, 150), 2)])
 def test_driver_scale(size, expected):
     print(f"switch {size}: driver of {driver_scale(*size)} least devices")
     assert driver_scale(*size) == expected
@@ -95,7 +96,8 @@ def test_one_finger_each():
     assert fingers == {1}
 
 
-# Set each group's bit late and move the negative dummy back late, so that plates move one group at a time
+# Set each group's bit late and move the negative dummy back late, so that plates move one group at a time, P2DB
+# from a strong gate, since it runs along the bank
 def test_late_bit_and_dummy():
     bank, sizes = switch_bank(), Sizes()
     instances = {instance.name: instance for instance in bank.instances}
@@ -105,7 +107,7 @@ def test_late_bit_and_dummy():
         assert instances[f"G{bit}BLG"].circuit.name == "switch_bank_nand2"
         assert instances[f"G{bit}BLG"].nets[:2] == [f"G{bit}BLD{sizes.decision_stages - 1}", f"B[{bit}]"]
         assert instances[f"P{bit}TOPG"].nets[0] == f"G{bit}BL" and instances[f"G{bit}BINV"].nets[0] == f"G{bit}BL"
-    assert instances["P2DG"].circuit.name == "switch_bank_nor2"
+    assert instances["P2DG"].circuit.name == "switch_bank_nor2_x4"
     assert instances["P2DG"].nets[:2] == ["PASS2", f"P2DD{sizes.dummy_stages - 1}"]
     assert instances["DNTOPG"].nets[0] == "P2DB" and instances["DNRB2G"].nets[0] == "P2DB"
 
@@ -224,25 +226,74 @@ def test_reset_cell_routed(built_reset):
     assert shorts == [] and opens == []
 
 
-# Take the reset switches and the array from the given netlist into the settling bench's deck
+# A flat switch bank as an extraction gives it: a reference switch with its drain on the plate, one with its source
+# there, a bootstrap's device on its inner net, and a gate's device
+FLAT_BANK = (".subckt switch_bank BP[6] VREF_TOP VRT2 VINP VDD VSS\n"
+             "X0 BP[6] p6topb VREF_TOP VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15\n"
+             "X1 VRT2 p6rt2b BP[6] VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15\n"
+             "X2 xp6in_high xp6in_g VDD xp6in_high sky130_fd_pr__pfet_01v8 w=0.42 l=0.15\n"
+             "X3 p6topb p6rb VRT2 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15\n"
+             "C0 BP[6] VSS 1e-15\n.ends switch_bank\n")
+RESET_AND_ARRAY = (".subckt top_reset TOPP TOPN VCM RESET VDD VSS\n"
+                   "X0 TOPP RESET VCM VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5\n"
+                   "Cw0 RESET TOPN 3e-15\n.ends top_reset\n"
+                   ".subckt cdac TOPP TOPN A VSS\nC1 TOPP A 1e-13\n.ends cdac\n")
+
+
+# Take the reset switches and the array from the given netlist into the settling bench's deck, with the bank's
+# schematic
 def test_settling_takes_cells(tmp_path):
     settling = load_bench("settling")
-    given = (".subckt top_reset TOPP TOPN VCM RESET VDD VSS\n"
-             "X0 TOPP RESET VCM VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5\n"
-             "Cw0 RESET TOPN 3e-15\n.ends top_reset\n"
-             ".subckt cdac TOPP TOPN A VSS\nC1 TOPP A 1e-13\n.ends cdac\n")
-    text, bank_devices, reset_devices = settling.dut_netlist(given)
+    text, bank_devices, reset_devices = settling.dut_netlist(RESET_AND_ARRAY, schematic_bank=True)
     print(f"{len(reset_devices)} device of the given reset switches, {len(bank_devices)} of the bank")
     assert text.count(".subckt top_reset ") == 1 and text.count(".subckt cdac ") == 1
     assert [device.path for device in reset_devices] == ["x0"]
     assert len(bank_devices) > 500
 
 
-# Refuse a netlist without the reset switches or without the array
-@pytest.mark.parametrize("missing", ["top_reset", "cdac"])
+# Take the switch bank too from the given netlist, as extracted
+def test_settling_takes_the_extracted_bank():
+    settling = load_bench("settling")
+    text, bank_devices, _ = settling.dut_netlist(FLAT_BANK + RESET_AND_ARRAY)
+    assert text.count(".subckt switch_bank ") == 1
+    assert [device.path for device in bank_devices] == ["x0", "x1", "x2", "x3"]
+
+
+# Find each plate's switches to a level, whichever end the extraction put on the plate
+def test_settling_finds_plate_switches():
+    settling = load_bench("settling")
+    _, bank_devices, _ = settling.dut_netlist(FLAT_BANK + RESET_AND_ARRAY)
+    currents = settling.plate_switches(bank_devices)
+    assert currents == {"BP6": [("i(@m.xdut.x0.msky130_fd_pr__pfet_01v8[id])", "v(bp6)", "v(vref_top)"),
+                                ("i(@m.xdut.x1.msky130_fd_pr__pfet_01v8[id])", "v(bp6)", "v(vrt2)")]}
+
+
+# Direct a switch's current out of its plate by the voltage across it, since ngspice gives id in the direction that
+# the device conducts in
+def test_settling_directs_current_by_voltage():
+    settling = load_bench("settling")
+    found = settling.out_of_plate([2e-6, 3e-6, -4e-6, 1e-6], [0.9, 0.5, 0.5, 0.7], [0.2, 1.6, 0.2, 0.7])
+    assert found == [2e-6, -3e-6, 4e-6, 0.0]
+    with pytest.raises(ValueError, match="vectors of 2, 1 and 2 points"):
+        settling.out_of_plate([1e-6, 1e-6], [0.5], [0.2, 0.2])
+
+
+# Take a flat bank's switches: the devices on a plate and those on a bootstrap's inner net, not the gates'
+def test_settling_takes_switches_of_a_flat_bank():
+    settling = load_bench("settling")
+    _, bank_devices, _ = settling.dut_netlist(FLAT_BANK + RESET_AND_ARRAY)
+    chosen = settling.switches(bank_devices, "xdut", {"bp[6]", "vref_top", "vrt2", "vinp", "vdd", "vss"},
+                               settling.PLATES["P"] + settling.PLATES["N"])
+    assert [device.path for device in chosen] == ["xdut.x0", "xdut.x1", "xdut.x2"]
+    assert chosen[2].nets == ("v(xdut.xp6in_high)", "v(xdut.xp6in_g)", "v(vdd)", "v(xdut.xp6in_high)")
+
+
+# Refuse a netlist without the switch bank, the reset switches or the array
+@pytest.mark.parametrize("missing", ["switch_bank", "top_reset", "cdac"])
 def test_settling_refuses_netlist_without_cell(missing):
     settling = load_bench("settling")
-    given = {"top_reset": ".subckt top_reset TOPP TOPN VCM RESET VDD VSS\n.ends top_reset\n",
+    given = {"switch_bank": FLAT_BANK,
+             "top_reset": ".subckt top_reset TOPP TOPN VCM RESET VDD VSS\n.ends top_reset\n",
              "cdac": ".subckt cdac TOPP TOPN VSS\n.ends cdac\n"}
     del given[missing]
     print(f"a netlist without {missing}")

@@ -10,9 +10,9 @@ import pytest
 from chutile.blocks.switch_bank import Sizes
 from chutile.model.weights import kit_header
 
-# The settling bench's figures at tt for the 64-unit group, in kohm: the positive side's pfet to VREF_TOP and nfet
-# to VREF_BOT, from one run of `make settling`
-BENCH_KOHM = {"pfet": 2.10, "nfet": 1.42}
+# The settling bench's figures at tt for the 64-unit group, in kohm: the positive side's pfet to VREF_TOP and the
+# negative side's nfet to VREF_BOT, from one run of `make settling` on the extracted bank
+BENCH_KOHM = {"pfet": 2.13, "nfet": 1.43}
 
 # Agreement wanted: close enough to catch a factor of 2 or the wrong device
 TOLERANCE = 0.10
@@ -51,7 +51,7 @@ def test_bench_resistance_by_dc(kind, level, tmp_path):
 NUMBER = r"-?[\d.]+(?:[Ee][-+]?\d+)?"
 
 # Agreement of the hand calculation: within this ratio either way, which a factor of 2 breaks
-HAND_RATIO = 1.45
+HAND_RATIO = 1.4
 
 
 def kit_bin(text, width, length):

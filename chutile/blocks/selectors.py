@@ -8,18 +8,20 @@ from chutile.blocks.cdac import cdac
 from chutile.blocks.compact import flatten
 from chutile.blocks.switch_bank import BITS, PORTS, SPAN, switch_bank
 from chutile.circuit import Circuit
+from chutile.layout import Box, Cell
 from chutile.rows.gates import N_WIDEST, P_WIDEST, Chain, Stack, gate_cell
-from chutile.rows.slice import LINE_COUNT, Lane, draw_slice
+from chutile.rows.slice import LINE, LINE_COUNT, PLATE_LINE, Lane, draw_slice, line_x
 
 NFET, PFET = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"
 
 # Met4 columns of the lines that run along the column, left to right; None leaves a column for risers. The phase
 # lines carry the 64-unit groups' phases (M) or the others' by the slice, and BB and EB the negative selector's bit
-# and raise level from the positive selector of the same group.
-LINE_ORDER = ["VDD", "VSS", None, "VINP", "VREF_TOP", "VRB2", None, "B[6]", "E[6]", "B[5]", "E[5]", None,
-              "B[4]", "E[4]", "B[3]", "E[3]", None, "B[2]", "E[2]", "B[1]", "E[1]", None, "B[0]", "E[0]", "SAMPLE",
-              "PASS2", None, "SIN", "SINB", "BOOST", "BOOSTB", None, "SREF", "SREFB", "P2L", "P2DB", None, "BB", "EB",
-              "VINN", "VREF_BOT", "VRT2"]
+# and raise level from the positive selector of the same group. The phases lie in blocks between the level lines,
+# which hold still, since a line of the register's bits beside a phase kicks it when the register switches.
+LINE_ORDER = ["VDD", "VSS", None, "B[6]", "E[6]", "B[5]", "E[5]", None, "B[4]", "E[4]", "B[3]", "E[3]", None,
+              "B[2]", "E[2]", "B[1]", "E[1]", None, "B[0]", "E[0]", "SAMPLE", "PASS2", "VINP", "SIN", "SINB",
+              "BOOST", "BOOSTB", "VREF_TOP", "SREF", "SREFB", "VRB2", "P2L", "P2DB", "VINN", None, "BB", None, "EB",
+              None, None, "VREF_BOT", "VRT2"]
 PHASES = ("SIN", "SINB", "BOOST", "BOOSTB", "SREF", "SREFB")
 if len(LINE_ORDER) != LINE_COUNT:
     raise ValueError(f"LINE_ORDER has {len(LINE_ORDER)} columns, not {LINE_COUNT}")
@@ -262,12 +264,8 @@ def gates_of(name, circuit):
     return cells, capacitors
 
 
-def slice_cell(name):
-    """A slice of the switch bank: its circuit and its layout."""
-    circuit = part(name)
-    gates, capacitors = gates_of(name, circuit)
-
-    # Put each port and rail on its line
+def slice_lines(circuit):
+    """Each net of a slice's circuit that runs on a line, the rails among them, by its column."""
     lines = {}
     for net in circuit.ports + ["VDD", "VSS"]:
         column = line_column(net)
@@ -275,6 +273,17 @@ def slice_cell(name):
             lines[net] = column
     for rail in SPAN:
         lines.setdefault(rail, line_column(rail))
+    return lines
+
+
+def slice_cell(name, reach=None, labels=True, plate_reach=None):
+    """A slice of the switch bank: its circuit and its layout, with its ports labelled unless labels is false.
+    reach and plate_reach are the reach of its lines and plate lines, as draw_slice takes them."""
+    circuit = part(name)
+    gates, capacitors = gates_of(name, circuit)
+
+    # Put each port and rail on its line
+    lines = slice_lines(circuit)
 
     # Take the plate's collector, and the lane of the plate's side for the bootstrap capacitor
     plate_lines = collectors()
@@ -290,6 +299,78 @@ def slice_cell(name):
 
     # Draw every line, bare where the slice does not use it
     drawn = {line_column(net) for net in LINE_ORDER if net is not None}
-    cell, _ = draw_slice(name, gates, lines, plate, plate_lines, circuit.ports, lanes, drawn=drawn)
+    cell, _ = draw_slice(name, gates, lines, plate, plate_lines, circuit.ports if labels else [], lanes,
+                         drawn=drawn, reach=reach, plate_reach=plate_reach)
+    return circuit, cell
+
+
+# Slices of the bank from its upper edge, which abuts the array, down: the smallest groups and the dummies nearest
+# the array, so that their plates' lines are the shortest, since a line's capacitance slows a small group most.
+# The other groups' phases run from phase_sl up and the 64-unit groups' from phase_m up, on the same columns, and
+# each group's BB and EB from its positive selector to the negative one just below.
+STACK = (["selector_p0", "selector_n0", "selector_dp", "selector_dn"]
+         + [f"selector_{side}{bit}" for bit in range(1, 6) for side in ("p", "n")]
+         + ["phase_sl", "selector_p6", "selector_n6", "phase_m", "phase_pass"])
+
+
+def bank_reach(order=STACK):
+    """Reach of every line in each slice of a stack, as {slice: {column: (lower edge, upper edge)}}.
+
+    The bank's ports run the whole stack, edge to edge. Any other net's line runs from the highest slice that uses
+    it to the lowest, through the slices between, and stops at its last via in those two. Two nets that would share
+    a column in one slice are refused.
+    """
+    used = [slice_lines(part(name)) for name in order]
+    outer = set(PORTS)
+    spans = {}
+    for index, lines in enumerate(used):
+        for net, column in lines.items():
+            first, last = spans.get((net, column), (index, index))
+            spans[(net, column)] = (min(first, index), max(last, index))
+    reach = {name: {} for name in order}
+    owner = {}
+    for (net, column), (first, last) in sorted(spans.items(), key=lambda item: item[1]):
+        if net in outer:
+            first, last = -1, len(order)
+        for index in range(max(first, 0), min(last, len(order) - 1) + 1):
+            other = owner.setdefault((index, column), net)
+            if other != net:
+                raise ValueError(f"{order[index]}: {net} and {other} would share column {column}")
+            reach[order[index]][column] = (index < last, index > first)
+    for index, name in enumerate(order):
+        for column in {line_column(net) for net in LINE_ORDER if net is not None}:
+            reach[name].setdefault(column, (False, False))
+    return reach
+
+
+def bank_cell():
+    """The switch bank: its circuit, and its slices stacked by abutment in the order of STACK, the plates labelled
+    on their collectors' lines at the upper edge and every other port on its line at the lower edge."""
+    circuit = bank()
+    reach = bank_reach()
+    cell = Cell("switch_bank")
+
+    # Run each plate's line from its own slice up to the array only
+    plate_lines = collectors()
+    owner = {}
+    for index, name in enumerate(STACK):
+        for port in part(name).ports:
+            if port in plate_lines:
+                owner[plate_lines[port]] = index
+    y = 0
+    for index, name in reversed(list(enumerate(STACK))):
+        plate_reach = {x: (mine > index, mine >= index) for x, mine in owner.items()}
+        _, piece = slice_cell(name, reach[name], labels=False, plate_reach=plate_reach)
+        cell.place(piece, name, 0, y)
+        y += piece.bbox().height
+
+    # Label the plates above and the rest below
+    for port in circuit.ports:
+        if port in plate_lines:
+            x = plate_lines[port]
+            cell.pin(port, "met1", Box(x - PLATE_LINE // 2, y - 400, x + PLATE_LINE // 2, y))
+        else:
+            x = line_x(line_column(port))
+            cell.pin(port, "met4", Box(x - LINE // 2, 0, x + LINE // 2, 400))
     return circuit, cell
 

@@ -42,6 +42,11 @@ BOOT_WIDTH_MAX = 3600
 # Rails of the reference switches' gate drivers
 SPAN = ("VRT2", "VREF_BOT")
 
+# Strongest gate driver of a reference switch, in least devices. Eight ramp even the longest switch's gate, 0.42 um
+# by 4.8 um and about 17 fF, in some tens of picoseconds, while a driver scaled with that gate's area took 16 legs
+# and most of the switch bank's rows.
+DRIVER_MAX = 8
+
 
 @dataclass
 class Sizes:
@@ -49,7 +54,9 @@ class Sizes:
 
     The input switch is an nfet with a bootstrapped gate beside a pfet. Each bootstrap capacitor is a MIM square
     of the given side in nm, at least boot_side_least. The boost waits for a chain of delay_stages inverters of
-    delay_length nm, and the gap between the input and reference phases for the first gap_stages of them. The
+    delay_length nm, and the gap between the input and reference phases for the first gap_stages of them. In the
+    switch bank the boost waits for boost_stages of them, since a drawn bootstrap's gate and upper plate carry wiring
+    that the upper plate must charge through the precharge pfet before the boost. The
     groups other than the 64-unit ones enter and leave sampling exit_stages such inverters later, and take the
     raised level pass_stages later than the negative dummy. A group's bit sets decision_stages such inverters
     after the register sets it, and the negative dummy leaves VRB2 dummy_stages after PASS2 falls. The reset
@@ -67,12 +74,13 @@ class Sizes:
     input_n: int = 1000
     input_p: int = 1000
     boot_side: int = 5000
-    boot_side_least: int = 3000
+    boot_side_least: int = 5000
     reset_n: int = 4000
     reset_p: int = 4000
     reset_length: int = 500
     reset_boot_side: int = 6000
     delay_stages: int = 4
+    boost_stages: int = 6
     gap_stages: int = 2
     exit_stages: int = 8
     pass_stages: int = 4
@@ -105,8 +113,9 @@ def reference_size(width, units, lengths=()):
 
 
 def driver_scale(width, length):
-    """Strength of a switch's gate driver in least devices: the switch's gate area over the least device's."""
-    return max(1, -(-(width * length) // (WIDTH_MIN * LENGTH)))
+    """Strength of a switch's gate driver in least devices: the switch's gate area over the least device's, at most
+    DRIVER_MAX."""
+    return min(DRIVER_MAX, max(1, -(-(width * length) // (WIDTH_MIN * LENGTH))))
 
 
 @cache
@@ -272,7 +281,7 @@ def bootstrap(width, side, length, cap_width=None):
     return circuit
 
 
-def timing(sizes, gates, delay, control, prefix="", reference=True):
+def timing(sizes, gates, delay, control, prefix="", reference=True, strong=False, stages=None):
     """Instances that split one control into non-overlapping phases of the input and reference switches.
 
     With the control's copy through gap_stages slow inverters, the input phase SIN is their AND, rising late and
@@ -280,25 +289,29 @@ def timing(sizes, gates, delay, control, prefix="", reference=True):
     switches close only after the reference switches have opened and open before they close again. BOOST rises
     and falls at the delay chain's end. Each phase also comes inverted (SINB, SREFB, BOOSTB). Strong inverters
     drive the reference phase to every selector, SREFB one stage after SREF. Nets and instances take prefix before
-    their names. Without reference, the reference phase is left out.
+    their names. Without reference, the reference phase is left out. With strong, the gates that drive the input
+    phase and BOOST are four least devices strong too, for the long lines that carry them along the switch bank.
+    stages sets the chain's length in place of delay_stages.
     """
     instances = []
 
     # Delay the control through the gap and boost chains
     previous, late = control, None
-    for stage in range(sizes.delay_stages):
+    stages = sizes.delay_stages if stages is None else stages
+    for stage in range(stages):
         instances.append((f"{prefix}TDELAY{stage}", delay, [previous, f"{prefix}TD{stage}"]))
         previous = f"{prefix}TD{stage}"
         if stage == sizes.gap_stages - 1:
             late = previous
-    if sizes.gap_stages % 2 or sizes.delay_stages % 2 or late is None:
+    if sizes.gap_stages % 2 or stages % 2 or late is None:
         raise ValueError("gap_stages and delay_stages must be even, and gap_stages at most delay_stages")
 
     # Input phase, reference phase and boost
     net = {name: prefix + name for name in ("SIN", "SINB", "SREF", "SREFB", "SREFR", "BOOST", "BOOSTB")}
 
-    instances += [(f"{prefix}TSING", gates["nand2"], [late, control, net["SINB"]]),
-                  (f"{prefix}TSINI", gates["inv"], [net["SINB"], net["SIN"]])]
+    nand2, inverter = (logic("nand", 2, 4), gates["inv_x4"]) if strong else (gates["nand2"], gates["inv"])
+    instances += [(f"{prefix}TSING", nand2, [late, control, net["SINB"]]),
+                  (f"{prefix}TSINI", inverter, [net["SINB"], net["SIN"]])]
     if reference:
         instances += [(f"{prefix}TSREFG", gates["nor2"], [control, late, net["SREFR"]]),
                       (f"{prefix}TSREFI", gates["inv_x8"], [net["SREFR"], net["SREF"]]),
@@ -307,15 +320,16 @@ def timing(sizes, gates, delay, control, prefix="", reference=True):
     # Take BOOST from the chain's end, so that it falls only after the input phase has pulled the gate down.
     # Released first, the lower plate would take the pass pfet's gate to VSS while the switch's gate still sits a
     # boost above the input.
-    instances += [(f"{prefix}TBOOSTG", gates["inv"], [previous, net["BOOSTB"]]),
-                  (f"{prefix}TBOOSTI", gates["inv"], [net["BOOSTB"], net["BOOST"]])]
+    instances += [(f"{prefix}TBOOSTG", inverter, [previous, net["BOOSTB"]]),
+                  (f"{prefix}TBOOSTI", inverter, [net["BOOSTB"], net["BOOST"]])]
     return instances
 
 
-def delayed(gates, delay, control, stages, name, edge):
+def delayed(gates, delay, control, stages, name, edge, strong=False):
     """Instances that delay control through stages slow inverters: its rise late ("rise", an AND with the copy),
     its fall late ("fall", an OR with the copy) or both ("both", the copy itself), the other edge at once. The
-    result is the net name."""
+    result is the net name. With strong, the gate and inverter that give the result are four least devices
+    strong."""
     if stages % 2 or stages < 2:
         raise ValueError(f"{name}: a delay of {stages} inverters would invert the control or be none")
     instances, previous = [], control
@@ -328,8 +342,10 @@ def delayed(gates, delay, control, stages, name, edge):
     if edge not in ("rise", "fall"):
         raise ValueError(f"{name}: edge '{edge}' is neither rise, fall nor both")
     inputs = [previous, control] if edge == "rise" else [control, previous]
-    gate = gates["nand2"] if edge == "rise" else gates["nor2"]
-    instances += [(f"{name}G", gate, inputs + [f"{name}B"]), (f"{name}I", gates["inv"], [f"{name}B", name])]
+    kind = "nand" if edge == "rise" else "nor"
+    gate = logic(kind, 2, 4) if strong else gates[f"{kind}2"]
+    inverter = gates["inv_x4"] if strong else gates["inv"]
+    instances += [(f"{name}G", gate, inputs + [f"{name}B"]), (f"{name}I", inverter, [f"{name}B", name])]
     return instances
 
 
@@ -350,17 +366,18 @@ def switch_bank(sizes=None, kit=tech.KIT):
     # Let the 64-unit groups enter and leave sampling first and the rest exit_stages later, each while the others'
     # plates are driven. All plates that change together then move the same way, and no plate that closes first
     # can drag the others' floating plates through the top plate past the rails.
-    instances = timing(sizes, gates, delay, "SAMPLE", "M")
+    # Drive the phases, which run along the whole bank on long lines, from strong gates
+    instances = timing(sizes, gates, delay, "SAMPLE", "M", strong=True, stages=sizes.boost_stages)
     instances += delayed(gates, delay, "SAMPLE", sizes.exit_stages, "SL", "both")
-    instances += timing(sizes, gates, delay, "SL")
+    instances += timing(sizes, gates, delay, "SL", strong=True, stages=sizes.boost_stages)
 
     # Raise the groups pass_stages after the negative dummy falls to VRB2, for the same reason
-    instances += delayed(gates, delay, "PASS2", sizes.pass_stages, "P2L", "rise")
+    instances += delayed(gates, delay, "PASS2", sizes.pass_stages, "P2L", "rise", strong=True)
 
     # Move the negative dummy back to VREF_TOP dummy_stages after PASS2 falls. When the register resets under
     # RESET, the groups then move first and the dummy alone, so that its plate does not float while the 64-unit
     # plate of its side swings the other way. Its own switches' gate charge still takes the plate below VSS.
-    instances += delayed(gates, delay, "PASS2", sizes.dummy_stages, "P2D", "fall")
+    instances += delayed(gates, delay, "PASS2", sizes.dummy_stages, "P2D", "fall", strong=True)
 
     for bit, units in zip(BITS, GROUPS):
         # Set each group's bit decision_stages late, so that at a decision the old bit's plates move first and

@@ -111,7 +111,7 @@ def pack(name, gates):
     return rows
 
 
-def draw_slice(name, gates, lines, plate, plate_lines, ports, lanes=(), drawn=()):
+def draw_slice(name, gates, lines, plate, plate_lines, ports, lanes=(), drawn=(), reach=None, plate_reach=None):
     """Draw a slice of the column from gates, and join every net.
 
     lines maps each net that runs along the column to its met4 column. Every line is drawn the slice's whole height,
@@ -120,7 +120,10 @@ def draw_slice(name, gates, lines, plate, plate_lines, ports, lanes=(), drawn=()
     each drawn as a met1 line the whole height. A net with pins in more than one channel and no line gets a met4
     riser in a free column. lanes are the bootstrap capacitors, each in the lane of its side, joined by met4 stubs
     in the top channel. The columns in drawn are drawn as lines too, bare where no net of the slice uses them, so
-    that slices stack. Returns the cell and the rows.
+    that slices stack. reach maps a column to whether its line reaches the slice's lower and upper edge; one that
+    does not ends at its last via on that side, so that another net may take the column beyond it. Every column
+    reaches both edges by default. plate_reach does the same for the plate lines by their x: the slice's own plate
+    line may start at its via, and a line that reaches neither edge is left out. Returns the cell and the rows.
     """
     rows = pack(name, gates)
     cell = Cell(name)
@@ -261,17 +264,40 @@ def draw_slice(name, gates, lines, plate, plate_lines, ports, lanes=(), drawn=()
             cell.rect("met2", x - STUB // 2, y - PIN_PAD[1], x + STUB // 2, y + PIN_PAD[1])
 
     # Draw the lines, risers and plate lines
+    vias = {}
+    for net, column in lines.items():
+        for channel, found in points.get(net, {}).items():
+            if any(kind == "line" for _, kind in found):
+                vias.setdefault(column, []).append(track_y(channel, tracks[channel][0][net]))
+    for row in rows:
+        for net, y_rail in ((row.bottom, row.y + RAIL // 2), (row.top, row.y + HEIGHT - RAIL // 2)):
+            vias.setdefault(lines[net], []).append(y_rail)
     for column in sorted(set(lines.values()) | set(drawn)):
+        low, high = (reach or {}).get(column, (True, True))
+        if column not in vias and not (low or high):
+            continue
+        if column not in vias and not (low and high):
+            raise ValueError(f"{name}: column {column} reaches one edge only and has no via")
+        y0 = 0 if low else min(vias[column]) - LINE // 2
+        y1 = height if high else max(vias[column]) + LINE // 2
         x = line_x(column)
-        cell.rect("met4", x - LINE // 2, 0, x + LINE // 2, height)
+        cell.rect("met4", x - LINE // 2, y0, x + LINE // 2, y1)
     for net, column in riser_of.items():
         channels = sorted(points[net])
         low = track_y(channels[0], tracks[channels[0]][0][net]) - TRACK // 2
         high = track_y(channels[-1], tracks[channels[-1]][0][net]) + TRACK // 2
         x = line_x(column)
         cell.rect("met4", x - LINE // 2, low, x + LINE // 2, high)
+    plate_via = None
+    if plate is not None:
+        plate_via = track_y(top, tracks[top][0][plate[0]]) - 185
     for net, x in plate_lines.items():
-        cell.rect("met1", x - PLATE_LINE // 2, 0, x + PLATE_LINE // 2, height)
+        low, high = (plate_reach or {}).get(x, (True, True))
+        if not (low or high):
+            continue
+        if not low and (plate is None or net != plate[0] or not high):
+            raise ValueError(f"{name}: the plate line of {net} would start inside the slice away from its via")
+        cell.rect("met1", x - PLATE_LINE // 2, 0 if low else plate_via, x + PLATE_LINE // 2, height)
 
     # Draw each capacitor in its lane, its capm CAP_CLEAR below the top channel
     capacitors = []

@@ -12,7 +12,7 @@ You describe each circuit once, as kit devices and nets. The library draws it fr
 | `comparator` | Three preamplifier stages with output offset storage on MIM coupling capacitors, a 0.6 pF MIM load on each first-stage output, the latch, and the bias mirror from IBIAS. Each stage in its own guard rings | DRC, LVS and extraction in `signoff run`; rows `decision`, `recovery`, `noise`, `offset` and `offset_worst` met at every corner; the planted fault `oos_caps_tenth` fails `noise` |
 | `cdac` | Both sides' capacitor arrays in one array of 3 um MIM units: groups of 64 to 1 units and a dummy a side, every group's centroid at the centre, a ring of dummies on VSS | DRC, LVS and extraction in `signoff run`; DNL from its extracted weights in the design bench `cdac_dnl` |
 | `top_reset` | The top-plate reset switches: a bootstrapped 4 um nfet beside a 4 um pfet on each top plate, each with its own phase generator of starved inverters, as a compact block of finger rows in guard rings. The TOPN half is the TOPP half mirrored, wiring included | DRC, LVS and extraction in `signoff run`. Extracted, it holds the top plates in the design bench `settling` |
-| `switch_bank` | A selector for each group and dummy, with bootstrapped input switches and reference switches whose drivers swing between VREF_BOT and VRT2 | The design bench `settling` runs its schematic with the extracted array and reset switches (`make settling`); the switch bank design note gives its figures and what misses. Drawn as 19 slices of the column, not yet stacked into one cell |
+| `switch_bank` | A selector for each group and dummy, with bootstrapped input switches and reference switches whose drivers swing between VREF_BOT and VRT2, drawn as its 19 slices stacked by abutment, 37.5 um by 760 um, the plates at the array's collectors on its upper edge | DRC, LVS and extraction in `signoff run`. The design bench `settling` runs it extracted with the extracted array and reset switches (`make settling`); the switch bank design note gives its figures and what misses |
 | `selector_p6` and the other slices | The switch bank's 16 selectors (`selector_p6` to `selector_p0`, `selector_n6` to `selector_n0`, `selector_dp`, `selector_dn`) and its phase generators (`phase_m`, `phase_sl`, `phase_pass`), each 37.5 um wide: rows of gates drawn as standard cells, joined on met3 channel tracks, with the levels, controls and supplies on met4 lines and the array's collectors on met1 lines at the same x in every slice | DRC, LVS and extraction of each in `signoff run`; `selector_p6` is listed with its ports |
 | `sar_frontend` | Capacitor arrays, switches and comparator, laid out whole | Not drawn yet; every open row is in `signoff/pending` |
 
@@ -72,9 +72,9 @@ The specification is locked. `signoff/*.limits.toml` are equal copies of the loc
 | `signoff sim signoff/sar_frontend.toml offset --corner tt --samples 40` | Comparator residual offset by binary search over 40 mismatch samples |
 | `make offset-benches` | The offset bench at every corner |
 | `signoff sim signoff/sar_frontend.toml cdac_dnl --corner tt` | DNL and INL of the extracted array in the behavioural two-step loop, with its group weights |
-| `signoff sim signoff/sar_frontend.toml settling --corner tt` | Switch bank's schematic with the extracted array and reset switches: truth table, on-resistances, up and down currents, and two whole conversions with stress, top plates, kick, charge through and settling |
+| `signoff sim signoff/sar_frontend.toml settling --corner tt` | The extracted switch bank, array and reset switches: truth table, on-resistances, up and down currents, and two whole conversions with stress, top plates, kick, charge through and settling |
 | `make settling` | The settling bench at the three corners and at slow process, 1.62 V and -40 C, four runs side by side |
-| `python3 benches/settling.py --netlist FILE --corner ss_hot --temp -40` | The same bench by hand, with a netlist that holds `top_reset` and `cdac` |
+| `python3 benches/settling.py --netlist FILE --corner ss_hot --temp -40` | The same bench by hand, with a netlist that holds `switch_bank`, `top_reset` and `cdac`; `--schematic-bank` takes the bank's schematic instead |
 | `python3 benches/reference_lengths.py` | Lengths of the least-width reference switches that pass their group's share of current at tt |
 | `make benchmark` | Build time of each cell, one fresh interpreter a cell, and of all the switch bank's slices in one. `BENCHMARK_SOURCE=DIR` times another checkout the same way |
 
@@ -97,7 +97,7 @@ The specification is locked. `signoff/*.limits.toml` are equal copies of the loc
 | `chutile/blocks/compact.py` | Compact blocks: a flattened netlist chained into finger rows, a column of rows for each gate, n and p bands in guard rings, port pads below, optionally mirrored about the axis, routed by the router |
 | `chutile/blocks/switch_bank.py` | The switch bank's and the reset switches' circuits, and the reset switches' layout |
 | `chutile/rows/` | Gate rows: `gates.py` draws a gate as a standard cell of one row height with its pins on a 0.42 um grid, `channel.py` assigns a channel's met3 tracks by the left-edge rule, and `slice.py` packs gates into rows with tap cells and joins a slice of the column through channels, met4 lines and risers, with the array's collectors and the bootstrap capacitors in the lanes at its sides |
-| `chutile/blocks/selectors.py` | The switch bank cut into its 19 slices, each instance's stacks of fingers, and the x of every line and collector |
+| `chutile/blocks/selectors.py` | The switch bank cut into its 19 slices, each instance's stacks of fingers, the x of every line and collector, and the slices stacked into `switch_bank` |
 | `chutile/checks/switching.py` | Switch stress, top-plate excursion, plate kick, charge through a plate, settling time, the ratio farthest from one and the switching rule, for the settling bench |
 | `chutile/model/` | Group weights read from an extracted netlist, the behavioural two-step loop with its DNL and INL, the comparator's noise budget from `.noise`, and the S-curve's probit fit |
 | `benches/` | ngspice decks and scripts of the benches |
