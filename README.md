@@ -12,7 +12,7 @@ You describe each circuit once, as kit devices and nets. The library draws it fr
 | `comparator` | Three preamplifier stages with output offset storage on MIM coupling capacitors, a 0.6 pF MIM load on each first-stage output, the latch, and the bias mirror from IBIAS. Each stage in its own guard rings | DRC, LVS and extraction in `signoff run`; rows `decision`, `recovery`, `noise`, `offset` and `offset_worst` met at every corner; the planted fault `oos_caps_tenth` fails `noise` |
 | `cdac` | Both sides' capacitor arrays in one array of 3 um MIM units: groups of 64 to 1 units and a dummy a side, every group's centroid at the centre, a ring of dummies on VSS | DRC, LVS and extraction in `signoff run`; DNL from its extracted weights in the design bench `cdac_dnl` |
 | `top_reset` | The top-plate reset switches: a bootstrapped 4 um nfet beside a 4 um pfet on each top plate, each with its own phase generator of starved inverters, as a compact block of finger rows in guard rings. The TOPN half is the TOPP half mirrored, wiring included | DRC, LVS and extraction in `signoff run`. Extracted, it holds the top plates in the design bench `settling` |
-| `switch_bank` | A selector for each group and dummy, with bootstrapped input switches and reference switches whose drivers swing between VREF_BOT and VRT2, drawn as its 19 slices stacked by abutment, 37.5 um by 760 um, the plates at the array's collectors on its upper edge | DRC, LVS and extraction in `signoff run`. The design bench `settling` runs it extracted with the extracted array and reset switches (`make settling`); the switch bank design note gives its figures and what misses |
+| `switch_bank` | A selector for each group and dummy, with bootstrapped input switches and reference switches whose drivers swing between VREF_BOT and VRT2, drawn as its 19 slices stacked by abutment, 37.5 um by 773 um, the plates at the array's collectors on its upper edge | DRC, LVS and extraction in `signoff run`. The design bench `settling` runs it extracted with the extracted array and reset switches (`make settling`); the switch bank design note gives its figures and what misses |
 | `selector_p6` and the other slices | The switch bank's 16 selectors (`selector_p6` to `selector_p0`, `selector_n6` to `selector_n0`, `selector_dp`, `selector_dn`) and its phase generators (`phase_m`, `phase_sl`, `phase_pass`), each 37.5 um wide: rows of gates drawn as standard cells, joined on met3 channel tracks, with the levels, controls and supplies on met4 lines and the array's collectors on met1 lines at the same x in every slice | DRC, LVS and extraction of each in `signoff run`; `selector_p6` is listed with its ports |
 | `sar_frontend` | Capacitor arrays, switches and comparator, laid out whole | Not drawn yet; every open row is in `signoff/pending` |
 
