@@ -130,7 +130,7 @@ def dut_netlist(cells_text, schematic_bank=False):
     """Netlist of the switch bank, the reset switches and the array of the given netlist, such as the extracted
     ones, or with schematic_bank the switch bank's schematic instead of the given one: the text, and the switch
     bank's and reset switches' kit devices."""
-    names = CELLS[1:] if schematic_bank else CELLS
+    names = [name for name in CELLS if not (schematic_bank and name == "switch_bank")]
     given = "\n".join(subcircuit(cells_text, name) for name in names)
     text = (netlist.write(switch_bank()) + "\n" if schematic_bank else "") + given + "\n"
     return text, flatten(text, "switch_bank"), flatten(text, "top_reset")

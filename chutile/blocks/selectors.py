@@ -23,6 +23,9 @@ LINE_ORDER = ["VDD", "VSS", None, "B[6]", "E[6]", "B[5]", "E[5]", None, "B[4]", 
               "BOOST", "BOOSTB", "VREF_TOP", "SREF", "SREFB", "VRB2", "P2L", "P2DB", "VINN", None, "BB", None, "EB",
               None, None, "VREF_BOT", "VRT2"]
 PHASES = ("SIN", "SINB", "BOOST", "BOOSTB", "SREF", "SREFB")
+
+# Columns that every slice draws, bare where it does not use them
+DRAWN = {index for index, net in enumerate(LINE_ORDER) if net is not None}
 if len(LINE_ORDER) != LINE_COUNT:
     raise ValueError(f"LINE_ORDER has {len(LINE_ORDER)} columns, not {LINE_COUNT}")
 
@@ -298,9 +301,8 @@ def slice_cell(name, reach=None, labels=True, plate_reach=None):
         raise ValueError(f"slice {name}: ports {missing} have no line")
 
     # Draw every line, bare where the slice does not use it
-    drawn = {line_column(net) for net in LINE_ORDER if net is not None}
     cell, _ = draw_slice(name, gates, lines, plate, plate_lines, circuit.ports if labels else [], lanes,
-                         drawn=drawn, reach=reach, plate_reach=plate_reach)
+                         drawn=DRAWN, reach=reach, plate_reach=plate_reach)
     return circuit, cell
 
 
@@ -337,8 +339,8 @@ def bank_reach(order=STACK):
             if other != net:
                 raise ValueError(f"{order[index]}: {net} and {other} would share column {column}")
             reach[order[index]][column] = (index < last, index > first)
-    for index, name in enumerate(order):
-        for column in {line_column(net) for net in LINE_ORDER if net is not None}:
+    for name in order:
+        for column in DRAWN:
             reach[name].setdefault(column, (False, False))
     return reach
 

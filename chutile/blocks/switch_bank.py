@@ -304,7 +304,7 @@ def timing(sizes, gates, delay, control, prefix="", reference=True, strong=False
         if stage == sizes.gap_stages - 1:
             late = previous
     if sizes.gap_stages % 2 or stages % 2 or late is None:
-        raise ValueError("gap_stages and delay_stages must be even, and gap_stages at most delay_stages")
+        raise ValueError(f"gap_stages and a chain of {stages} stages must be even, and gap_stages at most {stages}")
 
     # Input phase, reference phase and boost
     net = {name: prefix + name for name in ("SIN", "SINB", "SREF", "SREFB", "SREFR", "BOOST", "BOOSTB")}
@@ -365,8 +365,8 @@ def switch_bank(sizes=None, kit=tech.KIT):
     delay = delay_inverter(sizes.delay_length)
     # Let the 64-unit groups enter and leave sampling first and the rest exit_stages later, each while the others'
     # plates are driven. All plates that change together then move the same way, and no plate that closes first
-    # can drag the others' floating plates through the top plate past the rails.
-    # Drive the phases, which run along the whole bank on long lines, from strong gates
+    # can drag the others' floating plates through the top plate past the rails. The phases run along the whole
+    # bank on long lines, so strong gates drive them.
     instances = timing(sizes, gates, delay, "SAMPLE", "M", strong=True, stages=sizes.boost_stages)
     instances += delayed(gates, delay, "SAMPLE", sizes.exit_stages, "SL", "both")
     instances += timing(sizes, gates, delay, "SL", strong=True, stages=sizes.boost_stages)

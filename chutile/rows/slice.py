@@ -290,7 +290,7 @@ def draw_slice(name, gates, lines, plate, plate_lines, ports, lanes=(), drawn=()
         cell.rect("met4", x - LINE // 2, low, x + LINE // 2, high)
     plate_via = None
     if plate is not None:
-        plate_via = track_y(top, tracks[top][0][plate[0]]) - 185
+        plate_via = track_y(top, tracks[top][0][plate[0]]) - STUB_REACH
     for net, x in plate_lines.items():
         low, high = (plate_reach or {}).get(x, (True, True))
         if not (low or high):
@@ -396,7 +396,7 @@ def _stack(cell, x, y, layers, inward=0):
     for layer in layers:
         _via(cell, layer, x, y)
     if "via1" in layers and "via2" in layers:
-        cell.rect("met2", x - 140, y - 185, x + 140, y + 185)
+        cell.rect("met2", x - STUB // 2, y - STUB_REACH, x + STUB // 2, y + STUB_REACH)
     if "via2" in layers and "via3" in layers:
         near, far = 165, 540
         x0, x1 = (x - near, x + far) if inward > 0 else (x - far, x + near)
