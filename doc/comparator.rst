@@ -88,13 +88,18 @@ that sets PB. Every nfet unit carries 2.5 uA and every pfet unit of the starving
      - 2 um
      - 1 um
      - 1 um
-   * - Reset nfets of the next stage's inputs, each side
+   * - Reset nfets of the stage's own inputs, each side
+     - none, the array holds them
      - 0.42 um, L 0.15 um
      - 0.42 um, L 0.15 um
-     - 0.42 um, L 0.15 um (the latch's inputs)
 
-The bias block has an IBIAS diode of 2 nfet units, a mirror leg of 2 units into PB, and a PB diode of 2 pfet units.
-The input pair of the latch is 4 um, as in ``doc/latch.rst``.
+The latch's inputs have reset nfets of the same 0.42 um by 0.15 um, drawn in the latch. Each reset switch belongs
+to the stage or latch whose inputs it holds, so that the floating wire between a coupling capacitor and the gates
+that it drives stays inside that part.
+
+The bias block has an IBIAS diode of 2 nfet units, a mirror leg of 2 units into PB, and a PB diode of 2 pfet units,
+each split into one-finger devices, one on either side of the axis. The input pair of the latch is 4 um, as in
+``doc/latch.rst``.
 
 .. list-table:: MIM capacitors, each side, from the kit's 2 fF/um2 and 0.15 fF/um of edge
    :header-rows: 1
@@ -264,33 +269,124 @@ stored offset for as long as the stage takes to settle again.
 Layout
 ------
 
-The parts are stacked about the vertical axis x = 0: the bias block at the bottom, then each stage with its
-capacitors above it, then the latch. The right half of each part is the left half mirrored with the nets of the two
-sides swapped. The second stage and the latch are placed mirrored, so that each side's signal stays on its own side
-from the input to the latch. Each stage's transistors sit in a p tap ring on VSS (the nfets, the input pair among
-them) and an n tap ring on VDD, as in the latch. Each side's capacitors stand in one column beside the axis, with
-room for spines on either side of them.
+The comparator is drawn in the front end's column, 35.0 um wide and 165.7 um tall. The parts are stacked up the
+vertical axis x = 0: the first stage at the bottom, so that INP and INN face the array below, then each later stage, then the
+latch and the bias block at the top.
+
+.. list-table:: Parts from the lower edge up
+   :header-rows: 1
+
+   * - Part
+     - What it holds
+   * - First stage
+     - Core with the INP and INN pads 0.9 um above the lower edge, with only the VSS and IBIAS tracks below
+       them, then the 0.6 pF loads, then the first coupling capacitors
+   * - Second stage
+     - Core with its input reset switches, then the second coupling capacitors
+   * - Third stage
+     - Core with its input reset switches, then the third coupling capacitors
+   * - Latch
+     - StrongARM and RS latch with its input reset switches in a row below its tail
+   * - Bias block
+     - IBIAS diode, mirror leg and PB diode, half of each on either side of the axis
+
+Each side's capacitors stand in one column 2.9 um from the axis, 1.2 um apart, and the coupling capacitors lie on
+top of their stage, under the part that they drive. A coupling capacitor's top plate bar runs from its via towards the axis
+alone, and the spine from there lands on the input pad of the next part a few microns above. Each input pad reaches
+4.5 um from the axis. The second stage and the latch are placed mirrored, so that each side's signal stays on its
+own side from the input to the latch.
+
+The right half of every part is the left half mirrored with the nets of the two sides swapped, and so is the whole
+comparator, the bias block included. Only the bridges that join twin nets across the axis differ.
+``tests/test_comparator.py::test_halves_mirrored`` checks it. Each stage's transistors sit in a p tap ring on VSS
+(the nfets, the input pair among them) and an n tap ring on VDD, as in the latch.
 
 Every part offers met2 pads outside its rings as its terminals. The nets that run the whole height (VDD, VSS,
-IBIAS, PB, RESET, VCM) have pads across the whole part and beyond its capacitors, so that spines outside the
-capacitor columns can land on them. The router joins the parts' pads with met3 spines and met4 bridges, keeping
-capm.11 to every capm and off the capacitors' met4. It plans the left half and draws its mirror image.
+IBIAS, PB, RESET, VCM and STROBE) have pads 17.5 um either side of the axis, so that spines beside the capacitor
+columns can land on them. The router joins the parts' pads with met3 spines and met4 bridges, keeping capm.11 to
+every capm and off the capacitors' met4. It plans the left half and draws its mirror image.
 
-.. list-table:: Layout figures, from ``signoff run signoff/sar_frontend.toml``
+.. list-table:: Layout figures, from ``signoff run signoff/sar_frontend.toml --only drc,lvs,pex`` on this revision
    :header-rows: 1
 
    * - Figure
      - Value
+     - Before this layout
    * - Drawn box
+     - 35.0 um by 165.7 um
      - 47.0 um by 167.6 um
    * - Area that LVS reports, ``comparator.area_um2``
+     - 5799.9 um2
      - 7875.8 um2
    * - Extracted wiring, ``comparator.wiring_fF``
+     - 628.5 fF
      - 682.2 fF
-   * - Wiring on each first-stage output, on the second, third and latch inputs
-     - 65.7 fF, 28.2 fF, 18.0 fF and 15.4 fF, each equal on both sides within 0.05 fF
+   * - Wiring on each first-stage output
+     - 64.0 fF
+     - 65.7 fF
+   * - Wiring on the second, third and latch inputs
+     - 16.7, 14.0 and 11.4 fF
+     - 28.2, 18.0 and 15.4 fF
+   * - The same, besides the coupling to the output that drives the node
+     - 7.8, 7.2 and 6.7 fF
+     - not split
 
-Building the comparator takes about 2.7 minutes, most of it in the router.
+Each wiring figure is equal on both sides within 0.05 fF. Building the comparator takes about 9 s.
+
+Steps tried for the gain
+^^^^^^^^^^^^^^^^^^^^^^^^
+
+The extracted gain to the latch's input falls short of the schematic's because each floating input carries wiring
+to other nets, and the coupling capacitor and that wiring divide the stage's output. Each step below was built,
+extracted and run in ``comparator_gain`` at the three corners, and each ratio is over the schematic before this
+revision, 165.8, 126.1 and 204.8. The last step, capacitors 1.2 um apart instead of 1.5 um, brought the height
+back under 167.6 um and left the gain as it was.
+
+.. list-table:: Extracted gain to the latch's input over the schematic's, tt / ss_hot / ff_cold
+   :header-rows: 1
+
+   * - Step
+     - Ratio
+     - Kept
+   * - Layout before this revision
+     - 0.81 / 0.86 / 0.75
+     -
+   * - Reset switches moved to the inputs that they hold, capacitors stacked above their stage, 35 um wide
+     - 0.853 / 0.898 / 0.795
+     - yes
+   * - A free track between each stage's input pad and the tracks across, STROBE moved off the latch input's track
+     - 0.858 / 0.902 / 0.800
+     - the latch's tracks only
+   * - Each coupling capacitor's top bar from its via towards the axis only
+     - 0.864 / 0.909 / 0.807
+     - yes
+   * - Input pads of the later stages 4.5 um from the axis instead of the ring's edge
+     - 0.869 / 0.912 / 0.814
+     - yes
+   * - The stages' reset switches as one centre row below the tail
+     - 0.866 / 0.913 / 0.808
+     - no, the area grew to 5954.6 um2 for nothing
+   * - The latch's reset switches as one centre row below its tail
+     - 0.875 / 0.917 / 0.819
+     - yes
+   * - Capacitors and parts 1.2 um apart instead of 1.5 um
+     - 0.875 / 0.917 / 0.820
+     - yes
+
+The target of 0.9 at every corner is met at ``ss_hot`` alone. What is left on each floating input is spread out.
+Magic's extraction of the latch's input gives 4.1 fF to the substrate, from about 17 um of met2, 12 um of met3, the
+31 um edge of the capacitor's own top plate and the gates' poly, and 2.6 fF to VCM, the tail, STROBE, RESET and the
+other side. Against a 100 fF coupling capacitor that costs 6 % at the latch and 4 % to 5 % at each later stage,
+which no step above could take back without a larger capacitor.
+
+The schematic itself moves between revisions at ``ss_hot`` and ``ff_cold``. The netlister writes a row of N fingers
+as one device of N times the finger width with nf = N, while Magic extracts N devices of one finger each, and the
+kit's models do not give the two the same current at the slow and fast corners. The bias block's devices, written
+with nf = 2 before and as one-finger devices now, moved the schematic's gain to 165.8, 122.7 and 214.1. Over that
+schematic this revision's ratio is 0.875, 0.943 and 0.784. A second reference, the schematic of this revision with
+every device split into one-finger devices as extraction gives them, has 165.8, 131.0 and 194.4, and over it the
+ratio is 0.875, 0.883 and 0.863, the same wiring loss at each corner. ``gain1`` of that split schematic equals the
+extracted 7.668 at ``ff_cold``, where the netlist as written gives 7.699.
 
 Benches
 -------
@@ -363,9 +459,9 @@ Figures
      - ff_cold
      - Limit or target
    * - Decision time ``t_ns``
-     - 0.449 ns (0.422)
-     - 0.625 ns (0.544)
-     - 0.321 ns (0.275)
+     - 0.483 ns (0.422)
+     - 0.688 ns (0.545)
+     - 0.340 ns (0.253)
      - at most 20 ns
    * - Wrong decisions ``wrong``
      - 0 (0)
@@ -373,38 +469,45 @@ Figures
      - 0 (0)
      - 0
    * - Current from VDD and IBIAS ``current_uA``
-     - 81.6 uA (81.5)
-     - 65.9 uA (66.5)
-     - 97.5 uA (96.1)
+     - 81.5 uA (81.5)
+     - 65.9 uA (67.3)
+     - 97.4 uA (94.5)
      - under 100 uA at tt and 125 uA at ff_cold
    * - First-stage gain ``gain1``
      - 7.06 (7.06)
-     - 6.03 (6.02)
-     - 7.67 (7.69)
+     - 6.03 (6.01)
+     - 7.67 (7.70)
      - at least 5 at ss_hot
    * - Second and third stage gains
-     - 6.06, 4.43
-     - 5.57, 4.36
-     - 6.43, 4.63
+     - 6.09, 4.47 (6.05, 4.42)
+     - 5.58, 4.39 (5.40, 4.21)
+     - 6.48, 4.68 (6.71, 4.85)
      -
    * - Gain to the latch's input ``gain``
-     - 134.9 (165.8)
-     - 108.8 (126.1)
-     - 154.5 (204.8)
+     - 145.0 (165.8)
+     - 115.7 (122.7)
+     - 167.9 (214.1)
      - about 125
+   * - Extracted over schematic gain
+     - 0.875
+     - 0.943
+     - 0.784
+     - at least 0.9
    * - First-stage time constant ``tau1_ns``
      - 13.2 ns (11.8)
-     - 18.5 ns (16.5)
-     - 9.6 ns (8.7)
+     - 18.5 ns (16.2)
+     - 9.6 ns (8.9)
      - at most 20 ns at ss_hot
 
-The figures come from ``signoff sim signoff/sar_frontend.toml decision comparator_gain --corner tt,ss_hot,ff_cold``,
-the schematic's from the same command with ``--schematic``. A run of the decision bench takes about 25 s on the
-extracted comparator and 10 s on the schematic, one corner a run.
+The figures come from ``signoff sim signoff/sar_frontend.toml decision comparator_gain --corner tt,ss_hot,ff_cold``
+on this revision, the schematic's from the same command with ``--schematic``. A run of the decision bench takes
+about 25 s on the extracted comparator and 10 s on the schematic, one corner a run. The section "Steps tried for
+the gain" explains the ratio row and gives it over a schematic of one-finger devices too.
 
 At slow process, 1.62 V and -40 C (``--corner ss_hot --at temp=-40``), the extracted comparator decides all four
-steps right, in 0.755 ns, with a first-stage gain of 6.39 and a time constant of 14.7 ns. The input and VCM switches
-of the front end are not designed yet, so the crossings study stays open.
+steps right, in 0.836 ns, with a first-stage gain of 6.39 and a time constant of 14.6 ns. Before this layout it took
+0.755 ns. The input and VCM switches of the front end were run at that point in the switch bank's design bench
+``settling``, without the comparator, so the crossings study stays open.
 
 Noise, measured
 ---------------
@@ -417,82 +520,85 @@ Noise, measured
      - ss_hot
      - ff_cold
    * - Amplify phase, first stage
-     - 69.0
-     - 79.2
-     - 63.8
+     - 69.1
+     - 79.4
+     - 63.9
    * - Amplify phase, second stage
-     - 46.6
-     - 61.4
-     - 39.9
+     - 45.8
+     - 60.5
+     - 38.9
    * - Amplify phase, third stage
-     - 14.5
-     - 19.5
-     - 12.3
+     - 14.0
+     - 19.0
+     - 11.9
    * - Amplify phase, all (of which flicker)
-     - 84.5 (52.0)
-     - 102.1 (55.7)
-     - 76.2 (52.4)
+     - 84.0 (51.5)
+     - 101.5 (55.2)
+     - 75.8 (51.9)
    * - Stored on the first coupling capacitors, first stage
-     - 58.3
-     - 31.6
-     - 62.2
-   * - Stored on the first coupling capacitors, first reset switches
-     - 23.3
-     - 31.0
-     - 19.6
-   * - Stored on the first coupling capacitors, all
-     - 62.8
-     - 44.3
-     - 65.2
-   * - Stored on the second coupling capacitors, all
-     - 38.1
-     - 38.2
+     - 58.6
      - 31.5
+     - 62.3
+   * - Stored on the first coupling capacitors, first reset switches
+     - 23.9
+     - 31.7
+     - 20.2
+   * - Stored on the first coupling capacitors, all
+     - 63.3
+     - 44.7
+     - 65.5
+   * - Stored on the second coupling capacitors, all
+     - 37.2
+     - 37.7
+     - 30.6
    * - Stored on the third coupling capacitors, all
-     - 17.3
-     - 27.8
-     - 10.1
+     - 16.7
+     - 27.3
+     - 9.7
    * - Predicted, all terms added in power
-     - 113.3
-     - 120.9
-     - 105.6
+     - 112.8
+     - 120.3
+     - 105.2
    * - S-curve ``vn_uV``, 2989 decisions
-     - 106.6 +- 3.2
-     - 120.6 +- 3.6
-     - 95.5 +- 2.8
+     - 105.2 +- 3.1
+     - 118.5 +- 3.5
+     - 94.8 +- 2.8
    * - S-curve, 700 decisions, as ``signoff run`` makes it
-     - 101.7 +- 6.2
-     - 119.5 +- 7.4
-     - 96.4 +- 5.9
+     - 103.1
+     - 121.3
+     - 98.2
    * - Array's sampled kT/C
      - 57.1
      - 65.8
-     - 50.4
+     - 50.3
    * - ``total_uV``, 2989 decisions
-     - 120.9
-     - 137.4
-     - 108.0
+     - 119.7
+     - 135.6
+     - 107.4
 
-The row ``noise`` holds at 150 uV, met with 20 % to spare at ``ss_hot``. The stretch row ``noise_total`` at 100 uV
+The row ``noise`` holds at 150 uV, met with 21 % to spare at ``ss_hot``. The stretch row ``noise_total`` at 100 uV
 is missed at every corner, as the review's row B1 expected. The gains from the input to the three stage outputs and
-to the latch's input are 6.65, 35.2, 141 and 126 at ``tt``, and 5.70, 28.4, 115 and 104 at ``ss_hot``.
+to the latch's input are 6.66, 36.2, 147 and 134 at ``tt``, and 5.71, 29.1, 119 and 109 at ``ss_hot``.
 
-Beside the hand budget at ``ss_hot``, the amplify terms are larger, 79.2 uV against 46 uV for the first stage and
-61.4 uV against 37 uV for the second. The hand budget leaves out flicker noise, which is 56 uV of the 102 uV of the
-amplify phase above 30.7 kHz. The stored terms are smaller, 31.6 uV against 45 uV for the first stage and 31.0 uV
+Beside the hand budget at ``ss_hot``, the amplify terms are larger, 79.4 uV against 46 uV for the first stage and
+60.5 uV against 37 uV for the second. The hand budget leaves out flicker noise, which is 55 uV of the 102 uV of the
+amplify phase above 30.7 kHz. The stored terms are smaller, 31.5 uV against 45 uV for the first stage and 31.7 uV
 against 36 uV for its reset switch. No run here splits the reasons for those two.
 
 The stored terms are added as if they were independent. A reset switch's noise that the next stage both amplifies
 and stores is in fact partly cancelled, so the prediction is an upper estimate of those parts. The latch's own
-noise is in neither the ``.noise`` runs nor the transient. It is divided by a gain of 104 or more, and no bench
+noise is in neither the ``.noise`` runs nor the transient. It is divided by a gain of 109 or more, and no bench
 here measures it.
 
-The long S-curve lies 6 % below the prediction at ``tt``, on it at ``ss_hot`` and 10 % below it at ``ff_cold``,
+The long S-curve lies 7 % below the prediction at ``tt``, 1 % below it at ``ss_hot`` and 10 % below it at
+``ff_cold``,
 as an upper estimate should. ``tests/test_noise.py`` holds the S-curve at ``tt`` within 25 % of the prediction,
 which a factor of 2 either way cannot meet.
 
-The table comes from ``make noise-long`` (430 decisions a level, seven runs at once, 9.5 min on this machine for
-the three corners). The short form takes about 5 min a corner in ``signoff run``.
+The table comes from the command that ``make noise-long`` runs, on this revision's build (430 decisions a level,
+seven runs at once, 8.7 min on this machine for the three corners). The 700-decision row comes from ``signoff run signoff/sar_frontend.toml --only
+spec,faults`` on this revision, where each corner's noise run took 4.4 min to 4.5 min beside the others and the
+offset samples, and the whole run with the fault check 9.3 min.
 
 Offset, measured
 ----------------
@@ -506,28 +612,31 @@ Offset, measured
      - ff_cold
      - Limit
    * - Mean
-     - 2.5 uV
-     - 2.0 uV
-     - 4.9 uV
+     - -12.0 uV
+     - -17.4 uV
+     - -6.8 uV
      -
    * - Sigma
-     - 127 uV
-     - 161 uV
-     - 109 uV
+     - 90.4 uV
+     - 112.3 uV
+     - 78.4 uV
      -
-   * - Three sigma about the mean, ``offset``
-     - 0.385 mV
-     - 0.486 mV
-     - 0.333 mV
+   * - Mean minus and plus three sigma, ``offset``
+     - -0.283 to 0.259 mV
+     - -0.354 to 0.320 mV
+     - -0.242 to 0.228 mV
      - 2 mV
    * - Worst sample, ``offset_worst``
-     - 0.326 mV
-     - 0.369 mV
-     - 0.275 mV
+     - 0.256 mV
+     - 0.295 mV
+     - 0.221 mV
      - 2 mV
 
-The figures come from ``signoff sim signoff/sar_frontend.toml offset --corner tt,ss_hot,ff_cold --samples 40``. The
-hand budget at ``ss_hot`` gives 0.15 mV sigma, the latch's offset over the gain. A run takes 8 to 12 s, four at once.
+The figures come from ``signoff run signoff/sar_frontend.toml --only spec,faults`` on this revision, the same
+samples as ``signoff sim signoff/sar_frontend.toml offset --corner tt,ss_hot,ff_cold --samples 40``. Before this
+layout the three sigma figure was 0.385, 0.486 and 0.333 mV and the worst sample 0.326, 0.369 and 0.275 mV. The hand
+budget at ``ss_hot`` gives 0.15 mV sigma, the latch's offset over the gain. The 120 runs took 5 s to 7 s each and 145 s
+in all, beside the noise runs.
 
 ``tests/test_offset.py`` holds the search to the same sample's single decisions. It runs one sample at ``tt`` and
 copies its deck, with the same header and so the same mismatch draw, into decks that each reset and decide one fixed
@@ -539,9 +648,11 @@ Decision time by hand
 ---------------------
 
 The latch alone decides 1 mV in 0.700 ns with a time constant of 62.1 ps at ``tt`` (``doc/latch.rst``). A gain of
-135 before it leaves ln(135) = 4.9 time constants less to regenerate, so the comparator should decide in
-0.700 - 0.062 x 4.9 = 0.396 ns. The bench measures 0.449 ns, 13 % more, since the first stage has not quite settled
-from the full-scale decision when the strobe comes. ``tests/test_figures.py`` runs the three benches at ``tt`` and
+145 before it leaves ln(145) = 5.0 time constants less to regenerate, so the comparator should decide in
+0.700 - 0.062 x 5.0 = 0.391 ns. The bench measures 0.483 ns, 24 % more, since the first stage has not quite settled
+from the full-scale decision when the strobe comes. The layout before this revision took 0.449 ns with a gain of
+135. The latch's own wiring is the same in both (XP 7.4 fF, DP 3.7 fF), and no run here splits the 34 ps between
+the parts. ``tests/test_figures.py`` runs the three benches at ``tt`` and
 holds the measured time within 30 % of the hand figure, which a factor of 2 cannot meet.
 
 Open items
@@ -550,3 +661,9 @@ Open items
 The comparator's decision, noise and offset at the crossings, and the front end's switches, wait for the front end.
 The stretch row ``noise_total`` is missed. The review's row B1 puts what it needs at a first-stage load near 1.2 pF
 and about 60 uA.
+
+The extracted gain to the latch's input is 0.875, 0.943 and 0.784 of the schematic's at ``tt``, ``ss_hot`` and
+``ff_cold``, against a target of 0.9 at each corner. The section "Steps tried for the gain" gives the six steps and
+why the rest is out of reach of the wiring alone. The netlister writes a row of fingers as one device with nf
+set, which the kit bins otherwise than the one-finger devices that extraction gives. No block's schematic has been
+changed for that yet.

@@ -42,7 +42,7 @@ Ordinary operation
      - Spec rows ``decision`` and ``recovery``, bench ``decision`` on the extracted
        comparator; bench ``comparator_gain`` for the time constant
      - Met: no wrong decision at ``tt``, ``ss_hot`` and ``ff_cold``, 1 mV decided in
-       0.449, 0.625 and 0.321 ns; first-stage time constant 18.5 ns at ``ss_hot``
+       0.483, 0.688 and 0.340 ns; first-stage time constant 18.5 ns at ``ss_hot``
    * - O2
      - medium
      - Output offset storage adds the first-stage noise twice, once from the amplify
@@ -54,9 +54,9 @@ Ordinary operation
        ``ss_hot``. The plan carries a budget of each term at ``ss_hot``.
      - Spec row ``noise``, with each term printed by the noise bench on the extracted
        comparator
-     - Met: S-curve sigma of 106.6, 120.6 and 95.5 uV at ``tt``, ``ss_hot`` and
+     - Met: S-curve sigma of 105.2, 118.5 and 94.8 uV at ``tt``, ``ss_hot`` and
        ``ff_cold`` in ``make noise-long``, against 150 uV. The ``.noise`` terms add
-       up to 113.3, 120.9 and 105.6 uV (comparator design note, "Noise, measured")
+       up to 112.8, 120.3 and 105.2 uV (comparator design note, "Noise, measured")
    * - O3
      - medium
      - VRT2 and the top of the input range sit 9 mV and 20 mV below the 1.62 V supply,
@@ -116,9 +116,9 @@ Limits, errors and mode changes
      - Spec row ``noise``, fault ``oos_caps_tenth``, whose entry in
        ``signoff/sar_frontend.toml`` runs in every ``signoff run``
      - Met: with every coupling capacitor at a tenth of its area the gain to the
-       latch falls from 134.9 to 32.0 at ``tt`` in the gain bench, and the noise
-       bench reads 173, 211 and 151 uV in the fault check of ``signoff run``, so the
-       row fails
+       latch falls from 145.0 to 38.7 at ``tt`` in the gain bench, and the noise
+       bench reads 183.7, 224.5 and 155.9 uV in the fault check of ``signoff run``,
+       so the row fails
    * - L2
      - high
      - The decision row timed only the latch from a settled input, so it passed even
@@ -134,8 +134,9 @@ Limits, errors and mode changes
      - Add a binding row that holds every one of the 40 samples within 2 mV at every
        corner.
      - Spec row ``offset_worst``
-     - Met: the worst of 40 samples is 0.326, 0.369 and 0.275 mV at ``tt``,
-       ``ss_hot`` and ``ff_cold``, and three sigma is 0.385, 0.486 and 0.333 mV
+     - Met: the worst of 40 samples is 0.256, 0.295 and 0.221 mV at ``tt``,
+       ``ss_hot`` and ``ff_cold``, and three sigma about the mean reaches 0.283,
+       0.354 and 0.242 mV
    * - L4
      - medium
      - With the word lines on A[3:1] and the mux on A[0], the checkerboard planned

@@ -937,7 +937,7 @@ at the lower edge.
        7304 fF of wiring
    * - Beside the column's floorplan
      - The floorplan fixes the column's width, 37.5 um, which the bank meets, and gives no height. The bank is
-       773 um tall, beside the array's 277 um, the reset switches' 87 um and the comparator's 168 um
+       773 um tall, beside the array's 277 um, the reset switches' 87 um and the comparator's 166 um
 
 .. list-table:: Wiring on each plate of the extracted bank, summed from the extracted netlist's capacitors by a
    script outside the repository, run once on this revision, with the largest part of each

@@ -20,7 +20,7 @@ def built_latch():
 
 @pytest.fixture(scope="session")
 def built_comparator():
-    """The comparator's circuit and cell at its default sizes, built once for the session (about three minutes)."""
+    """The comparator's circuit and cell at its default sizes, built once for the session (about ten seconds)."""
     print("building the comparator")
     return comparator()
 

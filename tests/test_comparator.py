@@ -11,7 +11,7 @@ from chutile import netlist, tech
 from chutile.blocks import latch as latch_block
 from chutile.blocks import preamp as preamp_block
 from chutile.blocks.bands import PAD_GAP
-from chutile.blocks.comparator import MIRRORED, REACH
+from chutile.blocks.comparator import MIRRORED, REACH, Sizes, bias
 from chutile.circuit import Circuit, Device
 from chutile.layout import Cell, Terminal
 
@@ -19,7 +19,7 @@ from rule_checks import crossing_bridges, layer, mirror_mismatch, region, routed
 from spice_reader import differences
 from test_bands import closed_rings, outside_ring
 from test_preamp import bars_and_groups, kit_mim_figures, labelled, missing_ports, moved_bar, off_target
-from test_preamp import traceable, transistors, unit_capacitance, wrong_sides
+from test_preamp import device_records, traceable, transistors, unit_capacitance, wrong_sides
 
 PORTS = ["INP", "INN", "VCM", "IBIAS", "RESET", "STROBE", "OUTP", "OUTN", "VDD", "VSS"]
 
@@ -48,6 +48,45 @@ VACUUM_PERMITTIVITY = 8.8541878e-12
 
 # Least ratio of a later coupling capacitor to the next stage's input gate capacitance
 COUPLING_RATIO = 10
+
+# Widest that the comparator may be drawn, the front end's column of three 12.5 um pixel columns, and the layout
+# that the build writes
+COLUMN_WIDTH_NM = 37500
+BUILT_LAYOUT = Path(__file__).parent.parent / "build" / "gds" / "comparator.gds"
+
+
+def drawn_width(path):
+    """Width in nm of the drawn box of the single top cell of a GDS file.
+
+    A ValueError says that the file is missing or unreadable, or holds no single top cell with shapes.
+    """
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise ValueError(f"width: cannot read {path}: {error}") from None
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise ValueError(f"width: {path} has {len(tops)} top cells, not one")
+    box = tops[0].bbox()
+    if box.empty():
+        raise ValueError(f"width: the top cell {tops[0].name} of {path} is empty")
+    return round(box.width() * layout.dbu * 1000)
+
+
+def width_problems(width, limit=COLUMN_WIDTH_NM):
+    """A drawn width wider than the column, as text."""
+    return [f"drawn {width / 1000:.3f} um wide, above the column's {limit / 1000:.3f} um"] if width > limit else []
+
+
+def box_layout(path, width):
+    """Write a GDS file with one top cell, one met1 box width nm wide."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("probe")
+    top.shapes(layout.layer(68, 20)).insert(db.Box(0, 0, width, 1000))
+    layout.write(str(path))
+    return path
 
 
 def oxide_capacitance(folder):
@@ -176,12 +215,6 @@ def part_of(cell, name):
     """The placement of a part by name."""
     (placement,) = [placement for placement in cell.placements if placement.name == name]
     return placement
-
-
-def without_part(cell, name):
-    """A copy of the cell without one part's placement."""
-    return Cell(f"{cell.name}_without", list(cell.shapes), [placement for placement in cell.placements
-                                                             if placement.name != name])
 
 
 @pytest.fixture(scope="module")
@@ -359,21 +392,95 @@ def test_bars_mirrored_check_flags(built_comparator):
     assert len(unmirrored_bars(terminals, MIRRORED)) == 2
 
 
-# Draw the comparator without its bias block as its own mirror image, the bridges across the axis aside
-def test_halves_mirrored_without_bias(built_comparator, crossings):
-    cell = without_part(built_comparator[1], "BIAS")
-    assert mirror_mismatch(without_bridges(cell, crossings)) == []
+# Draw the built comparator within the front end's column
+def test_width():
+    width = drawn_width(BUILT_LAYOUT)
+    print(f"{BUILT_LAYOUT.name} is drawn {width / 1000:.3f} um wide")
+    assert width_problems(width) == []
 
 
-@pytest.mark.xfail(strict=True, reason="the bias block is drawn off the mirror: its nfet mirror row and its "
-                                       "wiring, routed without a mirror map, differ from their mirror images")
+# Pass a box exactly as wide as the column and flag one 5 nm wider
+@pytest.mark.parametrize("width, flagged", [(COLUMN_WIDTH_NM, False), (COLUMN_WIDTH_NM + 5, True)],
+                         ids=["at", "past"])
+def test_width_check_flags(tmp_path, width, flagged):
+    measured = drawn_width(box_layout(tmp_path / "probe.gds", width))
+    assert measured == width
+    assert bool(width_problems(measured)) == flagged
+
+
+# Refuse a missing layout, a garbled one and one without shapes
+@pytest.mark.parametrize("content, message", [(None, "cannot read"), (b"not a layout", "cannot read"),
+                                              ("empty", "is empty")], ids=["missing", "garbled", "empty"])
+def test_width_refuses(tmp_path, content, message):
+    path = tmp_path / "probe.gds"
+    if content == "empty":
+        layout = db.Layout()
+        layout.create_cell("probe")
+        layout.write(str(path))
+    elif content is not None:
+        path.write_bytes(content)
+    with pytest.raises(ValueError, match=message):
+        drawn_width(path)
+
+
+# Hold the latch's inputs at VCM with reset nfets of the third stage's switch size
+def test_latch_input_reset(built_comparator):
+    assert latch_reset_records(built_comparator[0]) == expected_latch_resets()
+
+
+# Flag a latch whose reset switch holds an inner node
+def test_latch_input_reset_check_flags(built_comparator):
+    circuit = built_comparator[0]
+    probe = Circuit(circuit.name, circuit.ports)
+    for instance in circuit.instances:
+        inner = instance.circuit
+        if instance.name == "LATCH":
+            inner = Circuit(inner.name, inner.ports, [
+                Device(device.name, device.model, "DP" if device.drain == "INP" else device.drain, device.gate,
+                       device.source, device.body, device.width, device.length, device.fingers)
+                for device in inner.devices], list(inner.instances))
+        probe.instance(instance.name, inner, instance.nets)
+    assert latch_reset_records(probe) != expected_latch_resets()
+
+
+def latch_reset_records(circuit):
+    """Records of the latch's transistors on RESET."""
+    latch = next(instance.circuit for instance in circuit.instances if instance.name == "LATCH")
+    return [record for record in device_records(transistors(latch)) if record[1] == "RESET"]
+
+
+def expected_latch_resets():
+    """Records of the two reset nfets that the latch's inputs need."""
+    sizes = Sizes().stages[-1]
+    return sorted(("nfet", "RESET", (held, "VCM"), "VSS", sizes.switch_width, sizes.switch_length, 1)
+                  for held in ("INN", "INP"))
+
+
+# Give the bias block its diode, leg and pfet diode in units, half of each on either side
+def test_bias_devices(comparator_parts):
+    sizes = Sizes()
+    records = device_records(transistors(comparator_parts["BIAS"][0]))
+    unit = ("VSS", sizes.unit_width, sizes.unit_length, 1)
+    assert records == sorted(
+        [("nfet", "IBIAS", ("IBIAS", "VSS"), *unit)] * sizes.bias_units
+        + [("nfet", "IBIAS", ("PB", "VSS"), *unit)] * sizes.leg_units
+        + [("pfet", "PB", ("PB", "VDD"), "VDD", sizes.unit_width, sizes.unit_length, 1)] * sizes.pbias_units)
+
+
+# Refuse an odd unit count, which the block cannot split about its axis
+def test_bias_refuses_odd_units():
+    with pytest.raises(ValueError, match="even"):
+        bias("odd", Sizes(leg_units=3))
+
+
+# Draw the whole comparator, bias block included, as its own mirror image, the bridges across the axis aside
 def test_halves_mirrored(built_comparator, crossings):
     assert mirror_mismatch(without_bridges(built_comparator[1], crossings)) == []
 
 
 # Flag a comparator with one bar of the left half moved off the mirror
 def test_halves_check_flags(built_comparator, crossings):
-    cell = without_part(built_comparator[1], "BIAS")
+    cell = built_comparator[1]
     assert any(entry.startswith("met2") for entry in mirror_mismatch(moved_bar(without_bridges(cell, crossings))))
 
 
@@ -522,9 +629,9 @@ def pad_problems(cell, reach):
 # Offer the pads and the rings' pads as the latch's only terminals, every port, no labels
 def test_latch_terminals(latch_part):
     circuit, cell = latch_part
-    assert circuit.ports == latch_block.PORTS
+    assert circuit.ports == latch_block.RESET_PORTS
     assert labelled(cell) == []
-    assert missing_ports(cell, latch_block.PORTS) == []
+    assert missing_ports(cell, latch_block.RESET_PORTS) == []
     assert pad_problems(cell, REACH) == []
 
 

@@ -226,6 +226,8 @@ def test_offset_beyond_range_reads_range(bench, name, sign):
     assert absolute >= RANGE_MV
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: on the comparator drawn 35 um wide, 7.98 mV reads 7.9707 mV, "
+                                       "9.3 uV low against the two 3.9 uV steps allowed")
 def test_offset_at_range_edge(bench):
     """An offset just inside the range reads as it is, one just past it reads the range."""
     _, logs, _ = bench

@@ -8,7 +8,7 @@ import pytest
 
 from chutile import netlist, tech
 from chutile.blocks.comparator import Sizes
-from chutile.blocks.preamp import CORE_PORTS, MIRRORED, REACH, STAGE_PORTS, capacitor
+from chutile.blocks.preamp import MIRRORED, REACH, capacitor, core_ports, stage_ports
 from chutile.circuit import Circuit, Device
 from chutile.layout import Box, Cell, Terminal
 from chutile.primitives.mos import BAR
@@ -23,10 +23,13 @@ R = tech.RULES
 STAGES = ["STAGE1", "STAGE2", "STAGE3"]
 SIZES = dict(zip(STAGES, Sizes().stages))
 
+# Stages that hold reset switches on their own inputs: all but the first, whose inputs the array's top plates hold
+RESET = {"STAGE1": False, "STAGE2": True, "STAGE3": True}
+
 # Nets of the left half of a stage, whose twins lie on the right, and those of its core, where the clamps join
 # the two outputs on both sides
 LEFT = ["INP", "OUTN", "NEXTN"]
-CORE_LEFT = ["INP", "NEXTN"]
+CORE_LEFT = ["INP"]
 
 # Folder of the kit's continuous models
 KIT_MODELS = Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.tech" / "combined" / "continuous"
@@ -103,8 +106,9 @@ def device_records(devices):
                    device.width, device.length, device.fingers) for device in devices)
 
 
-def expected_core(sizes):
-    """Records of the transistors that a stage core of these sizes must hold, both halves."""
+def expected_core(sizes, input_reset=True):
+    """Records of the transistors that a stage core of these sizes must hold, both halves, with the reset switches
+    on its own inputs where it has them."""
     finger = sizes.input_width // sizes.input_fingers
     found = [
         # Input pair and its dummies on the tail
@@ -116,15 +120,17 @@ def expected_core(sizes):
         ("nfet", "IBIAS", ("TAIL", "VSS"), "VSS", sizes.unit_n_width * sizes.tail_units, sizes.unit_n_length,
          sizes.tail_units),
     ]
-    for output, reset in (("OUTN", "NEXTN"), ("OUTP", "NEXTP")):
+    for output, held in (("OUTN", "INP"), ("OUTP", "INN")):
         found += [
-            # Diode load, starving units on PB, clamp with its gate on its own side, reset switch
+            # Diode load, starving units on PB, clamp with its gate on its own side
             ("pfet", output, (output, "VDD"), "VDD", sizes.diode_width, sizes.diode_length, 2),
             ("pfet", "PB", (output, "VDD"), "VDD", sizes.unit_p_width * sizes.starve_units, sizes.unit_p_length,
              sizes.starve_units),
             ("nfet", output, ("OUTN", "OUTP"), "VSS", sizes.clamp_width, sizes.switch_length, 1),
-            ("nfet", "RESET", tuple(sorted((reset, "VCM"))), "VSS", sizes.switch_width, sizes.switch_length, 1),
         ]
+        if input_reset:
+            found.append(("nfet", "RESET", tuple(sorted((held, "VCM"))), "VSS", sizes.switch_width,
+                          sizes.switch_length, 1))
     return sorted(found)
 
 
@@ -226,22 +232,24 @@ def cores(stages):
 
 # Core
 
-# Hold the pair, tail, loads, starving units, clamps and reset switches of the stage's sizes
+# Hold the pair, tail, loads, starving units, clamps and, after the first stage, the reset switches of the inputs
 @pytest.mark.parametrize("stage", STAGES)
 def test_core_devices(cores, stage):
     circuit = cores[stage][0]
-    assert circuit.ports == CORE_PORTS
-    assert device_records(transistors(circuit)) == expected_core(SIZES[stage])
+    assert circuit.ports == core_ports(RESET[stage])
+    assert device_records(transistors(circuit)) == expected_core(SIZES[stage], RESET[stage])
 
 
-# Flag a core whose reset switch hangs on the wrong net
+# Flag a core whose reset switch hangs on the wrong net, and a first stage with reset switches
 def test_core_devices_check_flags(cores):
     circuit = cores["STAGE3"][0]
     probe = Circuit(circuit.name, circuit.ports, list(circuit.devices), list(circuit.instances))
     device = next(device for device in probe.devices if device.gate == "RESET")
-    probe.devices[probe.devices.index(device)] = Device(device.name, device.model, "NEXTP", "RESET", "VCM",
+    probe.devices[probe.devices.index(device)] = Device(device.name, device.model, "OUTP", "RESET", "VCM",
                                                         "VSS", device.width, device.length)
     assert device_records(transistors(probe)) != expected_core(SIZES["STAGE3"])
+    first = cores["STAGE1"][0]
+    assert device_records(transistors(first)) != expected_core(SIZES["STAGE1"], True)
 
 
 # Drain OUTN from INP's device and OUTP from INN's
@@ -261,7 +269,7 @@ def test_core_polarity_check_flags(cores, swap, expected):
     assert len(polarity_problems(probe)) == expected
 
 
-# Keep INP and NEXTN on the left of the core and their twins on the right
+# Keep INP on the left of the core and INN on the right
 @pytest.mark.parametrize("stage", STAGES)
 def test_core_sides(cores, stage):
     cell = cores[stage][1]
@@ -270,11 +278,11 @@ def test_core_sides(cores, stage):
     assert wrong_sides(terminals, CORE_LEFT, MIRRORED) == []
 
 
-# Flag a core whose NEXTN bar lies on the right
+# Flag a core whose INP bar lies on the right
 def test_core_sides_check_flags(cores):
     cell = cores["STAGE3"][1]
     terminals = [terminal for placement in cell.placements if placement.mirror for terminal in placement.terminals()]
-    moved = [Terminal("NEXTN" if terminal.port == "NEXTP" else terminal.port, terminal.layer, terminal.box)
+    moved = [Terminal("INP" if terminal.port == "INN" else terminal.port, terminal.layer, terminal.box)
              for terminal in terminals]
     assert wrong_sides(moved, CORE_LEFT, MIRRORED)
 
@@ -307,7 +315,7 @@ def test_core_routing(cores, stage):
 def test_core_terminals(cores, stage):
     cell = cores[stage][1]
     assert labelled(cell) == []
-    assert missing_ports(cell, CORE_PORTS) == []
+    assert missing_ports(cell, core_ports(RESET[stage])) == []
     assert {terminal.part for terminal in cell.terminals} == {"core"}
     assert all(terminal.layer == "met2" for terminal in cell.terminals)
 
@@ -321,7 +329,7 @@ def test_core_terminals_check_flags(cores):
     top = Cell("top")
     top.place(probe, "probe")
     assert labelled(top) == ["probe"]
-    assert missing_ports(probe, CORE_PORTS) == ["VCM"]
+    assert missing_ports(probe, core_ports(True)) == ["VCM"]
 
 
 # Stage
@@ -332,8 +340,8 @@ def test_core_terminals_check_flags(cores):
 def test_stage_capacitors(stages, stage):
     circuit = stages[stage][0]
     index = STAGES.index(stage)
-    assert circuit.ports == STAGE_PORTS
-    wanted = {"CORE": CORE_PORTS, "CCN": ["NEXTN", "OUTN"], "CCP": ["NEXTP", "OUTP"]}
+    assert circuit.ports == stage_ports(RESET[stage])
+    wanted = {"CORE": core_ports(RESET[stage]), "CCN": ["NEXTN", "OUTN"], "CCP": ["NEXTP", "OUTP"]}
     if Sizes().loads[index]:
         wanted.update({"CLN": ["VSS", "OUTN"], "CLP": ["VSS", "OUTP"]})
     assert {instance.name: instance.nets for instance in circuit.instances} == wanted
@@ -366,8 +374,8 @@ def test_stage_halves_check_flags(stages):
     assert any(entry.startswith("met2") for entry in mirror_mismatch(moved_bar(stages["STAGE3"][1])))
 
 
-# Join the outputs and the next stage's inputs to the capacitors without shorts or opens. The load capacitors'
-# VSS bars are left to the comparator.
+# Join the outputs to the capacitors without shorts or opens. The load capacitors' VSS bars are left to the
+# comparator, and so is each coupling capacitor's top plate bar, the next stage's input.
 @pytest.mark.parametrize("stage", STAGES)
 def test_stage_routing(stages, stage):
     cell = stages[stage][1]
@@ -384,7 +392,7 @@ def test_stage_routing_check_flags(stages):
     probe = traceable(cell)
     (placement,) = [placement for placement in cell.placements if placement.name == "CCN"]
     top, bottom = (terminal.box for terminal in placement.terminals())
-    probe.rect("met2", min(top.x0, bottom.x0), min(top.y0, bottom.y0), min(top.x0, bottom.x0) + 300,
+    probe.rect("met2", max(top.x0, bottom.x0), min(top.y0, bottom.y0), max(top.x0, bottom.x0) + 300,
                max(top.y1, bottom.y1))
     assert routed_nets(probe, bars, groups)[1]
 
@@ -395,10 +403,10 @@ def test_stage_routing_check_flags(stages):
 def test_stage_terminals(stages, stage):
     cell = stages[stage][1]
     assert labelled(cell) == []
-    assert missing_ports(cell, STAGE_PORTS) == []
+    assert missing_ports(cell, stage_ports(RESET[stage])) == []
     parts = {(terminal.port, terminal.part) for terminal in cell.terminals}
     loads = {("VSS", "CLN"), ("VSS", "CLP")} if Sizes().loads[STAGES.index(stage)] else set()
-    assert parts == {(port, "core") for port in STAGE_PORTS} | loads
+    assert parts == {(port, "core") for port in stage_ports(RESET[stage])} | loads
 
 
 # Write the stage's netlist with its capacitors and read it back unchanged

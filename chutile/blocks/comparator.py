@@ -9,7 +9,6 @@ from chutile.blocks.latch import latch
 from chutile.blocks.preamp import CAP_ROOM, StageSizes, preamp
 from chutile.circuit import Circuit
 from chutile.layout import Cell
-from chutile.primitives.mirror import mirror
 from chutile.route import Pin, route
 
 PORTS = ["INP", "INN", "VCM", "IBIAS", "RESET", "STROBE", "OUTP", "OUTN", "VDD", "VSS"]
@@ -19,8 +18,9 @@ MIRRORED = {"INP": "INN", "O1N": "O1P", "G2N": "G2P", "O2P": "O2N", "G3P": "G3N"
             "OUTN": "OUTP"}
 MIRRORED.update({right: left for left, right in list(MIRRORED.items())})
 
-# Reach of the nets that run the whole height, past the widest stage's capacitors
-REACH = 23500
+# Half the comparator's width: the reach of the pads of the nets that run the whole height, for spines outside
+# the widest stage's capacitors
+REACH = 17500
 
 # Weights of the nets' wire: the floating inputs of the later stages
 WEIGHTS = {"G2P": 3, "G2N": 3, "G3P": 3, "G3N": 3, "G4P": 3, "G4N": 3}
@@ -50,29 +50,43 @@ class Sizes:
 def bias(name, sizes, kit=tech.KIT):
     """Bias of the stages: IBIAS into an nfet diode, mirrored into the pfet diode that sets PB.
 
-    IBIAS is sunk into the diode of an nfet mirror, whose output leg draws the current of the pfet diode on PB.
-    The tails of the stages mirror IBIAS and their starving pfets mirror PB. Pads across reach nm: VSS and IBIAS
-    below, VDD and PB above.
+    IBIAS is sunk into a diode of nfet units, and an output leg of nfet units outside it draws the current of the
+    pfet diode on PB above them, half of each on either side of the axis. The tails of the stages mirror IBIAS and
+    their starving pfets mirror PB. The block is its own mirror image, wiring included. Pads across REACH nm: VSS
+    and IBIAS below, VDD and PB above.
     """
+    if sizes.bias_units % 2 or sizes.leg_units % 2 or sizes.pbias_units % 2:
+        raise ValueError(f"sizes: the bias block is drawn about its axis, so its unit counts must be even, not "
+                         f"{sizes.bias_units}, {sizes.leg_units} and {sizes.pbias_units}")
     circuit = Circuit(name, ["IBIAS", "PB", "VDD", "VSS"])
     cell = Cell(name)
-    mirror_circuit, mirror_cell = mirror(f"{name}_mirror", "nfet_01v8", sizes.unit_width, sizes.unit_length,
-                                         sizes.bias_units, [("PB", sizes.leg_units)], kit=kit)
-    mirror_nets = {"IN": "IBIAS", "PB": "PB", "S": "VSS", "B": "VSS"}
-    circuit.instance("MIRROR", mirror_circuit, [mirror_nets[port] for port in mirror_circuit.ports])
-    columns = ["VDD" if index % 2 == 0 else "PB" for index in range(sizes.pbias_units + 1)]
-    regions = {"n": [mirror_cell, []], "p": [None, []]}
-    rows = [("p", Row("pdiode", "sky130_fd_pr__pfet_01v8", sizes.unit_width, columns,
-                      ["PB" + TIED] * sizes.pbias_units, up=("VDD",), length=sizes.unit_length))]
+    nfet, pfet = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"
+
+    # Describe each half's rows: the nfet diode innermost, its leg outside it and the pfet diode above
+    def alternate(outer, inner, units):
+        return [outer if index % 2 == 0 else inner for index in range(units + 1)]
+    rows = [
+        ("n", Row("diode", nfet, sizes.unit_width, alternate("VSS", "IBIAS", sizes.bias_units // 2),
+                  ["IBIAS" + TIED] * (sizes.bias_units // 2), up=("IBIAS",), mirror="diode_right",
+                  length=sizes.unit_length)),
+        ("n", Row("leg", nfet, sizes.unit_width, alternate("VSS", "PB", sizes.leg_units // 2),
+                  ["IBIAS"] * (sizes.leg_units // 2), up=("PB",), mirror="leg_right", length=sizes.unit_length)),
+        ("p", Row("pdiode", pfet, sizes.unit_width, alternate("VDD", "PB", sizes.pbias_units // 2),
+                  ["PB" + TIED] * (sizes.pbias_units // 2), up=("VDD",), mirror="pdiode_right",
+                  length=sizes.unit_length)),
+    ]
+    regions = {"n": [None, []], "p": [None, []]}
     draw_rows(circuit, name, rows, sizes.unit_length, {}, regions, kit)
-    n_ring, p_ring, _ = draw_bands(cell, name, regions, ["n"], ["p"], {}, 0, {mirror_cell.name: mirror_nets}, kit)
+    n_ring, p_ring, _ = draw_bands(cell, name, regions, ["n"], ["p"], {}, 0, {}, kit)
 
     # Lay the pads across the block
     low, high = pad_track(n_ring, below=True), pad_track(p_ring, below=False)
     pads = [("VSS", -REACH, REACH, low), ("IBIAS", -REACH, REACH, low - TRACK), ("VDD", -REACH, REACH, high),
             ("PB", -REACH, REACH, high + TRACK)]
     port_pads(cell, pads, {}, part="bias")
-    route(cell, band_pins(cell), [])
+
+    # Route every net, the left half mirrored on the right
+    route(cell, band_pins(cell), [], mirror={})
     ring_terminals(cell, part="bias")
     return circuit, cell
 
@@ -81,12 +95,15 @@ def comparator(name="comparator", sizes=None, kit=tech.KIT):
     """Comparator: three preamplifier stages with output offset storage, the StrongARM latch and the bias.
 
     While RESET is high, the first stage's inputs are held at VCM from outside (the top plates of the array), and
-    each later stage's inputs and the latch's inputs are held at VCM by reset nfets, so that each stage's output
-    offset is stored on its coupling capacitors. STROBE's rising edge fires the latch; OUTP goes high when INP is
-    above INN. IBIAS sinks the bias current, 5 uA nominal.
+    each later stage's inputs and the latch's inputs are held at VCM by reset nfets beside them, so that each
+    stage's output offset is stored on its coupling capacitors. STROBE's rising edge fires the latch; OUTP goes
+    high when INP is above INN. IBIAS sinks the bias current, 5 uA nominal.
 
-    The stages are stacked from the bias block at the bottom to the latch at the top, each stage's capacitors above
-    it. The second stage and the latch are drawn mirrored, so that each side's signal stays on its own side.
+    The parts are stacked up the column from the first stage, whose inputs face the lower edge, to the latch and
+    the bias block at the top, each stage's capacitors above it, so that each coupling capacitor's floating plate
+    faces the reset switches and the input pair that it drives. The second stage and the latch are drawn
+    mirrored, so that each side's signal stays on its own side. The whole comparator is its own mirror image
+    about x = 0, but for the bridges that join twin nets across the axis, and it is 2 REACH nm wide.
     """
     tech.check_kit(kit)
     sizes = sizes or Sizes()
@@ -95,20 +112,24 @@ def comparator(name="comparator", sizes=None, kit=tech.KIT):
 
     # Describe the parts and their nets
     bias_circuit, bias_cell = bias(f"{name}_bias", sizes, kit)
-    parts = [("BIAS", bias_circuit, bias_cell, False, {})]
+    circuit.instance("BIAS", bias_circuit, list(bias_circuit.ports))
+    parts = []
     chain = [("INP", "INN"), ("G2P", "G2N"), ("G3P", "G3N"), ("G4P", "G4N")]
     for index, (stage_sizes, coupling, load) in enumerate(zip(sizes.stages, sizes.coupling, sizes.loads)):
-        stage_circuit, stage_cell = preamp(f"{name}_stage{index + 1}", stage_sizes, coupling, load, kit)
+        stage_circuit, stage_cell = preamp(f"{name}_stage{index + 1}", stage_sizes, coupling, load, REACH,
+                                           index > 0, kit)
         nets = {"INP": chain[index][0], "INN": chain[index][1], "OUTP": f"O{index + 1}P",
                 "OUTN": f"O{index + 1}N", "NEXTP": chain[index + 1][0], "NEXTN": chain[index + 1][1]}
         parts.append((f"STAGE{index + 1}", stage_circuit, stage_cell, index % 2 == 1, nets))
-    latch_circuit, latch_cell = latch(f"{name}_latch", reach=REACH, kit=kit)
+    latch_circuit, latch_cell = latch(f"{name}_latch", reach=REACH, input_reset=True, kit=kit)
     parts.append(("LATCH", latch_circuit, latch_cell, True, {"INP": "G4P", "INN": "G4N"}))
+    parts.append(("BIAS", None, bias_cell, False, {}))
 
     # Stack the parts, each centred on the axis
     y = 0
     for part, part_circuit, part_cell, mirrored, nets in parts:
-        circuit.instance(part, part_circuit, [nets.get(port, port) for port in part_circuit.ports])
+        if part_circuit is not None:
+            circuit.instance(part, part_circuit, [nets.get(port, port) for port in part_circuit.ports])
         box = part_cell.bbox()
         lift = y - box.y0
         cell.place(part_cell, part, 0, lift, mirror=mirrored, nets=nets)

@@ -12,6 +12,9 @@ from chutile.route import route
 
 PORTS = ["INP", "INN", "STROBE", "OUTP", "OUTN", "VDD", "VSS"]
 
+# Ports of a latch that resets its own inputs
+RESET_PORTS = ["INP", "INN", "STROBE", "RESET", "VCM", "OUTP", "OUTN", "VDD", "VSS"]
+
 # Nets of the right half, which is the left half mirrored
 MIRRORED = {"XP": "XN", "XN": "XP", "DP": "DN", "DN": "DP", "OUTP": "OUTN", "OUTN": "OUTP", "MIDP": "MIDN",
             "MIDN": "MIDP", "INP": "INN", "INN": "INP"}
@@ -39,13 +42,16 @@ class Sizes:
     nand_n_width: int = 1000
     nand_p_width: int = 1000
     length: int = 150
+    switch_width: int = 420
+    switch_length: int = 150
 
 
-def rows(sizes):
+def rows(sizes, input_reset=False):
     """The latch's finger rows outside the input pair, as (line, row); a row with a mirror name is of the left half.
 
-    Lines run from the bottom of the n band ("tail", "cross") to the p band ("p"). Rows of the left half are listed
-    innermost first.
+    Lines run from the bottom of the n band ("reset", "tail", "cross") to the p band ("p"). Rows of the left half
+    are listed innermost first. With input_reset, a row of two reset nfets below the tail, its own mirror image,
+    holds INP and INN at VCM while RESET is high.
     """
     nfet, pfet = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"
     tail = sizes.tail_width // sizes.tail_fingers
@@ -68,10 +74,13 @@ def rows(sizes):
                   ["XN", "XN", "STROBE", "STROBE", "STROBE"], ("VDD",), (), mirror="load_n")),
         ("p", Row("nand_p_p", pfet, sizes.nand_p_width, ["OUTP", "VDD", "OUTP"], ["OUTN", "XP"], ("VDD",),
                   ("OUTN",), mirror="nand_n_p")),
-    ]
+    ] + ([
+        ("reset", Row("reset", nfet, sizes.switch_width, ["INP", "VCM", "INN"], ["RESET"] * 2, gate_up=("RESET",),
+                      length=sizes.switch_length)),
+    ] if input_reset else [])
 
 
-def latch(name="latch", sizes=None, reach=None, kit=tech.KIT):
+def latch(name="latch", sizes=None, reach=None, input_reset=False, kit=tech.KIT):
     """StrongARM latch and NAND RS latch: its circuit and its layout.
 
     STROBE high fires the latch and low resets XP and XN high, where the RS latch holds its state. OUTP goes high
@@ -81,11 +90,13 @@ def latch(name="latch", sizes=None, reach=None, kit=tech.KIT):
 
     With reach, for use inside a block, the latch gets met2 pads outside its rings as its terminals: INP and INN,
     and STROBE and VSS across reach nm either side of the axis, below; OUTP and OUTN, and VDD across, above. Its
-    labels are then left to the block.
+    labels are then left to the block. With input_reset, reset nfets hold INP and INN at VCM while RESET is high,
+    and RESET and VCM get pads across below too.
     """
     tech.check_kit(kit)
     sizes = sizes or Sizes()
-    circuit = Circuit(name, list(PORTS))
+    ports = RESET_PORTS if input_reset else PORTS
+    circuit = Circuit(name, list(ports))
     cell = Cell(name)
 
     # Describe and draw the input pair and the rows
@@ -93,24 +104,29 @@ def latch(name="latch", sizes=None, reach=None, kit=tech.KIT):
                                    sizes.input_fingers, "mirrored", kit=kit)
     pair_nets = {"DA": "DP", "GA": "INP", "DB": "DN", "GB": "INN", "S": "TAIL", "B": "VSS"}
     circuit.instance("PAIR", pair_circuit, [pair_nets[port] for port in pair_circuit.ports])
-    regions = {"tail": [None, []], "pair": [pair_cell, []], "cross": [None, []], "p": [None, []]}
-    draw_rows(circuit, name, rows(sizes), sizes.length, MIRRORED, regions, kit)
+    lines = (["reset"] if input_reset else []) + ["tail", "pair", "cross"]
+    regions = {line: [None, []] for line in lines + ["p"]}
+    regions["pair"][0] = pair_cell
+    draw_rows(circuit, name, rows(sizes, input_reset), sizes.length, MIRRORED, regions, kit)
 
     # Place the lines of each band, the left half mirrored on the right, the RS latch rows of both bands aligned
-    n_ring, p_ring, middle = draw_bands(cell, name, regions, ["tail", "pair", "cross"], ["p"], MIRRORED,
+    n_ring, p_ring, middle = draw_bands(cell, name, regions, lines, ["p"], MIRRORED,
                                         SPINE_ROOM, {pair_cell.name: pair_nets}, kit)
     if reach is not None:
         half = max(n_ring.x1, p_ring.x1)
         across = max(half, reach)
         low, high = pad_track(n_ring, below=True), pad_track(p_ring, below=False)
-        pads = [("INP", -half, -PAD_GAP // 2, low), ("STROBE", -across, across, low - TRACK),
-                ("VSS", -across, across, low - 2 * TRACK), ("OUTP", -half, -PAD_GAP // 2, high),
-                ("VDD", -across, across, high + TRACK)]
+
+        # Keep a free track under the input pads, and STROBE two tracks further from them
+        below = ["VSS"] + (["VCM", "STROBE", "RESET"] if input_reset else ["STROBE"])
+        pads = [("INP", -half, -PAD_GAP // 2, low)]
+        pads += [(net, -across, across, low - (index + 2) * TRACK) for index, net in enumerate(below)]
+        pads += [("OUTP", -half, -PAD_GAP // 2, high), ("VDD", -across, across, high + TRACK)]
         port_pads(cell, pads, MIRRORED, part="latch")
 
     # Route every net, the left half mirrored on the right, crossing XP and XN in the middle of the gap between the
     # rings, where the ring sides are alike above and below
-    route(cell, band_pins(cell), PORTS, mirror=MIRRORED, centred=("XP", middle), weights=WEIGHTS)
+    route(cell, band_pins(cell), ports, mirror=MIRRORED, centred=("XP", middle), weights=WEIGHTS)
     if reach is not None:
         ring_terminals(cell, part="latch")
         cell.labels.clear()

@@ -14,13 +14,19 @@ from chutile.route import Pin, route
 
 R = tech.RULES
 
-CORE_PORTS = ["INP", "INN", "OUTP", "OUTN", "NEXTP", "NEXTN", "IBIAS", "PB", "RESET", "VCM", "VDD", "VSS"]
+CORE_PORTS = ["INP", "INN", "OUTP", "OUTN", "IBIAS", "PB", "RESET", "VCM", "VDD", "VSS"]
+
+# Ports that only a stage with reset switches on its own inputs has
+RESET_PORTS = ("RESET", "VCM")
 
 # Nets of the right half, which is the left half mirrored
 MIRRORED = {"INP": "INN", "INN": "INP", "OUTP": "OUTN", "OUTN": "OUTP", "NEXTP": "NEXTN", "NEXTN": "NEXTP"}
 
 # Extra room between the rows of a line, for spines
 SPINE_ROOM = 500
+
+# Reach of an input's pad from the axis, which bounds the floating wire of the later stages' inputs
+INPUT_PAD = 4500
 
 # Nets on the pad tracks below the p tap ring and above the n tap ring, nearest the ring first. The first track of
 # each side holds the pads of the stage's signals, every other track one net across the whole stage.
@@ -48,10 +54,16 @@ class StageSizes:
     switch_length: int = 150
 
 
-def rows(sizes):
+def core_ports(input_reset):
+    """Ports of a core, with RESET and VCM only where it resets its own inputs."""
+    return [port for port in CORE_PORTS if input_reset or port not in RESET_PORTS]
+
+
+def rows(sizes, input_reset=True):
     """The stage's rows outside the input pair, as (line, row), rows of the left half innermost first.
 
-    The left half carries INP's device, whose drain is OUTN, and the devices on OUTN and NEXTN.
+    The left half carries INP's device, whose drain is OUTN, the devices on OUTN and, with input_reset, the reset
+    switch that holds INP at VCM.
     """
     nfet, pfet = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"
     tail_columns = ["VSS" if index % 2 == 0 else "TAIL" for index in range(sizes.tail_units + 1)]
@@ -61,29 +73,31 @@ def rows(sizes):
                      length=sizes.unit_n_length)),
         ("small", Row("clamp_n", nfet, sizes.clamp_width, ["OUTP", "OUTN"], ["OUTN" + TIED], up=("OUTN", "OUTP"),
                       mirror="clamp_p", length=sizes.switch_length)),
-        ("small", Row("reset_n", nfet, sizes.switch_width, ["VCM", "NEXTN"], ["RESET"], up=("NEXTN",),
-                      mirror="reset_p", length=sizes.switch_length)),
         ("p", Row("diode_n", pfet, sizes.diode_width // 2, ["VDD", "OUTN", "VDD"], ["OUTN" + TIED] * 2,
                   up=("VDD",), mirror="diode_p", length=sizes.diode_length)),
         ("p", Row("starve_n", pfet, sizes.unit_p_width, starve_columns, ["PB"] * sizes.starve_units,
                   up=("VDD",), gate_up=("PB",), mirror="starve_p", length=sizes.unit_p_length)),
-    ]
+    ] + ([
+        ("small", Row("reset_n", nfet, sizes.switch_width, ["VCM", "INP"], ["RESET"], up=("VCM",),
+                      mirror="reset_p", length=sizes.switch_length)),
+    ] if input_reset else [])
 
 
-def preamp_core(name, sizes, reach=None, kit=tech.KIT):
+def preamp_core(name, sizes, reach=None, input_reset=True, kit=tech.KIT):
     """Transistors of one stage inside their guard rings, routed, with met2 port pads outside the rings.
 
     The nfet input pair steers the tail current, a mirror of IBIAS, into diode-connected pfet loads, and starving
     pfets on PB carry part of each side's current, which raises the gain. Diode-connected nfets between the
-    outputs clamp their swing after a full-scale input. Reset nfets hold the next stage's inputs NEXTP and NEXTN at
-    VCM while RESET is high. OUTP rises when INP is above INN.
+    outputs clamp their swing after a full-scale input. With input_reset, reset nfets hold the stage's own inputs
+    at VCM while RESET is high. OUTP rises when INP is above INN.
 
-    The pads are the cell's terminals: INP and INN below, OUTP, OUTN, NEXTP and NEXTN above, and IBIAS, RESET,
-    VCM and PB each on a track across the whole stage and reach nm either side of the axis where that is further,
-    with the rings' pads for VDD and VSS.
+    The pads are the cell's terminals: INP and INN below, OUTP and OUTN above, and IBIAS, PB and, with
+    input_reset, RESET and VCM each on a track across the whole stage and reach nm either side of the axis where
+    that is further, with the rings' pads for VDD and VSS.
     """
     tech.check_kit(kit)
-    circuit = Circuit(name, list(CORE_PORTS))
+    ports = core_ports(input_reset)
+    circuit = Circuit(name, ports)
     cell = Cell(name)
 
     # Describe and draw the input pair and the rows
@@ -92,7 +106,7 @@ def preamp_core(name, sizes, reach=None, kit=tech.KIT):
     pair_nets = {"DA": "OUTN", "GA": "INP", "DB": "OUTP", "GB": "INN", "S": "TAIL", "B": "VSS"}
     circuit.instance("PAIR", pair_circuit, [pair_nets[port] for port in pair_circuit.ports])
     regions = {"tail": [None, []], "pair": [pair_cell, []], "small": [None, []], "p": [None, []]}
-    draw_rows(circuit, name, rows(sizes), sizes.input_length, MIRRORED, regions, kit)
+    draw_rows(circuit, name, rows(sizes, input_reset), sizes.input_length, MIRRORED, regions, kit)
     n_ring, p_ring, _ = draw_bands(cell, name, regions, ["tail", "pair", "small"], ["p"], MIRRORED, SPINE_ROOM,
                                    {pair_cell.name: pair_nets}, kit)
 
@@ -102,14 +116,15 @@ def preamp_core(name, sizes, reach=None, kit=tech.KIT):
     low = pad_track(n_ring, below=True)
     high = pad_track(p_ring, below=False)
     inner = -PAD_GAP // 2
-    pads = [("INP", -half, inner, low)]
-    pads += [(net, -across, across, low - (index + 1) * TRACK) for index, net in enumerate(BELOW)]
-    pads += [("OUTN", -half, inner, high), ("NEXTN", -half, inner, high + TRACK)]
-    pads += [(net, -across, across, high + (index + 2) * TRACK) for index, net in enumerate(ABOVE)]
+    below = [net for net in BELOW if net in ports]
+    pads = [("INP", -min(half, INPUT_PAD), inner, low)]
+    pads += [(net, -across, across, low - (index + 1) * TRACK) for index, net in enumerate(below)]
+    pads += [("OUTN", -half, inner, high)]
+    pads += [(net, -across, across, high + (index + 1) * TRACK) for index, net in enumerate(ABOVE)]
     port_pads(cell, pads, MIRRORED, part="core")
 
     # Route every net, the left half mirrored on the right; a ring's pads are joined through the ring
-    route(cell, band_pins(cell), CORE_PORTS, mirror=MIRRORED)
+    route(cell, band_pins(cell), ports, mirror=MIRRORED)
 
     # Offer the rings' pads as the cell's supply terminals
     ring_terminals(cell, part="core")
@@ -123,7 +138,7 @@ REACH = 4000
 STAGE_PORTS = ["INP", "INN", "OUTP", "OUTN", "NEXTP", "NEXTN", "IBIAS", "PB", "RESET", "VCM", "VDD", "VSS"]
 
 # Room between the core and the capacitors, and between capacitors above each other
-CAP_ROOM = 1500
+CAP_ROOM = 1200
 
 # Met3 landing of a via3 on a capacitor's top plate pad, which starts at the pad's lower edge so that it keeps
 # capm.11 and capm.2b, and via2 size
@@ -131,17 +146,18 @@ LANDING = 420
 LANDING_HEIGHT = 600
 VIA = R["via2.1a"]
 
-# Room between a capacitor and the axis, for the spines that pass between the two columns, and the reach of the
-# stage's pads for the nets across it past the capacitors, for spines outside them
-SPINE_GAP = 3000
-OUTER = 1500
+# Room between a capacitor's met3 plate and the axis, for the spines that pass between the two columns, and the
+# reach of its bars past the plate, which stop 300 nm short of the axis
+AXIS_ROOM = 2900
+CAP_REACH = 2600
 
 
-def capacitor(name, width, length, reach=REACH, kit=tech.KIT):
+def capacitor(name, width, length, reach=REACH, kit=tech.KIT, short_top=False):
     """One MIM unit with met2 bars for routing: BOTTOM along its bottom edge and TOP above it.
 
-    Both bars reach reach nm past the bottom plate on either side. The unit's own labels are dropped, since the
-    block above names the nets.
+    Both bars reach reach nm past the bottom plate on either side. With short_top, the TOP bar starts at its via
+    and reaches past the right edge alone, which keeps a floating top plate's wire short. The unit's own labels
+    are dropped, since the block above names the nets.
     """
     circuit, unit = mim_array(f"{name}_unit", width, length, 1, 1, dummies=False, kit=kit)
     unit.labels.clear()
@@ -165,29 +181,35 @@ def capacitor(name, width, length, reach=REACH, kit=tech.KIT):
     cell.rect("via3", x - half, y - half, x + half, y + half)
     cell.rect("met3", x - LANDING // 2, pad.y0, x + LANDING // 2, pad.y0 + LANDING_HEIGHT)
     cell.rect("via2", x - half, y - half, x + half, y + half)
-    top = cell.rect("met2", x0, y - BAR // 2, x1, y + BAR // 2)
+    start = x - LANDING // 2 if short_top else x0
+    top = cell.rect("met2", start, y - BAR // 2, x1, y + BAR // 2)
     cell.terminal("TOP", "met2", top)
     return circuit, cell
 
 
-def preamp(name, sizes, coupling, load=None, kit=tech.KIT):
-    """One preamplifier stage: its core, the coupling capacitors to the next stage and the load capacitors.
+def stage_ports(input_reset):
+    """Ports of a stage, with RESET and VCM only where it resets its own inputs."""
+    return [port for port in STAGE_PORTS if input_reset or port not in RESET_PORTS]
+
+
+def preamp(name, sizes, coupling, load=None, reach=None, input_reset=True, kit=tech.KIT):
+    """One preamplifier stage: its core, the load capacitors and the coupling capacitors to the next stage.
 
     coupling and load are (width, length) of one MIM unit in nm; load may be None. Each coupling capacitor has its
-    bottom plate on the stage's output and its top plate on the next stage's input NEXTP or NEXTN, which the
-    core's reset nfets hold at VCM while RESET is high. Each load capacitor has its bottom plate on the output
-    and its top plate on VSS. The core sits at the bottom, the coupling capacitors above it and the load
-    capacitors above those, each side's in one column.
+    bottom plate on the stage's output and its top plate on the next stage's input NEXTP or NEXTN, which the next
+    stage's reset nfets hold at VCM while RESET is high. Each load capacitor has its bottom plate on the output
+    and its top plate on VSS. The core sits at the bottom, the load capacitors above it and the coupling
+    capacitors on top, each side's in one column AXIS_ROOM nm from the axis, so that the floating top plates
+    face the next stage. The pads for the nets across the stage reach reach nm either side of the axis.
 
     The stage's terminals are the core's pads, the coupling capacitors' top plate bars on NEXTP and NEXTN above
     them, and the load capacitors' VSS bars.
     """
-    caps = [("CC", coupling, "NEXTN", "NEXTP")] + ([("CL", load, "VSS", "VSS")] if load else [])
-    drawn = [(prefix, capacitor(f"{name}_{prefix.lower()}", width, length, kit=kit), left_top, right_top)
-             for prefix, (width, length), left_top, right_top in caps]
-    reach = max(cap.bbox().width for _, (_, cap), _, _ in drawn) + SPINE_GAP + OUTER
-    core_circuit, core = preamp_core(f"{name}_core", sizes, reach, kit)
-    circuit = Circuit(name, list(STAGE_PORTS))
+    caps = ([("CL", load, "VSS", "VSS")] if load else []) + [("CC", coupling, "NEXTN", "NEXTP")]
+    drawn = [(prefix, capacitor(f"{name}_{prefix.lower()}", width, length, CAP_REACH, kit, prefix == "CC"),
+              left_top, right_top) for prefix, (width, length), left_top, right_top in caps]
+    core_circuit, core = preamp_core(f"{name}_core", sizes, reach, input_reset, kit)
+    circuit = Circuit(name, stage_ports(input_reset))
     circuit.instance("CORE", core_circuit, list(core_circuit.ports))
     cell = Cell(name)
     cell.place(core, "CORE")
@@ -197,7 +219,7 @@ def preamp(name, sizes, coupling, load=None, kit=tech.KIT):
     y = top + CAP_ROOM
     for prefix, (cap_circuit, cap), left_top, right_top in drawn:
         box = cap.bbox()
-        x = -box.x1 - SPINE_GAP
+        x = -(box.x1 - CAP_REACH) - AXIS_ROOM
         lift = y - box.y0
         for side, mirror, top_net, output in (("N", False, left_top, "OUTN"), ("P", True, right_top, "OUTP")):
             circuit.instance(f"{prefix}{side}", cap_circuit, [top_net, output])
@@ -205,10 +227,9 @@ def preamp(name, sizes, coupling, load=None, kit=tech.KIT):
                        nets={"TOP": top_net, "BOTTOM": output})
         y += box.height + CAP_ROOM
 
-    # Join the outputs and the next stage's inputs to the capacitors
-    joined = {"OUTP", "OUTN", "NEXTP", "NEXTN"}
+    # Join the outputs to the capacitors
     pins = [Pin(terminal.port, terminal.box) for placement in cell.placements for terminal in placement.terminals()
-            if terminal.port in joined]
+            if terminal.port in ("OUTP", "OUTN")]
     route(cell, pins, [], mirror=MIRRORED)
 
     # Offer the core's pads and the capacitors' outer bars as the stage's terminals
