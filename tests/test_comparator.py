@@ -629,9 +629,9 @@ def pad_problems(cell, reach):
 # Offer the pads and the rings' pads as the latch's only terminals, every port, no labels
 def test_latch_terminals(latch_part):
     circuit, cell = latch_part
-    assert circuit.ports == latch_block.RESET_PORTS
+    assert circuit.ports == latch_block.INPUT_RESET_PORTS
     assert labelled(cell) == []
-    assert missing_ports(cell, latch_block.RESET_PORTS) == []
+    assert missing_ports(cell, latch_block.INPUT_RESET_PORTS) == []
     assert pad_problems(cell, REACH) == []
 
 

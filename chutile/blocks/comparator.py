@@ -112,8 +112,7 @@ def comparator(name="comparator", sizes=None, kit=tech.KIT):
 
     # Describe the parts and their nets
     bias_circuit, bias_cell = bias(f"{name}_bias", sizes, kit)
-    circuit.instance("BIAS", bias_circuit, list(bias_circuit.ports))
-    parts = []
+    parts = [("BIAS", bias_circuit, bias_cell, False, {})]
     chain = [("INP", "INN"), ("G2P", "G2N"), ("G3P", "G3N"), ("G4P", "G4N")]
     for index, (stage_sizes, coupling, load) in enumerate(zip(sizes.stages, sizes.coupling, sizes.loads)):
         stage_circuit, stage_cell = preamp(f"{name}_stage{index + 1}", stage_sizes, coupling, load, REACH,
@@ -123,13 +122,12 @@ def comparator(name="comparator", sizes=None, kit=tech.KIT):
         parts.append((f"STAGE{index + 1}", stage_circuit, stage_cell, index % 2 == 1, nets))
     latch_circuit, latch_cell = latch(f"{name}_latch", reach=REACH, input_reset=True, kit=kit)
     parts.append(("LATCH", latch_circuit, latch_cell, True, {"INP": "G4P", "INN": "G4N"}))
-    parts.append(("BIAS", None, bias_cell, False, {}))
+    for part, part_circuit, _, _, nets in parts:
+        circuit.instance(part, part_circuit, [nets.get(port, port) for port in part_circuit.ports])
 
-    # Stack the parts, each centred on the axis
+    # Stack the parts, each centred on the axis, the first stage at the bottom and the bias block at the top
     y = 0
-    for part, part_circuit, part_cell, mirrored, nets in parts:
-        if part_circuit is not None:
-            circuit.instance(part, part_circuit, [nets.get(port, port) for port in part_circuit.ports])
+    for part, _, part_cell, mirrored, nets in parts[1:] + parts[:1]:
         box = part_cell.bbox()
         lift = y - box.y0
         cell.place(part_cell, part, 0, lift, mirror=mirrored, nets=nets)

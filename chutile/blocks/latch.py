@@ -13,7 +13,7 @@ from chutile.route import route
 PORTS = ["INP", "INN", "STROBE", "OUTP", "OUTN", "VDD", "VSS"]
 
 # Ports of a latch that resets its own inputs
-RESET_PORTS = ["INP", "INN", "STROBE", "RESET", "VCM", "OUTP", "OUTN", "VDD", "VSS"]
+INPUT_RESET_PORTS = PORTS[:3] + ["RESET", "VCM"] + PORTS[3:]
 
 # Nets of the right half, which is the left half mirrored
 MIRRORED = {"XP": "XN", "XN": "XP", "DP": "DN", "DN": "DP", "OUTP": "OUTN", "OUTN": "OUTP", "MIDP": "MIDN",
@@ -95,7 +95,7 @@ def latch(name="latch", sizes=None, reach=None, input_reset=False, kit=tech.KIT)
     """
     tech.check_kit(kit)
     sizes = sizes or Sizes()
-    ports = RESET_PORTS if input_reset else PORTS
+    ports = INPUT_RESET_PORTS if input_reset else PORTS
     circuit = Circuit(name, list(ports))
     cell = Cell(name)
 

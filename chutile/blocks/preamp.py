@@ -16,8 +16,8 @@ R = tech.RULES
 
 CORE_PORTS = ["INP", "INN", "OUTP", "OUTN", "IBIAS", "PB", "RESET", "VCM", "VDD", "VSS"]
 
-# Ports that only a stage with reset switches on its own inputs has
-RESET_PORTS = ("RESET", "VCM")
+# Nets that only a stage with reset switches on its own inputs has
+INPUT_RESET_NETS = ("RESET", "VCM")
 
 # Nets of the right half, which is the left half mirrored
 MIRRORED = {"INP": "INN", "INN": "INP", "OUTP": "OUTN", "OUTN": "OUTP", "NEXTP": "NEXTN", "NEXTN": "NEXTP"}
@@ -54,9 +54,14 @@ class StageSizes:
     switch_length: int = 150
 
 
+def _reset_ports(ports, input_reset):
+    """The ports, with RESET and VCM only where the part resets its own inputs."""
+    return [port for port in ports if input_reset or port not in INPUT_RESET_NETS]
+
+
 def core_ports(input_reset):
-    """Ports of a core, with RESET and VCM only where it resets its own inputs."""
-    return [port for port in CORE_PORTS if input_reset or port not in RESET_PORTS]
+    """Ports of a core."""
+    return _reset_ports(CORE_PORTS, input_reset)
 
 
 def rows(sizes, input_reset=True):
@@ -188,8 +193,8 @@ def capacitor(name, width, length, reach=REACH, kit=tech.KIT, short_top=False):
 
 
 def stage_ports(input_reset):
-    """Ports of a stage, with RESET and VCM only where it resets its own inputs."""
-    return [port for port in STAGE_PORTS if input_reset or port not in RESET_PORTS]
+    """Ports of a stage."""
+    return _reset_ports(STAGE_PORTS, input_reset)
 
 
 def preamp(name, sizes, coupling, load=None, reach=None, input_reset=True, kit=tech.KIT):
@@ -219,6 +224,8 @@ def preamp(name, sizes, coupling, load=None, reach=None, input_reset=True, kit=t
     y = top + CAP_ROOM
     for prefix, (cap_circuit, cap), left_top, right_top in drawn:
         box = cap.bbox()
+
+        # Put the plate's inner edge AXIS_ROOM from the axis; the bars reach CAP_REACH past it
         x = -(box.x1 - CAP_REACH) - AXIS_ROOM
         lift = y - box.y0
         for side, mirror, top_net, output in (("N", False, left_top, "OUTN"), ("P", True, right_top, "OUTP")):
