@@ -65,6 +65,7 @@ The specification is locked. `signoff/*.limits.toml` are equal copies of the loc
 | `signoff sim signoff/sar_frontend.toml latch_offset --corner tt --samples 40` | Latch offset and hysteresis over 40 mismatch samples |
 | `make latch-benches` | Both latch benches at every corner |
 | `signoff sim signoff/sar_frontend.toml decision --corner tt` | Comparator decision from 1 mV after full scale, with its current |
+| `signoff sim signoff/sar_frontend.toml conversions --corner ss_hot --at temp=-40` | Comparator over three back-to-back conversions from power-up at slow process and -40 C, at 1.62 V and 1.98 V: wrong decisions, the slowest 1 mV decision after full scale, and each inner input at the end of each RESET |
 | `signoff sim signoff/sar_frontend.toml comparator_gain --corner tt` | Gain of each stage and the first stage's time constant |
 | `make comparator-benches` | Both comparator benches at every corner |
 | `signoff sim signoff/sar_frontend.toml noise --corner tt` | Comparator noise: the `.noise` budget term by term, and sigma of an S-curve of 700 decisions |
