@@ -17,6 +17,7 @@ SPACING = {
     "via1": R["via.2"],
     "met2": R["m2.2"],
     "npc": 270,
+    "lvtn": R["lvtn.2"],
 }
 
 

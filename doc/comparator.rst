@@ -10,8 +10,9 @@ of "14-Bit Fully Differential SAR ADC with PGA Used in Readout Circuit of CMOS I
 Operation
 ---------
 
-While RESET is high, the top plates of the array hold the first stage's inputs at VCM, and nfet switches hold the
-inputs of the second and third stages and of the latch at VCM. Each stage then amplifies its own offset onto the
+While RESET is high, the top plates of the array hold the first stage's inputs at VCM, and low threshold pfet
+switches hold the inputs of the second and third stages and of the latch at VCM. Their gate is RESETB, which an
+inverter in the bias block makes from RESET. Each stage then amplifies its own offset onto the
 coupling capacitors that follow it, and that charge stays when RESET falls, so the offset of each stage is
 cancelled at the next stage's input. The preamplifier is not reset between the bits of a conversion.
 
@@ -59,7 +60,8 @@ full-scale decision, which would take longer to discharge than the half clock al
 Each stage drives the next through MIM coupling capacitors, bottom plate on the driving output and top plate on the
 next stage's gate. The first stage also has an explicit MIM load of 0.6 pF on each output, bottom plate on the
 output and top plate on VSS. The bias block sinks IBIAS into an nfet diode, whose mirror leg feeds the pfet diode
-that sets PB. Every nfet unit carries 2.5 uA and every pfet unit of the starving mirrors 2.5 uA at ``tt``.
+that sets PB, and its inverter makes RESETB. Every nfet unit carries 2.5 uA and every pfet unit of the starving
+mirrors 2.5 uA at ``tt``.
 
 .. list-table:: Devices, each side of a stage where the row says so
    :header-rows: 1
@@ -88,18 +90,62 @@ that sets PB. Every nfet unit carries 2.5 uA and every pfet unit of the starving
      - 2 um
      - 1 um
      - 1 um
-   * - Reset nfets of the stage's own inputs, each side
+   * - Low threshold reset pfets of the stage's own inputs, each side
      - none, the array holds them
-     - 0.42 um, L 0.15 um
-     - 0.42 um, L 0.15 um
+     - 0.42 um, L 0.35 um
+     - 0.42 um, L 0.35 um
 
-The latch's inputs have reset nfets of the same 0.42 um by 0.15 um, drawn in the latch. Each reset switch belongs
-to the stage or latch whose inputs it holds, so that the floating wire between a coupling capacitor and the gates
-that it drives stays inside that part.
+The latch's inputs have low threshold reset pfets of the same 0.42 um by 0.35 um, drawn in the latch. Each reset
+switch belongs to the stage or latch whose inputs it holds, so that the floating wire between a coupling capacitor
+and the gates that it drives stays inside that part.
 
 The bias block has an IBIAS diode of 2 nfet units, a mirror leg of 2 units into PB, and a PB diode of 2 pfet units,
-each split into one-finger devices, one on either side of the axis. The input pair of the latch is 4 um, as in
-``doc/latch.rst``.
+each split into one-finger devices, one on either side of the axis. Its inverter of RESET is a 0.42 um nfet and a
+0.84 um pfet on either side, L 0.15 um. The input pair of the latch is 4 um, as in ``doc/latch.rst``.
+
+Reset switches
+^^^^^^^^^^^^^^
+
+A reset switch passes VCM, 0.9 V, and must bring its node there from any level within one RESET of three clocks
+less a quarter, 1.02 us, at every supply and temperature. The pfet's gate is at 0 V while RESETB is low, so it has
+at least 0.9 V from gate to source whichever terminal is higher, at every supply. An nfet on RESET has only VDD
+less 0.9 V, which is 0.72 V at 1.62 V, with 0.9 V of source-to-bulk bias. The kit's low threshold pfet is the only
+device of the four below that conducts there. The figures come from one plain ngspice ``.op`` of each device alone
+at 0.42 um wide, the node 50 mV below VCM, bulk at VSS for the nfets and at VDD for the pfets, at 1.62 V.
+
+.. list-table:: Resistance of one switch 50 mV from VCM, at 1.62 V
+   :header-rows: 1
+
+   * - Device
+     - ss, -40 C
+     - ss, 125 C
+     - tt, -40 C
+     - ff, 125 C
+   * - nfet, L 0.15 um
+     - 50.8 Mohm
+     - 731 kohm
+     - 4.07 Mohm
+     - 62.8 kohm
+   * - Low threshold nfet, L 0.15 um
+     - 976 kohm
+     - 94.6 kohm
+     - 108 kohm
+     - 15.9 kohm
+   * - pfet, L 0.15 um
+     - 3.37 Mohm
+     - 68.0 kohm
+     - 672 kohm
+     - 27.7 kohm
+   * - Low threshold pfet, L 0.35 um
+     - 77.9 kohm
+     - 49.9 kohm
+     - 41.3 kohm
+     - 27.4 kohm
+
+With 78 kohm, the worst above, and the second stage's input of about 215 fF (the 198 fF coupling capacitor, the
+gate and 16.5 fF of wiring), the time constant is 17 ns, and a RESET lasts 60 of them. From 0 V at power-up the
+same pfet passes 3.1 uA at first, so it slews the node to VCM in about 60 ns. The bench ``conversions`` below runs
+every corner at both ends of the supply and temperature ranges.
 
 .. list-table:: MIM capacitors, each side, from the kit's 2 fF/um2 and 0.15 fF/um of edge
    :header-rows: 1
@@ -206,14 +252,16 @@ the charge that the reset switches inject unequally.
      - How
      - Sigma
    * - Latch
-     - 16.3 mV sigma of the extracted latch (latch design note, "Offset") over a gain of 108.8
-     - 0.15 mV
-   * - Reset switches of the first coupling capacitors
-     - Channel charge 0.42 um x 0.15 um x 8.4 fF/um2 x threshold sigma 13.4 mV, half into 0.2 pF, over the first gain
-     - 3 uV
+     - 16.3 mV sigma of the extracted latch (latch design note, "Offset") over a gain of 113.8
+     - 0.14 mV
+   * - Reset pfets of the first coupling capacitors
+     - Channel charge 0.42 um x 0.35 um x 8.4 fF/um2 x threshold sigma 8.8 mV, half into 0.2 pF, over the first
+       gain. The sigma takes the nfet's 3.4 mV um over the root of the area, since no run here reads the low
+       threshold pfet's own
+     - 5 uV
    * - Total
      -
-     - 0.15 mV, 0.45 mV for three sigma
+     - 0.14 mV, 0.43 mV for three sigma
 
 The binding limit is 2 mV for three sigma over 40 samples, and 2 mV for every sample. The section "Offset, measured"
 below gives the bench's figures.
@@ -269,7 +317,7 @@ stored offset for as long as the stage takes to settle again.
 Layout
 ------
 
-The comparator is drawn in the front end's column, 35.0 um wide and 165.7 um tall. The parts are stacked up the
+The comparator is drawn in the front end's column, 35.0 um wide and 163.6 um tall. The parts are stacked up the
 vertical axis x = 0: the first stage at the bottom, so that INP and INN face the array below, then each later stage, then the
 latch and the bias block at the top.
 
@@ -282,13 +330,14 @@ latch and the bias block at the top.
      - Core with the INP and INN pads 0.9 um above the lower edge, with only the VSS and IBIAS tracks below
        them, then the 0.6 pF loads, then the first coupling capacitors
    * - Second stage
-     - Core with its input reset switches, then the second coupling capacitors
+     - Core with its input reset pfets outermost in its n well, then the second coupling capacitors
    * - Third stage
-     - Core with its input reset switches, then the third coupling capacitors
+     - Core with its input reset pfets outermost in its n well, then the third coupling capacitors
    * - Latch
-     - StrongARM and RS latch with its input reset switches in a row below its tail
+     - StrongARM and RS latch with its input reset pfets outermost in its n well
    * - Bias block
-     - IBIAS diode, mirror leg and PB diode, half of each on either side of the axis
+     - IBIAS diode, mirror leg and PB diode, and the inverter that makes RESETB, half of each on either side of
+       the axis
 
 Each side's capacitors stand in one column 2.9 um from the axis, 1.2 um apart, and the coupling capacitors lie on
 top of their stage, under the part that they drive. A coupling capacitor's top plate bar runs from its via towards the axis
@@ -301,8 +350,11 @@ comparator, the bias block included. Only the bridges that join twin nets across
 ``tests/test_comparator.py::test_halves_mirrored`` checks it. Each stage's transistors sit in a p tap ring on VSS
 (the nfets, the input pair among them) and an n tap ring on VDD, as in the latch.
 
+Each reset pfet is covered by lvtn, level with its diffusion's ends and 0.18 um past its width. VCM and RESETB run
+on tracks above each n tap ring, beside the reset pfets, and RESET reaches only the bias block.
+
 Every part offers met2 pads outside its rings as its terminals. The nets that run the whole height (VDD, VSS,
-IBIAS, PB, RESET, VCM and STROBE) have pads 17.5 um either side of the axis, so that spines beside the capacitor
+IBIAS, PB, RESETB, VCM and STROBE) have pads 17.5 um either side of the axis, so that spines beside the capacitor
 columns can land on them. The router joins the parts' pads with met3 spines and met4 bridges, keeping capm.11 to
 every capm and off the capacitors' met4. It plans the left half and draws its mirror image.
 
@@ -311,36 +363,31 @@ every capm and off the capacitors' met4. It plans the left half and draws its mi
 
    * - Figure
      - Value
-     - Before this layout
    * - Drawn box
-     - 35.0 um by 165.7 um
-     - 47.0 um by 167.6 um
+     - 35.0 um by 163.6 um
    * - Area that LVS reports, ``comparator.area_um2``
-     - 5799.9 um2
-     - 7875.8 um2
+     - 5727.1 um2
    * - Extracted wiring, ``comparator.wiring_fF``
-     - 628.5 fF
-     - 682.2 fF
+     - 648.6 fF
    * - Wiring on each first-stage output
-     - 64.0 fF
      - 65.7 fF
    * - Wiring on the second, third and latch inputs
-     - 16.7, 14.0 and 11.4 fF
-     - 28.2, 18.0 and 15.4 fF
+     - 16.5, 13.7 and 11.5 fF
    * - The same, besides the coupling to the output that drives the node
-     - 7.8, 7.2 and 6.7 fF
-     - not split
+     - 7.6, 6.9 and 6.9 fF
+   * - Wiring on RESETB, of which to PB and to VCM
+     - 65.5 fF, 16.3 fF and 15.5 fF
 
-Each wiring figure is equal on both sides within 0.05 fF. Building the comparator takes about 9 s.
+Each wiring figure is equal on both sides within 0.05 fF. Building the comparator takes about 8 s.
 
 Steps tried for the gain
 ^^^^^^^^^^^^^^^^^^^^^^^^
 
 The extracted gain to the latch's input falls short of the schematic's because each floating input carries wiring
 to other nets, and the coupling capacitor and that wiring divide the stage's output. Each step below was built,
-extracted and run in ``comparator_gain`` at the three corners, and each ratio is over the schematic before this
-revision, 165.8, 126.1 and 204.8. The last step, capacitors 1.2 um apart instead of 1.5 um, brought the height
-back under 167.6 um and left the gain as it was.
+extracted and run in ``comparator_gain`` at the three corners, and each ratio is over the schematic of the 47 um
+layout, 165.8, 126.1 and 204.8. The capacitors 1.2 um apart instead of 1.5 um brought the height back under
+167.6 um and left the gain as it was.
 
 .. list-table:: Extracted gain to the latch's input over the schematic's, tt / ss_hot / ff_cold
    :header-rows: 1
@@ -348,7 +395,7 @@ back under 167.6 um and left the gain as it was.
    * - Step
      - Ratio
      - Kept
-   * - Layout before this revision
+   * - Layout 47 um wide
      - 0.81 / 0.86 / 0.75
      -
    * - Reset switches moved to the inputs that they hold, capacitors stacked above their stage, 35 um wide
@@ -368,25 +415,30 @@ back under 167.6 um and left the gain as it was.
      - no, the area grew to 5954.6 um2 for nothing
    * - The latch's reset switches as one centre row below its tail
      - 0.875 / 0.917 / 0.819
-     - yes
+     - until the reset pfets
    * - Capacitors and parts 1.2 um apart instead of 1.5 um
      - 0.875 / 0.917 / 0.820
      - yes
+   * - Reset switches as low threshold pfets in each part's n well, for slow process, 1.62 V and -40 C
+     - 0.853 / 0.902 / 0.793
+     - yes
 
-The target of 0.9 at every corner is met at ``ss_hot`` alone. What is left on each floating input is spread out.
-Magic's extraction of the latch's input gives 4.1 fF to the substrate, from about 17 um of met2, 12 um of met3, the
-31 um edge of the capacitor's own top plate and the gates' poly, and 2.6 fF to VCM, the tail, STROBE, RESET and the
-other side. Against a 100 fF coupling capacitor that costs 6 % at the latch and 4 % to 5 % at each later stage,
-which no step above could take back without a larger capacitor.
+Over the schematic of this revision, 165.3, 122.6 and 213.1, the ratio is 0.855, 0.928 and 0.762, so the target
+of 0.9 at every corner is met at ``ss_hot`` alone. The reset pfets left the division at the floating inputs as it
+was: the product of the three stages' divisions is 0.754 with the reset nfets and with the pfets. The second and
+third stages' extracted gains, 6.04 and 4.40 at ``tt``, now equal the schematic's within 0.2 %, where with the
+nfets they were 0.7 % and 1.1 % above it. No run here splits the reasons for that.
 
-The schematic itself moves between revisions at ``ss_hot`` and ``ff_cold``. The netlister writes a row of N fingers
-as one device of N times the finger width with nf = N, while Magic extracts N devices of one finger each, and the
-kit's models do not give the two the same current at the slow and fast corners. The bias block's devices, written
-with nf = 2 before and as one-finger devices now, moved the schematic's gain to 165.8, 122.7 and 214.1. Over that
-schematic this revision's ratio is 0.875, 0.943 and 0.784. A second reference, the schematic of this revision with
-every device split into one-finger devices as extraction gives them, has 165.8, 131.0 and 194.4, and over it the
-ratio is 0.875, 0.883 and 0.863, the same wiring loss at each corner. ``gain1`` of that split schematic equals the
-extracted 7.668 at ``ff_cold``, where the netlist as written gives 7.699.
+What is left on each floating input is spread out. Magic's extraction of the latch's input gives 4.5 fF to VSS and
+the substrate, and 2.4 fF to the latch's tail, STROBE, VDD and other nets, besides 4.7 fF to the third stage's
+output. Against a 100 fF coupling capacitor that costs 6 % at the latch and 4 % to 5 % at each later stage, which no
+step above could take back without a larger capacitor.
+
+The netlister writes a row of N fingers as one device of N times the finger width with nf = N, while Magic extracts
+N devices of one finger each, and the kit's models do not give the two the same current at the slow and fast
+corners. On the layout with the reset nfets, a schematic with every device split into one-finger devices gave 165.8,
+131.0 and 194.4, and over it the ratio was 0.875, 0.883 and 0.863, the same wiring loss at each corner. Its
+``gain1`` equalled the extracted 7.668 at ``ff_cold``, where the netlist as written gave 7.699.
 
 Benches
 -------
@@ -397,6 +449,34 @@ which settles the top plate with the array's time constant of 12 ns. After a res
 strobe to the held output crossing half supply for the slower 1 mV decision, ``wrong``, and the current from VDD and
 IBIAS over the four decisions (``idd_uA``, ``ibias_uA``, ``current_uA``). Rows ``decision`` and ``recovery`` read
 it.
+
+``conversions`` holds the same input network and clock. It takes its operating point with RESET low, so that no
+switch has set the floating inner inputs, as at power-up, and then runs three conversions back to back. Each is a
+RESET of three clocks less a quarter and seven decisions, +1 mV, -FS, +1 mV, +FS, -1 mV, -FS and +FS, each input
+half a clock before its strobe. It prints each inner input's level at the end of each RESET (``g2p_V_reset1`` to
+``g4n_V_reset3``), ``reset_error_mV``, the furthest of them from VCM, ``wrong``, and ``t_ns``, the slowest 1 mV
+decision after full scale of the other sign, timed as ``decision`` times it. A 1 mV decision with no edge to time
+counts the whole half clock, 185.2 ns. The project's rows ``conversions`` (no wrong decision) and
+``conversions_decision`` (at most 20 ns, the limit of ``decision``) run it at every corner at 1.62 V and 1.98 V and
+at -40 C and 125 C, twelve runs of about 85 s each on the extracted comparator.
+
+.. list-table:: What ``tests/test_conversions.py`` runs, at tt, 1.8 V and 27 C
+   :header-rows: 1
+
+   * - Case
+     - Figure
+   * - The bench through ``signoff sim``
+     - ``t_ns`` 0.465 ns, within 10 % of the decision bench's 0.460 ns
+   * - The first +1 mV input turned to -1 mV, one conversion
+     - ``wrong`` 1
+   * - INP and INN swapped, one conversion
+     - ``wrong`` 7, ``t_ns`` 185.2 ns
+   * - Either timed input at 0.1 mV, one conversion
+     - ``t_ns`` 0.745 ns and 0.727 ns
+   * - VCM raised by 50 mV, one conversion
+     - every level 0.950 V, ``reset_error_mV`` 50.0
+   * - The transient cut after one conversion
+     - an error line
 
 ``comparator_gain`` resets the comparator, steps the input by 0.2 mV and prints the settled gain of each stage
 (``gain1``, ``gain2``, ``gain3``), the gain from the input to the latch's input (``gain``) and the first stage's time
@@ -459,9 +539,9 @@ Figures
      - ff_cold
      - Limit or target
    * - Decision time ``t_ns``
-     - 0.483 ns (0.422)
-     - 0.688 ns (0.545)
-     - 0.340 ns (0.253)
+     - 0.460 ns (0.420)
+     - 0.648 ns (0.540)
+     - 0.329 ns (0.259)
      - at most 20 ns
    * - Wrong decisions ``wrong``
      - 0 (0)
@@ -469,9 +549,9 @@ Figures
      - 0 (0)
      - 0
    * - Current from VDD and IBIAS ``current_uA``
-     - 81.5 uA (81.5)
+     - 81.6 uA (81.5)
      - 65.9 uA (67.3)
-     - 97.4 uA (94.5)
+     - 97.6 uA (94.6)
      - under 100 uA at tt and 125 uA at ff_cold
    * - First-stage gain ``gain1``
      - 7.06 (7.06)
@@ -479,19 +559,19 @@ Figures
      - 7.67 (7.70)
      - at least 5 at ss_hot
    * - Second and third stage gains
-     - 6.09, 4.47 (6.05, 4.42)
-     - 5.58, 4.39 (5.40, 4.21)
-     - 6.48, 4.68 (6.71, 4.85)
+     - 6.04, 4.40 (6.04, 4.40)
+     - 5.56, 4.34 (5.40, 4.20)
+     - 6.40, 4.59 (6.69, 4.83)
      -
    * - Gain to the latch's input ``gain``
-     - 145.0 (165.8)
-     - 115.7 (122.7)
-     - 167.9 (214.1)
+     - 141.4 (165.3)
+     - 113.8 (122.6)
+     - 162.4 (213.1)
      - about 125
    * - Extracted over schematic gain
-     - 0.875
-     - 0.943
-     - 0.784
+     - 0.855
+     - 0.928
+     - 0.762
      - at least 0.9
    * - First-stage time constant ``tau1_ns``
      - 13.2 ns (11.8)
@@ -504,10 +584,13 @@ on this revision, the schematic's from the same command with ``--schematic``. A 
 about 25 s on the extracted comparator and 10 s on the schematic, one corner a run. The section "Steps tried for
 the gain" explains the ratio row and gives it over a schematic of one-finger devices too.
 
-At slow process, 1.62 V and -40 C (``--corner ss_hot --at temp=-40``), the extracted comparator decides all four
-steps right, in 0.836 ns, with a first-stage gain of 6.39 and a time constant of 14.6 ns. Before this layout it took
-0.755 ns. The input and VCM switches of the front end were run at that point in the switch bank's design bench
-``settling``, without the comparator, so the crossings study stays open.
+At slow process, 1.62 V and -40 C the extracted comparator decides all 21 decisions of ``conversions`` right, and
+its slowest 1 mV decision takes 0.785 ns. Every inner input ends each RESET within 0.25 mV of VCM there, the first
+RESET from power-up included. Over the twelve runs of the rows, no decision is wrong, the slowest 1 mV decision
+takes 0.330 ns to 0.785 ns, and every inner input ends every RESET within 0.35 mV of VCM, both sides of a stage within 2 uV of each other.
+The figures come from ``signoff run signoff/sar_frontend.toml`` on this revision. The input and VCM switches of the
+front end were run at that point in the switch bank's design bench ``settling``, without the comparator, so the
+crossings study stays open.
 
 Noise, measured
 ---------------
@@ -520,85 +603,87 @@ Noise, measured
      - ss_hot
      - ff_cold
    * - Amplify phase, first stage
-     - 69.1
-     - 79.4
-     - 63.9
+     - 69.0
+     - 79.3
+     - 63.8
    * - Amplify phase, second stage
-     - 45.8
-     - 60.5
-     - 38.9
+     - 45.4
+     - 60.1
+     - 38.6
    * - Amplify phase, third stage
-     - 14.0
+     - 13.9
      - 19.0
-     - 11.9
+     - 11.8
    * - Amplify phase, all (of which flicker)
-     - 84.0 (51.5)
-     - 101.5 (55.2)
-     - 75.8 (51.9)
+     - 83.7 (51.4)
+     - 101.3 (55.1)
+     - 75.5 (51.8)
    * - Stored on the first coupling capacitors, first stage
-     - 58.6
-     - 31.5
-     - 62.3
+     - 59.8
+     - 67.1
+     - 57.4
    * - Stored on the first coupling capacitors, first reset switches
-     - 23.9
-     - 31.7
-     - 20.2
+     - 22.3
+     - 28.3
+     - 19.5
    * - Stored on the first coupling capacitors, all
-     - 63.3
-     - 44.7
-     - 65.5
+     - 63.9
+     - 72.8
+     - 60.6
    * - Stored on the second coupling capacitors, all
-     - 37.2
-     - 37.7
-     - 30.6
+     - 36.3
+     - 44.0
+     - 33.1
    * - Stored on the third coupling capacitors, all
-     - 16.7
-     - 27.3
-     - 9.7
+     - 15.4
+     - 18.7
+     - 13.6
    * - Predicted, all terms added in power
-     - 112.8
-     - 120.3
-     - 105.2
+     - 112.5
+     - 133.6
+     - 103.2
    * - S-curve ``vn_uV``, 2989 decisions
      - 105.2 +- 3.1
-     - 118.5 +- 3.5
-     - 94.8 +- 2.8
+     - 126.0 +- 3.7
+     - 93.4 +- 2.8
    * - S-curve, 700 decisions, as ``signoff run`` makes it
-     - 103.1
-     - 121.3
-     - 98.2
+     - 101.8
+     - 127.0
+     - 96.0
    * - Array's sampled kT/C
      - 57.1
      - 65.8
      - 50.3
    * - ``total_uV``, 2989 decisions
      - 119.7
-     - 135.6
-     - 107.4
+     - 142.2
+     - 106.1
 
-The row ``noise`` holds at 150 uV, met with 21 % to spare at ``ss_hot``. The stretch row ``noise_total`` at 100 uV
+The row ``noise`` holds at 150 uV, met with 16 % to spare at ``ss_hot``. The stretch row ``noise_total`` at 100 uV
 is missed at every corner, as the review's row B1 expected. The gains from the input to the three stage outputs and
-to the latch's input are 6.66, 36.2, 147 and 134 at ``tt``, and 5.71, 29.1, 119 and 109 at ``ss_hot``.
+to the latch's input are 6.66, 36.1, 146 and 133 at ``tt``, and 5.71, 28.9, 117 and 107 at ``ss_hot``.
 
-Beside the hand budget at ``ss_hot``, the amplify terms are larger, 79.4 uV against 46 uV for the first stage and
-60.5 uV against 37 uV for the second. The hand budget leaves out flicker noise, which is 55 uV of the 102 uV of the
-amplify phase above 30.7 kHz. The stored terms are smaller, 31.5 uV against 45 uV for the first stage and 31.7 uV
-against 36 uV for its reset switch. No run here splits the reasons for those two.
+Beside the hand budget at ``ss_hot``, the amplify terms are larger, 79.3 uV against 46 uV for the first stage and
+60.1 uV against 37 uV for the second. The hand budget leaves out flicker noise, which is 55 uV of the 101 uV of the
+amplify phase above 30.7 kHz. The stored first-stage term is larger too, 67.1 uV against 45 uV, and its reset
+switch's smaller, 28.3 uV against 36 uV. With the reset nfets the stored first-stage term at ``ss_hot`` was 31.5 uV.
+A likely reason, which no run here splits out, is that an nfet's 731 kohm at ``ss_hot`` and the 198 fF coupling
+capacitor low-passed the first stage's noise near 1 MHz before it was stored, where the pfet's 50 kohm passes it up
+to the stage's own bandwidth.
 
 The stored terms are added as if they were independent. A reset switch's noise that the next stage both amplifies
 and stores is in fact partly cancelled, so the prediction is an upper estimate of those parts. The latch's own
-noise is in neither the ``.noise`` runs nor the transient. It is divided by a gain of 109 or more, and no bench
+noise is in neither the ``.noise`` runs nor the transient. It is divided by a gain of 107 or more, and no bench
 here measures it.
 
-The long S-curve lies 7 % below the prediction at ``tt``, 1 % below it at ``ss_hot`` and 10 % below it at
-``ff_cold``,
-as an upper estimate should. ``tests/test_noise.py`` holds the S-curve at ``tt`` within 25 % of the prediction,
-which a factor of 2 either way cannot meet.
+The long S-curve lies 6 % below the prediction at ``tt`` and ``ss_hot`` and 10 % below it at ``ff_cold``, as an
+upper estimate should. ``tests/test_noise.py`` holds the S-curve at ``tt`` within 25 % of the prediction, which a
+factor of 2 either way cannot meet.
 
 The table comes from the command that ``make noise-long`` runs, on this revision's build (430 decisions a level,
-seven runs at once, 8.7 min on this machine for the three corners). The 700-decision row comes from ``signoff run signoff/sar_frontend.toml --only
-spec,faults`` on this revision, where each corner's noise run took 4.4 min to 4.5 min beside the others and the
-offset samples, and the whole run with the fault check 9.3 min.
+seven runs at once, 10.6 min on this machine for the three corners beside a run of the unit tests). The
+700-decision row comes from ``signoff run signoff/sar_frontend.toml`` on this revision, which took 12.6 min in all
+with the fault check.
 
 Offset, measured
 ----------------
@@ -612,58 +697,57 @@ Offset, measured
      - ff_cold
      - Limit
    * - Mean
-     - -12.0 uV
-     - -17.4 uV
-     - -6.8 uV
+     - -4.8 uV
+     - -7.8 uV
+     - -3.2 uV
      -
    * - Sigma
-     - 90.4 uV
-     - 112.3 uV
-     - 78.4 uV
+     - 106.1 uV
+     - 145.8 uV
+     - 87.1 uV
      -
    * - Mean minus and plus three sigma, ``offset``
-     - -0.283 to 0.259 mV
-     - -0.354 to 0.320 mV
-     - -0.242 to 0.228 mV
+     - -0.323 to 0.313 mV
+     - -0.445 to 0.430 mV
+     - -0.264 to 0.258 mV
      - 2 mV
    * - Worst sample, ``offset_worst``
-     - 0.256 mV
-     - 0.295 mV
-     - 0.221 mV
+     - 0.311 mV
+     - 0.439 mV
+     - 0.264 mV
      - 2 mV
 
-The figures come from ``signoff run signoff/sar_frontend.toml --only spec,faults`` on this revision, the same
-samples as ``signoff sim signoff/sar_frontend.toml offset --corner tt,ss_hot,ff_cold --samples 40``. Before this
-layout the three sigma figure was 0.385, 0.486 and 0.333 mV and the worst sample 0.326, 0.369 and 0.275 mV. The hand
-budget at ``ss_hot`` gives 0.15 mV sigma, the latch's offset over the gain. The 120 runs took 5 s to 7 s each and 145 s
-in all, beside the noise runs.
+The figures come from ``signoff run signoff/sar_frontend.toml`` on this revision, the same samples as ``signoff sim
+signoff/sar_frontend.toml offset --corner tt,ss_hot,ff_cold --samples 40``. With the reset nfets the sigma was 90.4,
+112.3 and 78.4 uV. The hand budget at ``ss_hot`` gives 0.14 mV sigma, the latch's offset over the gain.
 
 ``tests/test_offset.py`` holds the search to the same sample's single decisions. It runs one sample at ``tt`` and
 copies its deck, with the same header and so the same mismatch draw, into decks that each reset and decide one fixed
 input. Over levels 50 uV apart the decision turns once, between the two levels either side of the searched offset.
 The search reads about 10 uV below single decisions, since it decides after other decisions and no reset. A series
-source of +3 mV in INP moves the result by +3.004 mV, and +-12 mV read the +-8 mV range.
+source of +3 mV in INP moves the result by +3.0117 mV, 11.7 uV more than the source, against the two final steps of
+3.9 uV that the test allows, so that case is a listed miss. An offset of 7.98 mV reads 7.9863 mV, and +-12 mV read
+the +-8 mV range.
 
 Decision time by hand
 ---------------------
 
 The latch alone decides 1 mV in 0.700 ns with a time constant of 62.1 ps at ``tt`` (``doc/latch.rst``). A gain of
-145 before it leaves ln(145) = 5.0 time constants less to regenerate, so the comparator should decide in
-0.700 - 0.062 x 5.0 = 0.391 ns. The bench measures 0.483 ns, 24 % more, since the first stage has not quite settled
-from the full-scale decision when the strobe comes. The layout before this revision took 0.449 ns with a gain of
-135. The latch's own wiring is the same in both (XP 7.4 fF, DP 3.7 fF), and no run here splits the 34 ps between
-the parts. ``tests/test_figures.py`` runs the three benches at ``tt`` and
+141 before it leaves ln(141) = 4.95 time constants less to regenerate, so the comparator should decide in
+0.700 - 0.062 x 4.95 = 0.393 ns. The bench measures 0.460 ns, 17 % more, since the first stage has not quite settled
+from the full-scale decision when the strobe comes. No run here splits the 67 ps between the parts. ``tests/test_figures.py`` runs the three benches at ``tt`` and
 holds the measured time within 30 % of the hand figure, which a factor of 2 cannot meet.
 
 Open items
 ----------
 
-The comparator's decision, noise and offset at the crossings, and the front end's switches, wait for the front end.
+The comparator's decisions are run at the crossings by ``conversions``. Its noise and offset at the crossings, and
+the front end's switches, wait for the front end.
 The stretch row ``noise_total`` is missed. The review's row B1 puts what it needs at a first-stage load near 1.2 pF
 and about 60 uA.
 
-The extracted gain to the latch's input is 0.875, 0.943 and 0.784 of the schematic's at ``tt``, ``ss_hot`` and
-``ff_cold``, against a target of 0.9 at each corner. The section "Steps tried for the gain" gives the six steps and
+The extracted gain to the latch's input is 0.855, 0.928 and 0.762 of the schematic's at ``tt``, ``ss_hot`` and
+``ff_cold``, against a target of 0.9 at each corner. The section "Steps tried for the gain" gives the steps and
 why the rest is out of reach of the wiring alone. The netlister writes a row of fingers as one device with nf
 set, which the kit bins otherwise than the one-finger devices that extraction gives. No block's schematic has been
 changed for that yet.

@@ -423,7 +423,7 @@ def test_width_refuses(tmp_path, content, message):
         drawn_width(path)
 
 
-# Hold the latch's inputs at VCM with reset nfets of the third stage's switch size
+# Hold the latch's inputs at VCM with low threshold reset pfets of the third stage's switch size
 def test_latch_input_reset(built_comparator):
     assert latch_reset_records(built_comparator[0]) == expected_latch_resets()
 
@@ -443,28 +443,38 @@ def test_latch_input_reset_check_flags(built_comparator):
     assert latch_reset_records(probe) != expected_latch_resets()
 
 
+# Draw the latch's reset switches as low threshold pfets, as the stages' are
+def test_latch_reset_switches_low_threshold(built_comparator):
+    latch = next(instance.circuit for instance in built_comparator[0].instances if instance.name == "LATCH")
+    models = sorted(device.model for device in transistors(latch) if device.gate == "RESETB")
+    assert models == [preamp_block.SWITCH] * 2
+
+
 def latch_reset_records(circuit):
-    """Records of the latch's transistors on RESET."""
+    """Records of the latch's transistors on RESETB."""
     latch = next(instance.circuit for instance in circuit.instances if instance.name == "LATCH")
-    return [record for record in device_records(transistors(latch)) if record[1] == "RESET"]
+    return [record for record in device_records(transistors(latch)) if record[1] == "RESETB"]
 
 
 def expected_latch_resets():
-    """Records of the two reset nfets that the latch's inputs need."""
+    """Records of the two reset pfets that the latch's inputs need."""
     sizes = Sizes().stages[-1]
-    return sorted(("nfet", "RESET", (held, "VCM"), "VSS", sizes.switch_width, sizes.switch_length, 1)
+    return sorted(("pfet", "RESETB", (held, "VCM"), "VDD", sizes.switch_width, sizes.switch_length, 1)
                   for held in ("INN", "INP"))
 
 
-# Give the bias block its diode, leg and pfet diode in units, half of each on either side
+# Give the bias block its diode, leg and pfet diode in units and the inverter of RESET, half of each on either side
 def test_bias_devices(comparator_parts):
     sizes = Sizes()
     records = device_records(transistors(comparator_parts["BIAS"][0]))
     unit = ("VSS", sizes.unit_width, sizes.unit_length, 1)
+    inverter = [("nfet", "RESET", ("RESETB", "VSS"), "VSS", sizes.inverter_n_width, sizes.inverter_length, 1),
+                ("pfet", "RESET", ("RESETB", "VDD"), "VDD", sizes.inverter_p_width, sizes.inverter_length, 1)]
     assert records == sorted(
         [("nfet", "IBIAS", ("IBIAS", "VSS"), *unit)] * sizes.bias_units
         + [("nfet", "IBIAS", ("PB", "VSS"), *unit)] * sizes.leg_units
-        + [("pfet", "PB", ("PB", "VDD"), "VDD", sizes.unit_width, sizes.unit_length, 1)] * sizes.pbias_units)
+        + [("pfet", "PB", ("PB", "VDD"), "VDD", sizes.unit_width, sizes.unit_length, 1)] * sizes.pbias_units
+        + inverter * 2)
 
 
 # Refuse an odd unit count, which the block cannot split about its axis

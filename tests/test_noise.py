@@ -20,9 +20,9 @@ FLAT = """* comparator, extracted
 X0 VSS IBIAS xstage3_xcore_tail VSS sky130_fd_pr__nfet_01v8 ad=0.28 pd=2.28 as=0.28 ps=2.28 w=2 l=1
 X1 o1n INP xstage1_xcore_tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5
 X2 VDD pb o2n VDD sky130_fd_pr__pfet_01v8 w=2 l=1
-X3 g3p RESET VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-X4 VCM RESET g2n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-X5 g4p RESET VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X3 g3p RESETB VCM VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
+X4 VCM RESETB g2n VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
+X5 g4p RESETB VCM VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
 X6 xlatch_dn g4n xlatch_tail VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 X7 pb pb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1
 X8 o3p o3p VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5
@@ -30,32 +30,37 @@ X9 OUTN xlatch_xn VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 X10 o2p o2p
 + VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5
 X11 o1p g2p sky130_fd_pr__cap_mim_m3_1 w=10 l=9.6
+X12 RESETB RESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X13 RESETB RESET VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 C0 o1p VSS 1f
 .ends
 """
 FLAT_GROUPS = {"x0": "stage3", "x1": "stage1", "x2": "stage2", "x3": "switch2", "x4": "switch1", "x5": "switch3",
-               "x6": "latch", "x7": "bias", "x8": "stage3", "x9": "latch", "x10": "stage2"}
+               "x6": "latch", "x7": "bias", "x8": "stage3", "x9": "latch", "x10": "stage2", "x12": "bias",
+               "x13": "bias"}
 
 # A hierarchical netlist as the library writes it: a stage core with its reset switch on the next input
 HIERARCHICAL = """* comparator, schematic
-.subckt core INP OUTP NEXTP RESET VCM VDD VSS
+.subckt core INP OUTP NEXTP RESETB VCM VDD VSS
 XPAIR OUTP INP TAIL VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8
-XRESET_P_1 VCM RESET NEXTP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
+XRESET_P_1 NEXTP RESETB VCM VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1
 XLOAD OUTP OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 nf=2
 .ends
-.subckt stage INP OUTP NEXTP RESET VCM VDD VSS
-XCORE INP OUTP NEXTP RESET VCM VDD VSS core
+.subckt stage INP OUTP NEXTP RESETB VCM VDD VSS
+XCORE INP OUTP NEXTP RESETB VCM VDD VSS core
 XCCP NEXTP OUTP sky130_fd_pr__cap_mim_m3_1 w=10 l=9.6
 .ends
 .subckt comparator INP INN VCM IBIAS RESET STROBE OUTP OUTN VDD VSS
-XSTAGE1 INP O1P G2P RESET VCM VDD VSS stage
-XSTAGE2 G2P O2P G3P RESET VCM VDD VSS stage
+XSTAGE1 INP O1P G2P RESETB VCM VDD VSS stage
+XSTAGE2 G2P O2P G3P RESETB VCM VDD VSS stage
 XBIAS PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2
+XINVERT RESETB RESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 .ends
 """
 HIERARCHICAL_GROUPS = {"xstage1.xcore.xpair": "stage1", "xstage1.xcore.xreset_p_1": "switch1",
                        "xstage1.xcore.xload": "stage1", "xstage2.xcore.xpair": "stage2",
-                       "xstage2.xcore.xreset_p_1": "switch2", "xstage2.xcore.xload": "stage2", "xbias": "bias"}
+                       "xstage2.xcore.xreset_p_1": "switch2", "xstage2.xcore.xload": "stage2", "xbias": "bias",
+                       "xinvert": "bias"}
 
 # Raw files as ngspice writes them in ASCII
 RAW_REAL = """Title: * noise
@@ -130,14 +135,14 @@ def test_groups_hierarchical_netlist():
     print("grouping the devices of a hierarchical netlist by path and by the nets they reach")
     assert device_groups(HIERARCHICAL) == HIERARCHICAL_GROUPS
     devices = {device.path: device for device in flatten(HIERARCHICAL)}
-    assert devices["xstage2.xcore.xreset_p_1"].nets == ("vcm", "reset", "g3p", "vss")
+    assert devices["xstage2.xcore.xreset_p_1"].nets == ("g3p", "resetb", "vcm", "vdd")
     assert devices["xstage1.xcore.xpair"].nets == ("o1p", "inp", "xstage1.xcore.tail", "vss")
 
 
 @pytest.mark.parametrize("netlist, message", [
     (FLAT.replace(".subckt comparator", ".subckt other"), "no subcircuit comparator"),
     (FLAT.replace("X7 pb pb VDD VDD sky130_fd_pr__pfet_01v8", "X7 pb pb VDD VDD mystery"), "neither"),
-    (HIERARCHICAL.replace("XCORE INP OUTP NEXTP RESET", "XCORE INP OUTP RESET"), "ports of core"),
+    (HIERARCHICAL.replace("XCORE INP OUTP NEXTP RESETB", "XCORE INP OUTP RESETB"), "ports of core"),
     ("* nothing\n.subckt comparator A\nC0 A 0 1f\n.ends\n", "no transistor"),
 ], ids=["no-top", "unknown-model", "port-count", "no-transistor"])
 def test_refuses_bad_netlist(netlist, message):
@@ -146,10 +151,18 @@ def test_refuses_bad_netlist(netlist, message):
         device_groups(netlist)
 
 
-def test_refuses_switch_that_holds_nothing():
-    print("a reset switch on no stage input is an error")
+@pytest.mark.parametrize("gate", ["reset", "resetb"])
+def test_refuses_switch_that_holds_nothing(gate):
+    print(f"a reset switch on {gate} that holds no stage input is an error")
     with pytest.raises(ValueError, match="holds none"):
-        group(Device("x3", "sky130_fd_pr__nfet_01v8", ("o1p", "reset", "vcm", "vss")))
+        group(Device("x3", "sky130_fd_pr__pfet_01v8_lvt", ("o1p", gate, "vcm", "vdd")))
+
+
+# Put the inverter of RESET, which has no VCM on its channel, with the bias
+def test_groups_inverter_with_bias():
+    print("the inverter that makes RESETB is a bias device, not a switch")
+    assert group(Device("x12", "sky130_fd_pr__nfet_01v8", ("resetb", "reset", "vss", "vss"))) == "bias"
+    assert group(Device("x3", "sky130_fd_pr__pfet_01v8_lvt", ("g3p", "resetb", "vcm", "vdd"))) == "switch2"
 
 
 def test_groups_built_schematic():

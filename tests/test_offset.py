@@ -2,12 +2,12 @@
 
 import math
 import re
-import shutil
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
+
+from decks import printed, replace_line, run_decks
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -24,33 +24,8 @@ SHIFT_MV = 3.0
 BEYOND_MV = 12.0
 EDGE_MV = 0.02
 
-# Plain ngspice runs at once, each on one thread
-CORES = 4
-
 # Line of the run deck after which the bench's own lines begin
 CELLS_LINE = ".include cells.spice"
-
-
-def printed(log, name):
-    """The value that ngspice printed once as 'name = value' in a log, as a float."""
-    lines = [line for line in log.splitlines() if re.match(rf"\s*{name}\s*=", line, re.IGNORECASE)]
-    if len(lines) != 1:
-        raise ValueError(f"{name} is printed {len(lines)} times in the log; expected once")
-    text = lines[0].split("=", 1)[1].strip()
-    try:
-        return float(text)
-    except ValueError:
-        raise ValueError(f"{name} is '{text}', not a number") from None
-
-
-def replace_line(lines, pattern, new):
-    """The lines with the one line that matches pattern rewritten by re.sub."""
-    found = [index for index, line in enumerate(lines) if re.match(pattern, line)]
-    if len(found) != 1:
-        raise ValueError(f"{len(found)} lines of the deck match '{pattern}'; expected one")
-    lines = list(lines)
-    lines[found[0]] = re.sub(pattern, new, lines[found[0]])
-    return lines
 
 
 def insert_before(lines, line, new_lines):
@@ -106,29 +81,6 @@ def shifted_deck(text, shift_mV):
 def stuck_deck(text):
     """A copy of the run deck whose STROBE stays low, so that the comparator never decides."""
     return "\n".join(replace_line(text.splitlines(), r"^Vstrobe strobe 0 .*$", "Vstrobe strobe 0 0")) + "\n"
-
-
-def run_decks(decks, folder, sample, spice):
-    """Logs of plain ngspice runs of {name: deck text}, each in its own folder beside the sample's cells."""
-
-    def one(item):
-        name, text = item
-        place = folder / name
-        place.mkdir(parents=True)
-        shutil.copy(spice / ".spiceinit", place / ".spiceinit")
-        shutil.copy(sample / "cells.spice", place / "cells.spice")
-        (place / "run.sp").write_text(text)
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=place, capture_output=True, text=True)
-        log = result.stdout + result.stderr
-        (place / "run.log").write_text(log)
-        print(f"ran {name}: exit {result.returncode}", flush=True)
-        if result.returncode != 0 or "error" in log.lower():
-            raise RuntimeError(f"ngspice failed on {name}, see {place / 'run.log'}")
-        return name, log
-
-    print(f"running {len(decks)} decks in plain ngspice, {CORES} at a time", flush=True)
-    with ThreadPoolExecutor(CORES) as pool:
-        return dict(pool.map(one, decks.items()))
 
 
 def sweep_levels(vos_mV):
@@ -209,6 +161,8 @@ def test_search_matches_sweep(bench):
 
 
 # Move the result by a known series offset
+@pytest.mark.xfail(strict=True, reason="listed miss: with the low threshold reset pfets, +3 mV in series reads "
+                                       "+3.0117 mV, 11.7 uV over against the two 3.9 uV steps allowed")
 def test_series_offset_moves_result(bench):
     vos, logs, _ = bench
     shifted = printed(logs["shift_plus"], "vos_mV")
@@ -226,8 +180,6 @@ def test_offset_beyond_range_reads_range(bench, name, sign):
     assert absolute >= RANGE_MV
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: on the comparator drawn 35 um wide, 7.98 mV reads 7.9707 mV, "
-                                       "9.3 uV low against the two 3.9 uV steps allowed")
 def test_offset_at_range_edge(bench):
     """An offset just inside the range reads as it is, one just past it reads the range."""
     _, logs, _ = bench

@@ -8,7 +8,7 @@ import pytest
 
 from chutile import netlist, tech
 from chutile.blocks.comparator import Sizes
-from chutile.blocks.preamp import MIRRORED, REACH, capacitor, core_ports, stage_ports
+from chutile.blocks.preamp import MIRRORED, REACH, SWITCH, capacitor, core_ports, stage_ports
 from chutile.circuit import Circuit, Device
 from chutile.layout import Box, Cell, Terminal
 from chutile.primitives.mos import BAR
@@ -126,10 +126,10 @@ def expected_core(sizes, input_reset=True):
             ("pfet", output, (output, "VDD"), "VDD", sizes.diode_width, sizes.diode_length, 2),
             ("pfet", "PB", (output, "VDD"), "VDD", sizes.unit_p_width * sizes.starve_units, sizes.unit_p_length,
              sizes.starve_units),
-            ("nfet", output, ("OUTN", "OUTP"), "VSS", sizes.clamp_width, sizes.switch_length, 1),
+            ("nfet", output, ("OUTN", "OUTP"), "VSS", sizes.clamp_width, sizes.clamp_length, 1),
         ]
         if input_reset:
-            found.append(("nfet", "RESET", tuple(sorted((held, "VCM"))), "VSS", sizes.switch_width,
+            found.append(("pfet", "RESETB", tuple(sorted((held, "VCM"))), "VDD", sizes.switch_width,
                           sizes.switch_length, 1))
     return sorted(found)
 
@@ -244,12 +244,34 @@ def test_core_devices(cores, stage):
 def test_core_devices_check_flags(cores):
     circuit = cores["STAGE3"][0]
     probe = Circuit(circuit.name, circuit.ports, list(circuit.devices), list(circuit.instances))
-    device = next(device for device in probe.devices if device.gate == "RESET")
-    probe.devices[probe.devices.index(device)] = Device(device.name, device.model, "OUTP", "RESET", "VCM",
-                                                        "VSS", device.width, device.length)
+    device = next(device for device in probe.devices if device.gate == "RESETB")
+    probe.devices[probe.devices.index(device)] = Device(device.name, device.model, "OUTP", "RESETB", "VCM",
+                                                        "VDD", device.width, device.length)
     assert device_records(transistors(probe)) != expected_core(SIZES["STAGE3"])
     first = cores["STAGE1"][0]
     assert device_records(transistors(first)) != expected_core(SIZES["STAGE1"], True)
+
+
+def switch_models(circuit):
+    """Models of a core's transistors on RESETB."""
+    return sorted(device.model for device in transistors(circuit) if device.gate == "RESETB")
+
+
+# Draw the reset switches of the later stages as low threshold pfets, which pass VCM at slow process and -40 C
+@pytest.mark.parametrize("stage", ["STAGE2", "STAGE3"])
+def test_reset_switches_low_threshold(cores, stage):
+    assert switch_models(cores[stage][0]) == [SWITCH] * 2
+
+
+# Flag a core whose reset switch is a plain pfet
+def test_reset_switch_model_check_flags(cores):
+    circuit = cores["STAGE2"][0]
+    probe = Circuit(circuit.name, circuit.ports, list(circuit.devices), list(circuit.instances))
+    device = next(device for device in probe.devices if device.gate == "RESETB")
+    probe.devices[probe.devices.index(device)] = Device(device.name, "sky130_fd_pr__pfet_01v8", device.drain,
+                                                        device.gate, device.source, device.body, device.width,
+                                                        device.length)
+    assert switch_models(probe) != [SWITCH] * 2
 
 
 # Drain OUTN from INP's device and OUTP from INN's

@@ -45,24 +45,29 @@ class Sizes:
     pbias_units: int = 2
     unit_width: int = 2000
     unit_length: int = 1000
+    inverter_n_width: int = 420
+    inverter_p_width: int = 840
+    inverter_length: int = 150
 
 
 def bias(name, sizes, kit=tech.KIT):
-    """Bias of the stages: IBIAS into an nfet diode, mirrored into the pfet diode that sets PB.
+    """Bias of the stages, IBIAS into an nfet diode mirrored into the pfet diode that sets PB, and RESETB.
 
     IBIAS is sunk into a diode of nfet units, and an output leg of nfet units outside it draws the current of the
     pfet diode on PB above them, half of each on either side of the axis. The tails of the stages mirror IBIAS and
-    their starving pfets mirror PB. The block is its own mirror image, wiring included. Pads across REACH nm: VSS
-    and IBIAS below, VDD and PB above.
+    their starving pfets mirror PB. An inverter outermost, half on either side, makes RESETB from RESET for the
+    reset pfets of the later stages and the latch. The block is its own mirror image, wiring included. Pads across
+    REACH nm: VSS, IBIAS and RESET below, VDD, PB and RESETB above.
     """
     if sizes.bias_units % 2 or sizes.leg_units % 2 or sizes.pbias_units % 2:
         raise ValueError(f"sizes: the bias block is drawn about its axis, so its unit counts must be even, not "
                          f"{sizes.bias_units}, {sizes.leg_units} and {sizes.pbias_units}")
-    circuit = Circuit(name, ["IBIAS", "PB", "VDD", "VSS"])
+    circuit = Circuit(name, ["IBIAS", "PB", "RESET", "RESETB", "VDD", "VSS"])
     cell = Cell(name)
     nfet, pfet = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"
 
-    # Describe each half's rows: the nfet diode innermost, its leg outside it and the pfet diode above
+    # Describe each half's rows: the nfet diode innermost, its leg and the inverter outside it, the pfet diode and
+    # the inverter's pfet above
     def alternate(outer, inner, units):
         return [outer if index % 2 == 0 else inner for index in range(units + 1)]
     rows = [
@@ -74,6 +79,10 @@ def bias(name, sizes, kit=tech.KIT):
         ("p", Row("pdiode", pfet, sizes.unit_width, alternate("VDD", "PB", sizes.pbias_units // 2),
                   ["PB" + TIED] * (sizes.pbias_units // 2), up=("VDD",), mirror="pdiode_right",
                   length=sizes.unit_length)),
+        ("n", Row("invert_n", nfet, sizes.inverter_n_width, ["VSS", "RESETB"], ["RESET"], up=("RESETB",),
+                  mirror="invert_n_right", length=sizes.inverter_length)),
+        ("p", Row("invert_p", pfet, sizes.inverter_p_width, ["VDD", "RESETB"], ["RESET"], up=("VDD", "RESETB"),
+                  mirror="invert_p_right", length=sizes.inverter_length)),
     ]
     regions = {"n": [None, []], "p": [None, []]}
     draw_rows(circuit, name, rows, sizes.unit_length, {}, regions, kit)
@@ -81,8 +90,9 @@ def bias(name, sizes, kit=tech.KIT):
 
     # Lay the pads across the block
     low, high = pad_track(n_ring, below=True), pad_track(p_ring, below=False)
-    pads = [("VSS", -REACH, REACH, low), ("IBIAS", -REACH, REACH, low - TRACK), ("VDD", -REACH, REACH, high),
-            ("PB", -REACH, REACH, high + TRACK)]
+    below, above = ["VSS", "IBIAS", "RESET"], ["VDD", "PB", "RESETB"]
+    pads = [(net, -REACH, REACH, low - index * TRACK) for index, net in enumerate(below)]
+    pads += [(net, -REACH, REACH, high + index * TRACK) for index, net in enumerate(above)]
     port_pads(cell, pads, {}, part="bias")
 
     # Route every net, the left half mirrored on the right
@@ -95,9 +105,10 @@ def comparator(name="comparator", sizes=None, kit=tech.KIT):
     """Comparator: three preamplifier stages with output offset storage, the StrongARM latch and the bias.
 
     While RESET is high, the first stage's inputs are held at VCM from outside (the top plates of the array), and
-    each later stage's inputs and the latch's inputs are held at VCM by reset nfets beside them, so that each
-    stage's output offset is stored on its coupling capacitors. STROBE's rising edge fires the latch; OUTP goes
-    high when INP is above INN. IBIAS sinks the bias current, 5 uA nominal.
+    each later stage's inputs and the latch's inputs are held at VCM by low threshold reset pfets on RESETB, the
+    bias block's inverse of RESET, so that each stage's output offset is stored on its coupling capacitors.
+    STROBE's rising edge fires the latch; OUTP goes high when INP is above INN. IBIAS sinks the bias current, 5 uA
+    nominal.
 
     The parts are stacked up the column from the first stage, whose inputs face the lower edge, to the latch and
     the bias block at the top, each stage's capacitors above it, so that each coupling capacitor's floating plate

@@ -5,6 +5,7 @@ from dataclasses import dataclass
 from chutile import tech
 from chutile.blocks.bands import (PAD_GAP, TRACK, Row, band_pins, draw_bands, draw_rows, pad_track, port_pads,
                                   ring_terminals)
+from chutile.blocks.preamp import SWITCH
 from chutile.circuit import Circuit
 from chutile.layout import Cell
 from chutile.primitives.pair import pair
@@ -13,7 +14,7 @@ from chutile.route import route
 PORTS = ["INP", "INN", "STROBE", "OUTP", "OUTN", "VDD", "VSS"]
 
 # Ports of a latch that resets its own inputs
-INPUT_RESET_PORTS = PORTS[:3] + ["RESET", "VCM"] + PORTS[3:]
+INPUT_RESET_PORTS = PORTS[:3] + ["RESETB", "VCM"] + PORTS[3:]
 
 # Nets of the right half, which is the left half mirrored
 MIRRORED = {"XP": "XN", "XN": "XP", "DP": "DN", "DN": "DP", "OUTP": "OUTN", "OUTN": "OUTP", "MIDP": "MIDN",
@@ -43,15 +44,15 @@ class Sizes:
     nand_p_width: int = 1000
     length: int = 150
     switch_width: int = 420
-    switch_length: int = 150
+    switch_length: int = 350
 
 
 def rows(sizes, input_reset=False):
     """The latch's finger rows outside the input pair, as (line, row); a row with a mirror name is of the left half.
 
-    Lines run from the bottom of the n band ("reset", "tail", "cross") to the p band ("p"). Rows of the left half
-    are listed innermost first. With input_reset, a row of two reset nfets below the tail, its own mirror image,
-    holds INP and INN at VCM while RESET is high.
+    Lines run from the bottom of the n band ("tail", "cross") to the p band ("p"). Rows of the left half are
+    listed innermost first. With input_reset, a low threshold reset pfet outermost in the p band holds each input
+    at VCM while RESETB is low.
     """
     nfet, pfet = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"
     tail = sizes.tail_width // sizes.tail_fingers
@@ -75,8 +76,8 @@ def rows(sizes, input_reset=False):
         ("p", Row("nand_p_p", pfet, sizes.nand_p_width, ["OUTP", "VDD", "OUTP"], ["OUTN", "XP"], ("VDD",),
                   ("OUTN",), mirror="nand_n_p")),
     ] + ([
-        ("reset", Row("reset", nfet, sizes.switch_width, ["INP", "VCM", "INN"], ["RESET"] * 2, gate_up=("RESET",),
-                      length=sizes.switch_length)),
+        ("p", Row("reset_p", SWITCH, sizes.switch_width, ["INP", "VCM"], ["RESETB"], up=("VCM",),
+                  gate_up=("RESETB",), mirror="reset_n", length=sizes.switch_length)),
     ] if input_reset else [])
 
 
@@ -90,8 +91,8 @@ def latch(name="latch", sizes=None, reach=None, input_reset=False, kit=tech.KIT)
 
     With reach, for use inside a block, the latch gets met2 pads outside its rings as its terminals: INP and INN,
     and STROBE and VSS across reach nm either side of the axis, below; OUTP and OUTN, and VDD across, above. Its
-    labels are then left to the block. With input_reset, reset nfets hold INP and INN at VCM while RESET is high,
-    and RESET and VCM get pads across below too.
+    labels are then left to the block. With input_reset, low threshold reset pfets hold INP and INN at VCM while
+    RESETB is low, and VCM and RESETB get pads across above too.
     """
     tech.check_kit(kit)
     sizes = sizes or Sizes()
@@ -104,7 +105,7 @@ def latch(name="latch", sizes=None, reach=None, input_reset=False, kit=tech.KIT)
                                    sizes.input_fingers, "mirrored", kit=kit)
     pair_nets = {"DA": "DP", "GA": "INP", "DB": "DN", "GB": "INN", "S": "TAIL", "B": "VSS"}
     circuit.instance("PAIR", pair_circuit, [pair_nets[port] for port in pair_circuit.ports])
-    lines = (["reset"] if input_reset else []) + ["tail", "pair", "cross"]
+    lines = ["tail", "pair", "cross"]
     regions = {line: [None, []] for line in lines + ["p"]}
     regions["pair"][0] = pair_cell
     draw_rows(circuit, name, rows(sizes, input_reset), sizes.length, MIRRORED, regions, kit)
@@ -117,11 +118,13 @@ def latch(name="latch", sizes=None, reach=None, input_reset=False, kit=tech.KIT)
         across = max(half, reach)
         low, high = pad_track(n_ring, below=True), pad_track(p_ring, below=False)
 
-        # Keep a free track under the input pads, and STROBE two tracks further from them
-        below = ["VSS"] + (["VCM", "STROBE", "RESET"] if input_reset else ["STROBE"])
+        # Keep a free track under the input pads
+        below = ["VSS", "STROBE"]
+        above = ["VDD"] + (["VCM", "RESETB"] if input_reset else [])
         pads = [("INP", -half, -PAD_GAP // 2, low)]
         pads += [(net, -across, across, low - (index + 2) * TRACK) for index, net in enumerate(below)]
-        pads += [("OUTP", -half, -PAD_GAP // 2, high), ("VDD", -across, across, high + TRACK)]
+        pads += [("OUTP", -half, -PAD_GAP // 2, high)]
+        pads += [(net, -across, across, high + (index + 1) * TRACK) for index, net in enumerate(above)]
         port_pads(cell, pads, MIRRORED, part="latch")
 
     # Route every net, the left half mirrored on the right, crossing XP and XN in the middle of the gap between the

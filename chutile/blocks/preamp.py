@@ -14,10 +14,14 @@ from chutile.route import Pin, route
 
 R = tech.RULES
 
-CORE_PORTS = ["INP", "INN", "OUTP", "OUTN", "IBIAS", "PB", "RESET", "VCM", "VDD", "VSS"]
+CORE_PORTS = ["INP", "INN", "OUTP", "OUTN", "IBIAS", "PB", "RESETB", "VCM", "VDD", "VSS"]
 
 # Nets that only a stage with reset switches on its own inputs has
-INPUT_RESET_NETS = ("RESET", "VCM")
+INPUT_RESET_NETS = ("RESETB", "VCM")
+
+# Reset switch of an input: a low threshold pfet passes VCM with 0.9 V of gate drive at every supply, where an
+# nfet on RESET is left below its threshold at slow process, 1.62 V and -40 C
+SWITCH = "sky130_fd_pr__pfet_01v8_lvt"
 
 # Nets of the right half, which is the left half mirrored
 MIRRORED = {"INP": "INN", "INN": "INP", "OUTP": "OUTN", "OUTN": "OUTP", "NEXTP": "NEXTN", "NEXTN": "NEXTP"}
@@ -30,8 +34,8 @@ INPUT_PAD = 4500
 
 # Nets on the pad tracks below the p tap ring and above the n tap ring, nearest the ring first. The first track of
 # each side holds the pads of the stage's signals, every other track one net across the whole stage.
-BELOW = ["VSS", "IBIAS", "RESET", "VCM"]
-ABOVE = ["VDD", "PB"]
+BELOW = ["VSS", "IBIAS"]
+ABOVE = ["VDD", "PB", "VCM", "RESETB"]
 
 
 @dataclass
@@ -50,12 +54,13 @@ class StageSizes:
     unit_n_length: int = 1000
     unit_p_width: int = 2000
     unit_p_length: int = 1000
+    clamp_length: int = 150
     switch_width: int = 420
-    switch_length: int = 150
+    switch_length: int = 350
 
 
 def _reset_ports(ports, input_reset):
-    """The ports, with RESET and VCM only where the part resets its own inputs."""
+    """The ports, with RESETB and VCM only where the part resets its own inputs."""
     return [port for port in ports if input_reset or port not in INPUT_RESET_NETS]
 
 
@@ -68,7 +73,7 @@ def rows(sizes, input_reset=True):
     """The stage's rows outside the input pair, as (line, row), rows of the left half innermost first.
 
     The left half carries INP's device, whose drain is OUTN, the devices on OUTN and, with input_reset, the reset
-    switch that holds INP at VCM.
+    switch that holds INP at VCM, a pfet in the p band.
     """
     nfet, pfet = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"
     tail_columns = ["VSS" if index % 2 == 0 else "TAIL" for index in range(sizes.tail_units + 1)]
@@ -77,14 +82,14 @@ def rows(sizes, input_reset=True):
         ("tail", Row("tail", nfet, sizes.unit_n_width, tail_columns, ["IBIAS"] * sizes.tail_units, up=("TAIL",),
                      length=sizes.unit_n_length)),
         ("small", Row("clamp_n", nfet, sizes.clamp_width, ["OUTP", "OUTN"], ["OUTN" + TIED], up=("OUTN", "OUTP"),
-                      mirror="clamp_p", length=sizes.switch_length)),
+                      mirror="clamp_p", length=sizes.clamp_length)),
         ("p", Row("diode_n", pfet, sizes.diode_width // 2, ["VDD", "OUTN", "VDD"], ["OUTN" + TIED] * 2,
                   up=("VDD",), mirror="diode_p", length=sizes.diode_length)),
         ("p", Row("starve_n", pfet, sizes.unit_p_width, starve_columns, ["PB"] * sizes.starve_units,
                   up=("VDD",), gate_up=("PB",), mirror="starve_p", length=sizes.unit_p_length)),
     ] + ([
-        ("small", Row("reset_n", nfet, sizes.switch_width, ["VCM", "INP"], ["RESET"], up=("VCM",),
-                      mirror="reset_p", length=sizes.switch_length)),
+        ("p", Row("reset_n", SWITCH, sizes.switch_width, ["INP", "VCM"], ["RESETB"], up=("VCM",),
+                  gate_up=("RESETB",), mirror="reset_p", length=sizes.switch_length)),
     ] if input_reset else [])
 
 
@@ -93,12 +98,12 @@ def preamp_core(name, sizes, reach=None, input_reset=True, kit=tech.KIT):
 
     The nfet input pair steers the tail current, a mirror of IBIAS, into diode-connected pfet loads, and starving
     pfets on PB carry part of each side's current, which raises the gain. Diode-connected nfets between the
-    outputs clamp their swing after a full-scale input. With input_reset, reset nfets hold the stage's own inputs
-    at VCM while RESET is high. OUTP rises when INP is above INN.
+    outputs clamp their swing after a full-scale input. With input_reset, low threshold reset pfets hold the
+    stage's own inputs at VCM while RESETB is low. OUTP rises when INP is above INN.
 
-    The pads are the cell's terminals: INP and INN below, OUTP and OUTN above, and IBIAS, PB and, with
-    input_reset, RESET and VCM each on a track across the whole stage and reach nm either side of the axis where
-    that is further, with the rings' pads for VDD and VSS.
+    The pads are the cell's terminals: INP and INN below, OUTP and OUTN above, and IBIAS below, PB above and,
+    with input_reset, VCM and RESETB above, each on a track across the whole stage and reach nm either side of
+    the axis where that is further, with the rings' pads for VDD and VSS.
     """
     tech.check_kit(kit)
     ports = core_ports(input_reset)
@@ -122,10 +127,11 @@ def preamp_core(name, sizes, reach=None, input_reset=True, kit=tech.KIT):
     high = pad_track(p_ring, below=False)
     inner = -PAD_GAP // 2
     below = [net for net in BELOW if net in ports]
+    above = [net for net in ABOVE if net in ports]
     pads = [("INP", -min(half, INPUT_PAD), inner, low)]
     pads += [(net, -across, across, low - (index + 1) * TRACK) for index, net in enumerate(below)]
     pads += [("OUTN", -half, inner, high)]
-    pads += [(net, -across, across, high + (index + 1) * TRACK) for index, net in enumerate(ABOVE)]
+    pads += [(net, -across, across, high + (index + 1) * TRACK) for index, net in enumerate(above)]
     port_pads(cell, pads, MIRRORED, part="core")
 
     # Route every net, the left half mirrored on the right; a ring's pads are joined through the ring
@@ -140,7 +146,7 @@ def preamp_core(name, sizes, reach=None, input_reset=True, kit=tech.KIT):
 # Met2 reach of a capacitor's bars past its bottom plate, where spines beside it can land
 REACH = 4000
 
-STAGE_PORTS = ["INP", "INN", "OUTP", "OUTN", "NEXTP", "NEXTN", "IBIAS", "PB", "RESET", "VCM", "VDD", "VSS"]
+STAGE_PORTS = ["INP", "INN", "OUTP", "OUTN", "NEXTP", "NEXTN", "IBIAS", "PB", "RESETB", "VCM", "VDD", "VSS"]
 
 # Room between the core and the capacitors, and between capacitors above each other
 CAP_ROOM = 1200
@@ -202,7 +208,7 @@ def preamp(name, sizes, coupling, load=None, reach=None, input_reset=True, kit=t
 
     coupling and load are (width, length) of one MIM unit in nm; load may be None. Each coupling capacitor has its
     bottom plate on the stage's output and its top plate on the next stage's input NEXTP or NEXTN, which the next
-    stage's reset nfets hold at VCM while RESET is high. Each load capacitor has its bottom plate on the output
+    stage's reset pfets hold at VCM while RESETB is low. Each load capacitor has its bottom plate on the output
     and its top plate on VSS. The core sits at the bottom, the load capacitors above it and the coupling
     capacitors on top, each side's in one column AXIS_ROOM nm from the axis, so that the floating top plates
     face the next stage. The pads for the nets across the stage reach reach nm either side of the axis.

@@ -14,7 +14,10 @@ GROUPS = tuple(f"stage{index}" for index in range(1, STAGES + 1)) + \
 
 # Devices of the kit that make noise
 KIT_PREFIX = "sky130_fd_pr__"
-NOISY = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
+NOISY = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt")
+
+# Gate nets of the reset switches, and of the inverter that makes RESETB from RESET
+RESET_GATES = ("reset", "resetb")
 
 
 @dataclass(frozen=True)
@@ -124,8 +127,8 @@ def group(device):
     words = set(device.nets) | set(device.path.split("."))
     pieces = {piece for word in words for piece in re.split(r"[._]", word)}
 
-    # Reset switches, named by the coupling capacitor whose far plate they hold
-    if len(device.nets) == 4 and device.nets[1] == "reset":
+    # Reset switches, named by the coupling capacitor whose far plate they hold; the inverter has no VCM
+    if len(device.nets) == 4 and device.nets[1] in RESET_GATES and "vcm" in (device.nets[0], device.nets[2]):
         held = [net for net in (device.nets[0], device.nets[2]) if re.fullmatch(r"g[2-4][pn]", net)]
         if held:
             return f"switch{int(held[0][1]) - 1}"
