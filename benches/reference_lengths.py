@@ -1,10 +1,7 @@
 """Reference switch lengths by current."""
 
 import argparse
-import os
-import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
 # Import the library of this tree, whatever else is installed
@@ -13,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 
 from chutile import tech  # noqa: E402
 from chutile.blocks.switch_bank import GROUPS, LENGTH, NFET, PFET, WIDTH_MIN, Sizes  # noqa: E402
-from chutile.model.weights import kit_header  # noqa: E402
+from chutile.model.weights import kit_header, run_deck  # noqa: E402
 
 # Levels at tt: the drivers' rails VRT2 and VREF_BOT, VREF_TOP, and the plate at VCM
 LEVELS = {"vrt2": 1.6 + 1.4 / 128, "vref_bot": 0.2, "vref_top": 1.6, "vcm": 0.9}
@@ -36,15 +33,11 @@ def current(kind, width, length, corner="tt", temp=27, vdd=1.8):
             f"VRT2 VRT2 0 {LEVELS['vrt2']}", f"VREF_BOT VREF_BOT 0 {LEVELS['vref_bot']}",
             f"VREF_TOP VREF_TOP 0 {LEVELS['vref_top']}", f"VCM VCM 0 {LEVELS['vcm']}", line,
             ".control", "op", f"print abs(@m.xm.m{model}[id])", ".endc", ".end"]
-    with tempfile.TemporaryDirectory() as folder:
-        Path(folder, ".spiceinit").write_text("set num_threads=1\n")
-        Path(folder, "deck.sp").write_text("\n".join(deck) + "\n")
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                                env=dict(os.environ, OMP_NUM_THREADS="1"))
-    for text in result.stdout.splitlines():
+    output, errors = run_deck(deck)
+    for text in output.splitlines():
         if text.startswith("abs(@m.xm.m"):
             return float(text.split("=")[1])
-    raise RuntimeError(f"ngspice gave no current for {kind} {width} nm by {length} nm:\n{result.stderr[-2000:]}")
+    raise RuntimeError(f"ngspice gave no current for {kind} {width} nm by {length} nm:\n{errors[-2000:]}")
 
 
 def length_for(kind, units, width_64):

@@ -2,10 +2,7 @@
 
 import argparse
 import math
-import os
-import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
 # Import the library of this tree, whatever else is installed
@@ -13,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from chutile.blocks.preamp import SWITCH  # noqa: E402
-from chutile.model.weights import kit_header  # noqa: E402
+from chutile.model.weights import kit_header, run_deck  # noqa: E402
 
 # Candidate switches: model, length in nm, and whether it is an nfet, whose gate is RESET at VDD
 CANDIDATES = [("sky130_fd_pr__nfet_01v8", 150, True), ("sky130_fd_pr__nfet_01v8_lvt", 150, True),
@@ -35,18 +32,14 @@ def resistance(model, length, nfet, process, temp, vdd):
             f"VCM VCM 0 {VCM}", f"VNODE NODE 0 {VCM - OFFSET}",
             f"XM NODE {gate} VCM {bulk} {model} w={WIDTH / 1000:g} l={length / 1000:g}",
             ".control", "op", "print i(VNODE)", ".endc", ".end"]
-    with tempfile.TemporaryDirectory() as folder:
-        Path(folder, ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
-        Path(folder, "deck.sp").write_text("\n".join(deck) + "\n")
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                                env=dict(os.environ, OMP_NUM_THREADS="1"))
-    for text in result.stdout.splitlines():
+    output, errors = run_deck(deck)
+    for text in output.splitlines():
         if text.startswith("i(vnode)"):
             current = float(text.split("=")[1])
             if current <= 0 or not math.isfinite(current):
                 raise RuntimeError(f"{model} at {process}, {temp} C: current {current} A into VCM is not positive")
             return OFFSET / current
-    raise RuntimeError(f"ngspice gave no current for {model} at {process}, {temp} C:\n{result.stderr[-2000:]}")
+    raise RuntimeError(f"ngspice gave no current for {model} at {process}, {temp} C:\n{errors[-2000:]}")
 
 
 def main(arguments=None):

@@ -3,6 +3,8 @@
 import math
 import os
 import re
+import subprocess
+import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -401,3 +403,13 @@ def kit_header(process, cap="typ", library=KIT_LIBRARY):
     if cap != "typ":
         header = header.replace("cap_nom", f"cap_{cap}")
     return header
+
+
+def run_deck(lines):
+    """What batch ngspice prints for a deck given as lines, run on one thread in a folder of its own."""
+    with tempfile.TemporaryDirectory() as folder:
+        Path(folder, ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+        Path(folder, "deck.sp").write_text("\n".join(lines) + "\n")
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                                env=dict(os.environ, OMP_NUM_THREADS="1"))
+    return result.stdout, result.stderr
