@@ -109,9 +109,11 @@ Reset switches
 A reset switch passes VCM, 0.9 V, and must bring its node there from any level within one RESET of three clocks
 less a quarter, 1.02 us, at every supply and temperature. The pfet's gate is at 0 V while RESETB is low, so it has
 at least 0.9 V from gate to source whichever terminal is higher, at every supply. An nfet on RESET has only VDD
-less 0.9 V, which is 0.72 V at 1.62 V, with 0.9 V of source-to-bulk bias. The kit's low threshold pfet is the only
-device of the four below that conducts there. The figures come from one plain ngspice ``.op`` of each device alone
-at 0.42 um wide, the node 50 mV below VCM, bulk at VSS for the nfets and at VDD for the pfets, at 1.62 V.
+less 0.9 V, which is 0.72 V at 1.62 V, with 0.9 V of source-to-bulk bias. Of the four devices below, only the
+kit's low threshold pfet stays under 100 kohm at slow process and -40 C. The figures come from
+``python3 benches/reset_switches.py``, one plain ngspice ``.op`` of each device alone at 0.42 um wide, the node
+50 mV below VCM, bulk at VSS for the nfets and at VDD for the pfets, at 1.62 V. ``tests/test_reset_switches.py`` holds the last row's 77.9 kohm against a transient
+of a 215 fF node through the switch, 15.5 ns against the 16.8 ns that the product gives.
 
 .. list-table:: Resistance of one switch 50 mV from VCM, at 1.62 V
    :header-rows: 1
