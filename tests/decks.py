@@ -8,8 +8,8 @@ from concurrent.futures import ThreadPoolExecutor
 # Plain ngspice runs at once, each on one thread
 CORES = 4
 
-# Lines of an ngspice log that void a run
-FAILURE = re.compile(r"(?im)^\s*error\b|simulation\(s\) aborted|timestep too small")
+# Lines of an ngspice log that void a run: any that speaks of an error, but a figure whose name holds the word
+FAILURE = re.compile(r"(?im)^(?!\s*\w+\s*=\s*[-+\d.eE]+\s*$).*error|simulation\(s\) aborted|timestep too small")
 
 
 def printed(log, name):

@@ -167,6 +167,8 @@ def test_copies_refuse_bad_deck(deck, message):
     ("Error: measure  heldp  find(AT) : out of interval", True),
     ("doAnalyses: TRAN:  Timestep too small; time = 6.2963e-06", True),
     ("run simulation(s) aborted", True),
+    ("doAnalyses: TRAN: found an error in the matrix", True),
+    ("reset_error_mv = oops", True),
 ])
 def test_failure_lines(line, fails):
     assert bool(FAILURE.search(line)) == fails

@@ -1,7 +1,6 @@
 """Comparator offset bench tests."""
 
 import math
-import re
 import subprocess
 from pathlib import Path
 
