@@ -19,7 +19,7 @@ from rule_checks import crossing_bridges, layer, mirror_mismatch, region, routed
 from spice_reader import differences
 from test_bands import closed_rings, outside_ring
 from test_preamp import bars_and_groups, kit_mim_figures, labelled, missing_ports, moved_bar, off_target
-from test_preamp import device_records, traceable, transistors, unit_capacitance, wrong_sides
+from test_preamp import device_records, switch_models, traceable, transistors, unit_capacitance, wrong_sides
 
 PORTS = ["INP", "INN", "VCM", "IBIAS", "RESET", "STROBE", "OUTP", "OUTN", "VDD", "VSS"]
 
@@ -446,8 +446,7 @@ def test_latch_input_reset_check_flags(built_comparator):
 # Draw the latch's reset switches as low threshold pfets, as the stages' are
 def test_latch_reset_switches_low_threshold(built_comparator):
     latch = next(instance.circuit for instance in built_comparator[0].instances if instance.name == "LATCH")
-    models = sorted(device.model for device in transistors(latch) if device.gate == "RESETB")
-    assert models == [preamp_block.SWITCH] * 2
+    assert switch_models(latch) == [preamp_block.SWITCH] * 2
 
 
 def latch_reset_records(circuit):

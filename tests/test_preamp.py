@@ -253,7 +253,7 @@ def test_core_devices_check_flags(cores):
 
 
 def switch_models(circuit):
-    """Models of a core's transistors on RESETB."""
+    """Models of a part's transistors on RESETB."""
     return sorted(device.model for device in transistors(circuit) if device.gate == "RESETB")
 
 
