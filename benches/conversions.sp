@@ -92,8 +92,9 @@ let conversion = 0
 while conversion < conversions
   let start = conversion * tconv
 
-  * Read each inner input just before RESET falls
-  let at = start + treset
+  * Read each inner input 1 ns before RESET falls. The control section prints a time to six digits, which puts a
+  * reading at the edge itself up to 0.1 ns late, inside the fall, where the switches' charge moves each input.
+  let at = start + treset - 1e-9
   meas tran g2p FIND v(xdut.g2p) AT=$&at
   meas tran g2n FIND v(xdut.g2n) AT=$&at
   meas tran g3p FIND v(xdut.g3p) AT=$&at
