@@ -17,7 +17,6 @@ SPACING = {
     "via1": R["via.2"],
     "met2": R["m2.2"],
     "npc": 270,
-    "lvtn": R["lvtn.2"],
 }
 
 

@@ -24,7 +24,6 @@ LAYERS = {
     "via4": (71, 44),
     "met5": (72, 20),
     "capm": (89, 44),
-    "lvtn": (125, 44),
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "npc": (95, 20),
@@ -116,22 +115,18 @@ RULES = {
     "capm.6": 20,          # longest capm side over its shortest, a ratio
     "capm.8": 140,         # capm to via2
     "capm.11": 1340,       # capm to met3 of another net
-    "lvtn.2": 380,         # lvtn spacing
-    "lvtn.4b": 180,        # lvtn enclosure of gate
     "nsd.1": 380,          # implant width and spacing
     "nsd.5a": 125,         # implant enclosure of diffusion
 }
 
-# Devices the project may use, with their smallest width and length in nm; a low threshold device is drawn under
-# lvtn
+# Devices the project may use, with their smallest width and length in nm
 DEVICES = {
     "sky130_fd_pr__nfet_01v8": {"kind": "nfet", "w_min": 420, "l_min": 150},
     "sky130_fd_pr__pfet_01v8": {"kind": "pfet", "w_min": 420, "l_min": 150},
-    "sky130_fd_pr__pfet_01v8_lvt": {"kind": "pfet", "w_min": 420, "l_min": 350, "lvtn": True},
     "sky130_fd_pr__cap_mim_m3_1": {"kind": "mim", "w_min": 1000, "l_min": 1000},
 }
 SHORT_NAMES = {"nfet_01v8": "sky130_fd_pr__nfet_01v8", "pfet_01v8": "sky130_fd_pr__pfet_01v8",
-               "pfet_01v8_lvt": "sky130_fd_pr__pfet_01v8_lvt", "cap_mim_m3_1": "sky130_fd_pr__cap_mim_m3_1"}
+               "cap_mim_m3_1": "sky130_fd_pr__cap_mim_m3_1"}
 
 # Longest gate and widest finger that the kit's bins hold
 L_MAX = 100000

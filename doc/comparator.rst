@@ -10,9 +10,9 @@ of "14-Bit Fully Differential SAR ADC with PGA Used in Readout Circuit of CMOS I
 Operation
 ---------
 
-While RESET is high, the top plates of the array hold the first stage's inputs at VCM, and low threshold pfet
-switches hold the inputs of the second and third stages and of the latch at VCM. Their gate is RESETB, which an
-inverter in the bias block makes from RESET. Each stage then amplifies its own offset onto the
+While RESET is high, the top plates of the array hold the first stage's inputs at VCM, and reset switches hold the
+inputs of the second and third stages and of the latch at VCM. Each switch is an nfet on RESET beside a pfet on
+RESETB, which an inverter in the bias block makes from RESET. Each stage then amplifies its own offset onto the
 coupling capacitors that follow it, and that charge stays when RESET falls, so the offset of each stage is
 cancelled at the next stage's input. The preamplifier is not reset between the bits of a conversion.
 
@@ -90,12 +90,12 @@ mirrors 2.5 uA at ``tt``.
      - 2 um
      - 1 um
      - 1 um
-   * - Low threshold reset pfets of the stage's own inputs, each side
+   * - Reset switch of the stage's own input, each side
      - none, the array holds them
-     - 0.42 um, L 0.35 um
-     - 0.42 um, L 0.35 um
+     - nfet 8 um in 4 fingers, L 0.15 um, and pfet 12 um in 4 fingers, L 0.18 um
+     - as stage 2
 
-The latch's inputs have low threshold reset pfets of the same 0.42 um by 0.35 um, drawn in the latch. Each reset
+The latch's inputs have reset switches of the same sizes, drawn in the latch. Each reset
 switch belongs to the stage or latch whose inputs it holds, so that the floating wire between a coupling capacitor
 and the gates that it drives stays inside that part.
 
@@ -106,48 +106,63 @@ each split into one-finger devices, one on either side of the axis. Its inverter
 Reset switches
 ^^^^^^^^^^^^^^
 
-A reset switch passes VCM, 0.9 V, and must bring its node there from any level within one RESET of three clocks
-less a quarter, 1.02 us, at every supply and temperature. The pfet's gate is at 0 V while RESETB is low, so it has
-at least 0.9 V from gate to source whichever terminal is higher, at every supply. An nfet on RESET has only VDD
-less 0.9 V, which is 0.72 V at 1.62 V, with 0.9 V of source-to-bulk bias. Of the four devices below, only the
-kit's low threshold pfet stays under 100 kohm at slow process and -40 C. The figures come from
-``python3 benches/reset_switches.py``, one plain ngspice ``.op`` of each device alone at 0.42 um wide, the node
-50 mV below VCM, bulk at VSS for the nfets and at VDD for the pfets, at 1.62 V. ``tests/test_reset_switches.py`` holds the last row's 77.9 kohm against a transient
-of a 215 fF node through the switch, 15.5 ns against the 16.8 ns that the product gives.
+A reset switch passes VCM, 0.9 V, halfway between the rails. It must bring its node there from any level within
+one RESET of three clocks less a quarter, 1.02 us, and stay off while the node swings after a full-scale decision,
+from about 0.65 V to 1.55 V, at every supply and temperature. The brief allows only the kit's 1.8 V nfet and pfet.
 
-.. list-table:: Resistance of one switch 50 mV from VCM, at 1.62 V
+At 1.62 V neither device has much gate drive at VCM. An nfet on RESET has 0.72 V from gate to source with 0.9 V of
+source-to-bulk bias, and a pfet on RESETB has 0.9 V with 0.72 V of bulk bias. So each switch is both. The nfet pulls
+an input below VCM up with the input as its source, the pfet pulls an input above VCM down in the same way, and
+near VCM the nfet's 2 um fingers carry most of the conductance at slow process and -40 C. A 0.42 um nfet is over a
+hundred times weaker there than one of 2 um fingers, as the table shows. Either device alone moves the inputs
+apart from one conversion to the next, since it pulls one way far harder than the other.
+
+The pfet is 0.18 um long. At 0.15 um it leaks 19 nA at fast process and 125 C from an input at 1.55 V with its gate
+at VDD, and the stored offsets then follow the last full-scale decision. At 0.18 um it leaks 0.13 nA from 1.5 V.
+Four fingers a device, rather than two, bring the latch's inputs within 1.3 mV of VCM at the end of RESET at slow
+process, 1.62 V and -40 C, against 7.8 mV, at the cost of about a tenth of the gain to the latch's input (section
+"Steps tried for the gain").
+
+.. list-table:: Resistance 50 mV below and above VCM at 1.62 V, from ``python3 benches/reset_switches.py``
    :header-rows: 1
 
-   * - Device
+   * - Switch
      - ss, -40 C
      - ss, 125 C
      - tt, -40 C
      - ff, 125 C
-   * - nfet, L 0.15 um
-     - 50.8 Mohm
-     - 731 kohm
-     - 4.07 Mohm
-     - 62.8 kohm
-   * - Low threshold nfet, L 0.15 um
-     - 976 kohm
-     - 94.6 kohm
-     - 108 kohm
-     - 15.9 kohm
-   * - pfet, L 0.15 um
-     - 3.37 Mohm
-     - 68.0 kohm
-     - 672 kohm
-     - 27.7 kohm
-   * - Low threshold pfet, L 0.35 um
-     - 77.9 kohm
-     - 49.9 kohm
-     - 41.3 kohm
-     - 27.4 kohm
+   * - nfet 0.42 um, L 0.15 um
+     - 50.8 / 438000 kohm
+     - 731 / 2303 kohm
+     - 4065 / 24636 kohm
+     - 62.8 / 142 kohm
+   * - pfet 0.42 um, L 0.15 um
+     - 3369 / 1105 kohm
+     - 68.0 / 51.4 kohm
+     - 672 / 250 kohm
+     - 27.7 / 23.5 kohm
+   * - The reset switch
+     - 345 / 532 kohm
+     - 6.4 / 5.5 kohm
+     - 107 / 193 kohm
+     - 2.6 / 2.7 kohm
 
-With 78 kohm, the worst above, and the second stage's input of about 215 fF (the 198 fF coupling capacitor, the
-gate and 16.5 fF of wiring), the time constant is 17 ns, and a RESET lasts 60 of them. From 0 V at power-up the
-same pfet passes 3.1 uA at first, so it slews the node to VCM in about 60 ns. The bench ``conversions`` below runs
-every corner at both ends of the supply and temperature ranges.
+The nfet of 0.42 um reads 50.8 Mohm below VCM at slow process and -40 C. The same script prints the open switch's
+leakage at fast process, 125 C and 1.62 V: 1.6 pA from an input at 1.2 V, 129 pA at 1.5 V, 3.4 nA at VDD and
+62 nA at 1.75 V, which the latch's inputs reach for a moment as the latch fires in a run on the schematic. ``tests/test_reset_switches.py``
+holds the 345 kohm against the first 2 ns of a 215 fF node through the switch (1.29 mV against the 1.35 mV that the
+resistance gives) and the 129 pA against an open switch lowering 100 fF for 1 us (1.23 mV against 1.29 mV).
+
+With 345 kohm below VCM and 532 kohm above it, and the second stage's input of about 240 fF (the 198 fF coupling
+capacitor, the gate, 21.3 fF of wiring and the switch's own diffusion), the time constant is 83 ns to 128 ns, 8 to
+12 of them in a RESET. The bench ``conversions`` below runs every corner at 1.62 V with IBIAS
+x0.8 and at 1.98 V with IBIAS x1.2, at -40 C and 125 C. Every decision is right at all twelve points. At slow
+process, 1.62 V and -40 C the inner inputs end each RESET within 1.3 mV of VCM, and at the other eleven points within
+0.04 mV.
+
+The comparator misses its noise row at one crossing. At fast process, 125 C, 1.62 V and IBIAS x0.8 the S-curve of
+2982 decisions gives 152.2 uV against the 150 uV of the row ``noise_fast_hot``, and ``.noise`` predicts 153.7 uV
+(section "Noise at the crossing").
 
 .. list-table:: MIM capacitors, each side, from the kit's 2 fF/um2 and 0.15 fF/um of edge
    :header-rows: 1
@@ -254,16 +269,17 @@ the charge that the reset switches inject unequally.
      - How
      - Sigma
    * - Latch
-     - 16.3 mV sigma of the extracted latch (latch design note, "Offset") over a gain of 113.8
-     - 0.14 mV
-   * - Reset pfets of the first coupling capacitors
-     - Channel charge 0.42 um x 0.35 um x 8.4 fF/um2 x threshold sigma 8.8 mV, half into 0.2 pF, over the first
-       gain. The sigma takes the nfet's 3.4 mV um over the root of the area, since no run here reads the low
-       threshold pfet's own
-     - 5 uV
+     - 16.3 mV sigma of the extracted latch (latch design note, "Offset") over a gain of 91.4
+     - 0.18 mV
+   * - Reset switches of the first coupling capacitors
+     - Channel charge of each device, 8 um x 0.15 um with a threshold sigma of 3.1 mV for the nfet and 12 um x
+       0.18 um with 2.3 mV for the pfet, at 8.4 fF/um2, half into 0.2 pF, over the first gain, the two added in
+       power. The sigma takes the nfet's 3.4 mV um over the root of the area for both, since no run here reads
+       the pfet's own
+     - 21 uV
    * - Total
      -
-     - 0.14 mV, 0.43 mV for three sigma
+     - 0.18 mV, 0.54 mV for three sigma
 
 The binding limit is 2 mV for three sigma over 40 samples, and 2 mV for every sample. The section "Offset, measured"
 below gives the bench's figures.
@@ -319,7 +335,7 @@ stored offset for as long as the stage takes to settle again.
 Layout
 ------
 
-The comparator is drawn in the front end's column, 35.0 um wide and 163.6 um tall. The parts are stacked up the
+The comparator is drawn in the front end's column, 35.4 um wide and 171.3 um tall. The parts are stacked up the
 vertical axis x = 0: the first stage at the bottom, so that INP and INN face the array below, then each later stage, then the
 latch and the bias block at the top.
 
@@ -332,11 +348,13 @@ latch and the bias block at the top.
      - Core with the INP and INN pads 0.9 um above the lower edge, with only the VSS and IBIAS tracks below
        them, then the 0.6 pF loads, then the first coupling capacitors
    * - Second stage
-     - Core with its input reset pfets outermost in its n well, then the second coupling capacitors
+     - Core with its input reset nfets outermost in the line of the clamps and its reset pfets outermost in its n
+       well, then the second coupling capacitors
    * - Third stage
-     - Core with its input reset pfets outermost in its n well, then the third coupling capacitors
+     - Core with its reset switches as in the second stage, then the third coupling capacitors
    * - Latch
-     - StrongARM and RS latch with its input reset pfets outermost in its n well
+     - StrongARM and RS latch with its input reset nfets outermost in the line of the cross-coupled nfets and its
+       reset pfets outermost in its n well
    * - Bias block
      - IBIAS diode, mirror leg and PB diode, and the inverter that makes RESETB, half of each on either side of
        the axis
@@ -352,11 +370,11 @@ comparator, the bias block included. Only the bridges that join twin nets across
 ``tests/test_comparator.py::test_halves_mirrored`` checks it. Each stage's transistors sit in a p tap ring on VSS
 (the nfets, the input pair among them) and an n tap ring on VDD, as in the latch.
 
-Each reset pfet is covered by lvtn, level with its diffusion's ends and 0.18 um past its width. VCM and RESETB run
-on tracks above each n tap ring, beside the reset pfets, and RESET reaches only the bias block.
+Each reset switch has VCM at both ends of its row and the held input between every other pair of fingers. VCM and
+RESETB run on tracks above each n tap ring, beside the reset pfets, and RESET on a track below each p tap ring.
 
 Every part offers met2 pads outside its rings as its terminals. The nets that run the whole height (VDD, VSS,
-IBIAS, PB, RESETB, VCM and STROBE) have pads 17.5 um either side of the axis, so that spines beside the capacitor
+IBIAS, PB, RESET, RESETB, VCM and STROBE) have pads 17.5 um either side of the axis, so that spines beside the capacitor
 columns can land on them. The router joins the parts' pads with met3 spines and met4 bridges, keeping capm.11 to
 every capm and off the capacitors' met4. It plans the left half and draws its mirror image.
 
@@ -366,21 +384,25 @@ every capm and off the capacitors' met4. It plans the left half and draws its mi
    * - Figure
      - Value
    * - Drawn box
-     - 35.0 um by 163.6 um
+     - 35.4 um by 171.3 um
    * - Area that LVS reports, ``comparator.area_um2``
-     - 5727.1 um2
+     - 6069.2 um2
    * - Extracted wiring, ``comparator.wiring_fF``
-     - 648.6 fF
+     - 764.9 fF
    * - Wiring on each first-stage output
-     - 65.7 fF
+     - 65.4 fF
    * - Wiring on the second, third and latch inputs
-     - 16.5, 13.7 and 11.5 fF
+     - 21.3, 18.6 and 17.0 fF
    * - The same, besides the coupling to the output that drives the node
-     - 7.6, 6.9 and 6.9 fF
+     - 12.4, 11.8 and 12.3 fF
    * - Wiring on RESETB, of which to PB and to VCM
-     - 65.5 fF, 16.3 fF and 15.5 fF
+     - 77.4 fF, 6.4 fF and 31.2 fF
+   * - Wiring on RESET
+     - 74.6 fF
 
-Each wiring figure is equal on both sides within 0.05 fF. Building the comparator takes about 8 s.
+The parts' pads span 35 um. A met3 spine of VDD from the first stage to the third runs just outside them on either
+side, which makes the cell 0.43 um wider.
+Each wiring figure is equal on both sides within 0.05 fF. Building the comparator takes about 10 s.
 
 Steps tried for the gain
 ^^^^^^^^^^^^^^^^^^^^^^^^
@@ -421,20 +443,19 @@ layout, 165.8, 126.1 and 204.8. The capacitors 1.2 um apart instead of 1.5 um br
    * - Capacitors and parts 1.2 um apart instead of 1.5 um
      - 0.875 / 0.917 / 0.820
      - yes
-   * - Reset switches as low threshold pfets in each part's n well, for slow process, 1.62 V and -40 C
-     - 0.853 / 0.902 / 0.793
+   * - Reset switches as an nfet of two 2 um fingers beside a pfet of two 3 um fingers, the brief's devices
+     - 0.780 / 0.815 / 0.732
+     - no, the latch's inputs ended RESET 7.8 mV from VCM at slow process, 1.62 V and -40 C
+   * - The same switches with four fingers each
+     - 0.703 / 0.725 / 0.666
      - yes
 
-Over the schematic of this revision, 165.3, 122.6 and 213.1, the ratio is 0.855, 0.928 and 0.762, so the target
-of 0.9 at every corner is met at ``ss_hot`` alone. The reset pfets left the division at the floating inputs as it
-was: the product of the three stages' divisions is 0.754 with the reset nfets and with the pfets. The second and
-third stages' extracted gains, 6.04 and 4.40 at ``tt``, now equal the schematic's within 0.2 %, where with the
-nfets they were 0.7 % and 1.1 % above it. No run here splits the reasons for that.
-
-What is left on each floating input is spread out. Magic's extraction of the latch's input gives 4.5 fF to VSS and
-the substrate, and 2.4 fF to the latch's tail, STROBE, VDD and other nets, besides 4.7 fF to the third stage's
-output. Against a 100 fF coupling capacitor that costs 6 % at the latch and 4 % to 5 % at each later stage, which no
-step above could take back without a larger capacitor.
+Over the schematic of this revision, 150.7, 109.8 and 198.5, the ratio is 0.774, 0.833 and 0.687, so the target
+of 0.9 is missed at every corner. The second and third stages' extracted gains, 6.12 and 4.50 at ``tt``, are 0.6 %
+and 0.7 % above the schematic's, so the loss is at the floating inputs. Each of them carries its coupling capacitor,
+the next gates, the reset switch's drain diffusion and wiring. Magic's extraction of the latch's input gives
+12.3 fF of wiring to other nets besides 4.7 fF to the third stage's output, about a tenth of the 100 fF coupling
+capacitor.
 
 The netlister writes a row of N fingers as one device of N times the finger width with nf = N, while Magic extracts
 N devices of one finger each, and the kit's models do not give the two the same current at the slow and fast
@@ -455,26 +476,28 @@ it.
 ``conversions`` holds the same input network and clock. It takes its operating point with RESET low, so that no
 switch has set the floating inner inputs, as at power-up, and then runs three conversions back to back. Each is a
 RESET of three clocks less a quarter and seven decisions, +1 mV, -FS, +1 mV, +FS, -1 mV, -FS and +FS, each input
-half a clock before its strobe. It prints each inner input's level at the end of each RESET (``g2p_V_reset1`` to
-``g4n_V_reset3``), ``reset_error_mV``, the furthest of them from VCM, ``wrong``, and ``t_ns``, the slowest 1 mV
+half a clock before its strobe. It prints each inner input's level 1 ns before each RESET falls (``g2p_V_reset1``
+to ``g4n_V_reset3``), ``reset_error_mV``, the furthest of them from VCM, ``wrong``, and ``t_ns``, the slowest 1 mV
 decision after full scale of the other sign, timed as ``decision`` times it. A 1 mV decision with no edge to time
 counts the whole half clock, 185.2 ns. The project's rows ``conversions`` (no wrong decision) and
-``conversions_decision`` (at most 20 ns, the limit of ``decision``) run it at every corner at 1.62 V and 1.98 V and
-at -40 C and 125 C, twelve runs of about 85 s each on the extracted comparator.
+``conversions_decision`` (at most 20 ns, the limit of ``decision``) run it at every corner at 1.62 V with IBIAS
+x0.8, and the rows ``conversions_high_supply`` and ``conversions_decision_high_supply`` at 1.98 V with IBIAS x1.2,
+as the specification's corners have the bias follow the supply. Each runs at -40 C and 125 C, twelve runs in all of
+about 100 s each on the extracted comparator.
 
-.. list-table:: What ``tests/test_conversions.py`` runs, at tt, 1.8 V and 27 C
+.. list-table:: What ``tests/test_conversions.py`` runs, at tt, 1.8 V, 27 C and IBIAS x1.0
    :header-rows: 1
 
    * - Case
      - Figure
    * - The bench through ``signoff sim``
-     - ``t_ns`` 0.465 ns, within 10 % of the decision bench's 0.460 ns
+     - ``t_ns`` 0.496 ns, within 10 % of the decision bench's 0.500 ns
    * - The first +1 mV input turned to -1 mV, one conversion
      - ``wrong`` 1
    * - INP and INN swapped, one conversion
      - ``wrong`` 7, ``t_ns`` 185.2 ns
    * - Either timed input at 0.1 mV, one conversion
-     - ``t_ns`` 0.745 ns and 0.727 ns
+     - ``t_ns`` 0.752 ns and 0.754 ns
    * - VCM raised by 50 mV, one conversion
      - every level 0.950 V, ``reset_error_mV`` 50.0
    * - The transient cut after one conversion
@@ -541,9 +564,9 @@ Figures
      - ff_cold
      - Limit or target
    * - Decision time ``t_ns``
-     - 0.460 ns (0.420)
-     - 0.648 ns (0.540)
-     - 0.329 ns (0.259)
+     - 0.500 ns (0.352)
+     - 0.615 ns (0.420)
+     - 0.368 ns (0.210)
      - at most 20 ns
    * - Wrong decisions ``wrong``
      - 0 (0)
@@ -551,9 +574,9 @@ Figures
      - 0 (0)
      - 0
    * - Current from VDD and IBIAS ``current_uA``
-     - 81.6 uA (81.5)
-     - 65.9 uA (67.3)
-     - 97.6 uA (94.6)
+     - 81.5 uA (81.4)
+     - 65.9 uA (67.4)
+     - 97.1 uA (94.3)
      - under 100 uA at tt and 125 uA at ff_cold
    * - First-stage gain ``gain1``
      - 7.06 (7.06)
@@ -561,24 +584,24 @@ Figures
      - 7.67 (7.70)
      - at least 5 at ss_hot
    * - Second and third stage gains
-     - 6.04, 4.40 (6.04, 4.40)
-     - 5.56, 4.34 (5.40, 4.20)
-     - 6.40, 4.59 (6.69, 4.83)
+     - 6.12, 4.50 (6.09, 4.47)
+     - 5.57, 4.31 (5.40, 4.19)
+     - 6.60, 4.78 (6.84, 4.99)
      -
    * - Gain to the latch's input ``gain``
-     - 141.4 (165.3)
-     - 113.8 (122.6)
-     - 162.4 (213.1)
+     - 116.6 (150.7)
+     - 91.4 (109.8)
+     - 136.4 (198.5)
      - about 125
    * - Extracted over schematic gain
-     - 0.855
-     - 0.928
-     - 0.762
+     - 0.774
+     - 0.833
+     - 0.687
      - at least 0.9
    * - First-stage time constant ``tau1_ns``
-     - 13.2 ns (11.8)
-     - 18.5 ns (16.2)
-     - 9.6 ns (8.9)
+     - 13.4 ns (11.9)
+     - 18.7 ns (16.3)
+     - 9.8 ns (8.9)
      - at most 20 ns at ss_hot
 
 The figures come from ``signoff sim signoff/sar_frontend.toml decision comparator_gain --corner tt,ss_hot,ff_cold``
@@ -586,13 +609,13 @@ on this revision, the schematic's from the same command with ``--schematic``. A 
 about 25 s on the extracted comparator and 10 s on the schematic, one corner a run. The section "Steps tried for
 the gain" explains the ratio row and gives it over a schematic of one-finger devices too.
 
-At slow process, 1.62 V and -40 C the extracted comparator decides all 21 decisions of ``conversions`` right, and
-its slowest 1 mV decision takes 0.785 ns. Every inner input ends each RESET within 0.25 mV of VCM there, the first
-RESET from power-up included. Over the twelve runs of the rows, no decision is wrong, the slowest 1 mV decision
-takes 0.330 ns to 0.785 ns, and every inner input ends every RESET within 0.35 mV of VCM, both sides of a stage within 2 uV of each other.
-The figures come from ``signoff run signoff/sar_frontend.toml`` on this revision. The input and VCM switches of the
-front end were run at that point in the switch bank's design bench ``settling``, without the comparator, so the
-crossings study stays open.
+At slow process, 1.62 V, -40 C and IBIAS x0.8 the extracted comparator decides all 21 decisions of ``conversions``
+right, and its slowest 1 mV decision takes 0.770 ns. Its inner inputs end each RESET within 1.3 mV of VCM there, the
+first RESET from power-up included. Over the twelve runs of the four conversions rows, no decision is wrong, the
+slowest 1 mV decision takes 0.295 ns to 0.770 ns, and at the other eleven points every inner input ends every RESET
+within 0.04 mV of VCM. The figures come from ``signoff run signoff/sar_frontend.toml`` on this revision. The input
+and VCM switches of the front end were run at these points in the switch bank's design bench ``settling``, without
+the comparator, so the crossings study stays open.
 
 Noise, measured
 ---------------
@@ -605,87 +628,135 @@ Noise, measured
      - ss_hot
      - ff_cold
    * - Amplify phase, first stage
-     - 69.0
-     - 79.3
-     - 63.8
+     - 67.7
+     - 77.4
+     - 62.8
    * - Amplify phase, second stage
-     - 45.4
-     - 60.1
-     - 38.6
+     - 43.4
+     - 56.1
+     - 37.7
    * - Amplify phase, third stage
-     - 13.9
-     - 19.0
-     - 11.8
+     - 14.6
+     - 18.9
+     - 12.7
    * - Amplify phase, all (of which flicker)
-     - 83.7 (51.4)
-     - 101.3 (55.1)
-     - 75.5 (51.8)
+     - 81.7 (51.8)
+     - 97.5 (55.4)
+     - 74.3 (52.3)
    * - Stored on the first coupling capacitors, first stage
-     - 59.8
-     - 67.1
-     - 57.4
+     - 67.9
+     - 76.6
+     - 63.8
    * - Stored on the first coupling capacitors, first reset switches
-     - 22.3
-     - 28.3
-     - 19.5
+     - 21.6
+     - 27.6
+     - 18.8
    * - Stored on the first coupling capacitors, all
-     - 63.9
-     - 72.8
-     - 60.6
+     - 71.3
+     - 81.4
+     - 66.5
    * - Stored on the second coupling capacitors, all
-     - 36.3
-     - 44.0
-     - 33.1
+     - 34.2
+     - 41.9
+     - 31.2
    * - Stored on the third coupling capacitors, all
-     - 15.4
-     - 18.7
-     - 13.6
+     - 11.3
+     - 13.5
+     - 10.5
    * - Predicted, all terms added in power
-     - 112.5
-     - 133.6
-     - 103.2
+     - 114.3
+     - 134.4
+     - 105.0
    * - S-curve ``vn_uV``, 2989 decisions
-     - 105.2 +- 3.1
-     - 126.0 +- 3.7
-     - 93.4 +- 2.8
+     - 106.3 +- 3.1
+     - 127.1 +- 3.8
+     - 95.1 +- 2.8
    * - S-curve, 700 decisions, as ``signoff run`` makes it
-     - 101.8
-     - 127.0
-     - 96.0
+     - 100.8
+     - 132.7
+     - 91.0
    * - Array's sampled kT/C
      - 57.1
      - 65.8
      - 50.3
    * - ``total_uV``, 2989 decisions
-     - 119.7
-     - 142.2
-     - 106.1
+     - 120.7
+     - 143.1
+     - 107.6
 
-The row ``noise`` holds at 150 uV, met with 16 % to spare at ``ss_hot``. The stretch row ``noise_total`` at 100 uV
+The row ``noise`` holds at 150 uV, met with 15 % to spare at ``ss_hot``. The stretch row ``noise_total`` at 100 uV
 is missed at every corner, as the review's row B1 expected. The gains from the input to the three stage outputs and
-to the latch's input are 6.66, 36.1, 146 and 133 at ``tt``, and 5.71, 28.9, 117 and 107 at ``ss_hot``.
+to the latch's input are 6.66, 34.3, 129 and 106 at ``tt``, and 5.71, 27.9, 108 and 89.9 at ``ss_hot``.
 
-Beside the hand budget at ``ss_hot``, the amplify terms are larger, 79.3 uV against 46 uV for the first stage and
-60.1 uV against 37 uV for the second. The hand budget leaves out flicker noise, which is 55 uV of the 101 uV of the
-amplify phase above 30.7 kHz. The stored first-stage term is larger too, 67.1 uV against 45 uV, and its reset
-switch's smaller, 28.3 uV against 36 uV. With the reset nfets the stored first-stage term at ``ss_hot`` was 31.5 uV.
-A likely reason, which no run here splits out, is that an nfet's 731 kohm at ``ss_hot`` and the 198 fF coupling
-capacitor low-passed the first stage's noise near 1 MHz before it was stored, where the pfet's 50 kohm passes it up
-to the stage's own bandwidth.
+Beside the hand budget at ``ss_hot``, the amplify terms are larger, 77.4 uV against 46 uV for the first stage and
+56.1 uV against 37 uV for the second. The hand budget leaves out flicker noise, which is 55 uV of the 97 uV of the
+amplify phase above 30.7 kHz. The stored first-stage term is larger too, 76.6 uV against 45 uV, and its reset
+switch's smaller, 27.6 uV against 36 uV.
 
 The stored terms are added as if they were independent. A reset switch's noise that the next stage both amplifies
 and stores is in fact partly cancelled, so the prediction is an upper estimate of those parts. The latch's own
-noise is in neither the ``.noise`` runs nor the transient. It is divided by a gain of 107 or more, and no bench
+noise is in neither the ``.noise`` runs nor the transient. It is divided by a gain of 89 or more, and no bench
 here measures it.
 
-The long S-curve lies 6 % below the prediction at ``tt`` and ``ss_hot`` and 10 % below it at ``ff_cold``, as an
-upper estimate should. ``tests/test_noise.py`` holds the S-curve at ``tt`` within 25 % of the prediction, which a
-factor of 2 either way cannot meet.
+The long S-curve lies 5 % to 9 % below the prediction, as an upper estimate should. ``tests/test_noise.py`` holds
+the S-curve at ``tt`` within 25 % of the prediction, which a factor of 2 either way cannot meet.
 
 The table comes from the command that ``make noise-long`` runs, on this revision's build (430 decisions a level,
-seven runs at once, 10.6 min on this machine for the three corners beside a run of the unit tests). The
-700-decision row comes from ``signoff run signoff/sar_frontend.toml`` on this revision, which took 12.6 min in all
-with the fault check.
+seven runs at once). The 700-decision row comes from ``signoff run signoff/sar_frontend.toml`` on this revision,
+which took 24.5 min in all with the fault check, beside other runs.
+
+Noise at the crossing
+^^^^^^^^^^^^^^^^^^^^^
+
+The row ``noise_fast_hot`` runs the bench ``noise_long``, the same script with 430 decisions a level in six runs of
+fixed seeds, at fast process, 125 C, 1.62 V and IBIAS x0.8, the fast corner's passives. It is missed and stays in
+``signoff/pending``.
+
+.. list-table:: Noise at fast process, 125 C, 1.62 V and IBIAS x0.8, extracted comparator, in uV rms
+   :header-rows: 1
+
+   * - Term
+     - Value
+   * - Amplify phase, first, second and third stage
+     - 85.8, 65.0 and 24.0
+   * - Amplify phase, all (of which flicker)
+     - 110.3 (59.9)
+   * - Stored on the first coupling capacitors, first stage and first reset switches
+     - 86.7 and 32.7
+   * - Stored on the first, second and third coupling capacitors, all
+     - 92.6, 50.5 and 17.9
+   * - Predicted, all terms added in power
+     - 153.7
+   * - S-curve ``vn_uV``, 2982 decisions
+     - 152.2 +- 4.5
+   * - S-curve, 700 decisions of the bench ``noise``
+     - 138.4 +- 8.5
+
+The gain to the first stage's output is 5.37 there and 59.7 to the latch's input, against 5.71 and 89.9 at
+``ss_hot``. Hot and at low current the first stage's noise rises and its gain falls, so the second stage's noise
+counts for more. The 700-decision run reads 1.6 of its standard errors below the long one, which is why the row
+takes the long one.
+
+These changes of the preamplifier were run on the schematic at that point with typical passives and the reset
+switches of an earlier trial, a pfet of two 2 um fingers, L 0.15 um, beside an nfet of two 1 um fingers. The table
+gives the ``.noise`` prediction. None is built, since each costs area,
+current or the off side's discharge after full scale ("Recovery after full scale"), which no run here has checked.
+
+.. list-table:: Predicted noise of the schematic at fast process, 125 C, 1.62 V and IBIAS x0.8
+   :header-rows: 1
+
+   * - Change
+     - Predicted
+   * - None
+     - 173.8 uV
+   * - First-stage load twice as large, 1.2 pF
+     - 157.6 uV
+   * - First-stage tail of 24 units instead of 16, starving pfets of 6 units
+     - 162.0 uV
+   * - Starving pfets of 5 units instead of 4, the diode carrying 37.5 % of the current
+     - 154.6 uV
+   * - All three at once, with 7 starving units
+     - 135.0 uV
 
 Offset, measured
 ----------------
@@ -699,56 +770,57 @@ Offset, measured
      - ff_cold
      - Limit
    * - Mean
-     - -4.8 uV
-     - -7.8 uV
-     - -3.2 uV
+     - -31.1 uV
+     - -46.7 uV
+     - -26.1 uV
      -
    * - Sigma
-     - 106.1 uV
-     - 145.8 uV
-     - 87.1 uV
+     - 124.8 uV
+     - 172.4 uV
+     - 102.0 uV
      -
    * - Mean minus and plus three sigma, ``offset``
-     - -0.323 to 0.313 mV
-     - -0.445 to 0.430 mV
-     - -0.264 to 0.258 mV
+     - -0.405 to 0.343 mV
+     - -0.564 to 0.471 mV
+     - -0.332 to 0.280 mV
      - 2 mV
    * - Worst sample, ``offset_worst``
-     - 0.311 mV
+     - 0.287 mV
      - 0.439 mV
-     - 0.264 mV
+     - 0.221 mV
      - 2 mV
 
 The figures come from ``signoff run signoff/sar_frontend.toml`` on this revision, the same samples as ``signoff sim
-signoff/sar_frontend.toml offset --corner tt,ss_hot,ff_cold --samples 40``. With the reset nfets the sigma was 90.4,
-112.3 and 78.4 uV. The hand budget at ``ss_hot`` gives 0.14 mV sigma, the latch's offset over the gain.
+signoff/sar_frontend.toml offset --corner tt,ss_hot,ff_cold --samples 40``. The hand budget at ``ss_hot`` gives
+0.18 mV sigma, the latch's offset over the gain. Each mean lies 1.6 to 1.7 of its standard errors below zero, and
+no run here tells whether that is systematic.
 
 ``tests/test_offset.py`` holds the search to the same sample's single decisions. It runs one sample at ``tt`` and
 copies its deck, with the same header and so the same mismatch draw, into decks that each reset and decide one fixed
 input. Over levels 50 uV apart the decision turns once, between the two levels either side of the searched offset.
 The search reads about 10 uV below single decisions, since it decides after other decisions and no reset. A series
-source of +3 mV in INP moves the result by +3.0117 mV, 11.7 uV more than the source, against the two final steps of
-3.9 uV that the test allows, so that case is a listed miss. An offset of 7.98 mV reads 7.9863 mV, and +-12 mV read
-the +-8 mV range.
+source of +3 mV in INP moves the result by +3.0000 mV, within the two final steps of 3.9 uV that the test allows. An
+offset of 7.98 mV reads 7.9785 mV, and +-12 mV read the +-8 mV range.
 
 Decision time by hand
 ---------------------
 
 The latch alone decides 1 mV in 0.700 ns with a time constant of 62.1 ps at ``tt`` (``doc/latch.rst``). A gain of
-141 before it leaves ln(141) = 4.95 time constants less to regenerate, so the comparator should decide in
-0.700 - 0.062 x 4.95 = 0.393 ns. The bench measures 0.460 ns, 17 % more, since the first stage has not quite settled
-from the full-scale decision when the strobe comes. No run here splits the 67 ps between the parts. ``tests/test_figures.py`` runs the three benches at ``tt`` and
+117 before it leaves ln(117) = 4.76 time constants less to regenerate, so the comparator should decide in
+0.700 - 0.0621 x 4.76 = 0.405 ns. The bench measures 0.500 ns, 23 % more, since the first stage has not quite settled
+from the full-scale decision when the strobe comes. No run here splits the 95 ps between the parts. ``tests/test_figures.py`` runs the three benches at ``tt`` and
 holds the measured time within 30 % of the hand figure, which a factor of 2 cannot meet.
 
 Open items
 ----------
 
-The comparator's decisions are run at the crossings by ``conversions``. Its noise and offset at the crossings, and
-the front end's switches, wait for the front end.
+The comparator's decisions are run at the crossings by the four conversions rows, and its noise at fast process,
+125 C, 1.62 V and IBIAS x0.8 by ``noise_fast_hot``, which is missed (section "Noise at the crossing"). Its noise at
+the other crossings, its offset at the crossings, and the front end's switches, wait for the front end.
 The stretch row ``noise_total`` is missed. The review's row B1 puts what it needs at a first-stage load near 1.2 pF
 and about 60 uA.
 
-The extracted gain to the latch's input is 0.855, 0.928 and 0.762 of the schematic's at ``tt``, ``ss_hot`` and
+The extracted gain to the latch's input is 0.774, 0.833 and 0.687 of the schematic's at ``tt``, ``ss_hot`` and
 ``ff_cold``, against a target of 0.9 at each corner. The section "Steps tried for the gain" gives the steps and
 why the rest is out of reach of the wiring alone. The netlister writes a row of fingers as one device with nf
 set, which the kit bins otherwise than the one-finger devices that extraction gives. No block's schematic has been

@@ -269,11 +269,11 @@ only, and nothing was simulated to confirm them.
      - Partly studied. The extracted switch bank, array and reset switches were run in the design bench ``settling`` at slow process, 1.62 V and -40 C (``make settling``): reference switch 2.55 kohm, input switch 11.53 kohm at worst over 0.2 V to 1.6 V, reset switch 1.14 kohm, every selector right in 256 checks, stress 1.902 V and the top plates within the rails, all met, but settling 128.7 ns against 120 ns. A transmission gate of a 3 um nfet and a 3 um pfet alone gave 1 Mohm at 0.9 V there. The latch was run at slow process, 1.62 V and -40 C: it decides 1 mV right in 1.72 ns against 0.89 ns at ``ss_hot``, with a regeneration time constant of 299 ps against 89 ps (``signoff sim signoff/sar_frontend.toml latch_decision --corner ss_hot --at temp=-40``), so slow and cold is the latch's slowest point too. Pending row ``unbuilt:sar_frontend:study/crossings``
    * - R3a
      - high
-     - Reset nfets on RESET left the inner inputs off VCM at slow process, 1.62 V and -40 C: 6 of 21
-       decisions wrong.
-     - Low threshold reset pfets on RESETB.
-     - Rows ``conversions`` and ``conversions_decision``
-     - Met at all twelve points.
+     - Reset nfets on RESET left the inner inputs off VCM at slow process, 1.62 V and -40 C, and the low
+       threshold pfets that replaced them are outside the brief's devices.
+     - An nfet on RESET beside a pfet on RESETB, four fingers each, the pfet 0.18 um long.
+     - The four conversions rows, ``noise_fast_hot`` and ``tests/test_devices.py``
+     - Conversions met at all twelve points. ``noise_fast_hot`` missed, 152.2 uV against 150 uV.
    * - R4
      - medium
      - The Liberty view of the ROM gives no minimum CLK low time. A short precharge

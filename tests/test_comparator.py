@@ -9,6 +9,7 @@ import pytest
 
 from chutile import netlist, tech
 from chutile.blocks import latch as latch_block
+from chutile.blocks.latch import Sizes as LatchSizes
 from chutile.blocks import preamp as preamp_block
 from chutile.blocks.bands import PAD_GAP
 from chutile.blocks.comparator import MIRRORED, REACH, Sizes, bias
@@ -423,7 +424,7 @@ def test_width_refuses(tmp_path, content, message):
         drawn_width(path)
 
 
-# Hold the latch's inputs at VCM with low threshold reset pfets of the third stage's switch size
+# Hold the latch's inputs at VCM with reset nfets and pfets of the latch's switch sizes
 def test_latch_input_reset(built_comparator):
     assert latch_reset_records(built_comparator[0]) == expected_latch_resets()
 
@@ -437,29 +438,34 @@ def test_latch_input_reset_check_flags(built_comparator):
         if instance.name == "LATCH":
             inner = Circuit(inner.name, inner.ports, [
                 Device(device.name, device.model, "DP" if device.drain == "INP" else device.drain, device.gate,
-                       device.source, device.body, device.width, device.length, device.fingers)
+                       "DP" if device.source == "INP" else device.source, device.body, device.width, device.length,
+                       device.fingers)
                 for device in inner.devices], list(inner.instances))
         probe.instance(instance.name, inner, instance.nets)
     assert latch_reset_records(probe) != expected_latch_resets()
 
 
-# Draw the latch's reset switches as low threshold pfets, as the stages' are
-def test_latch_reset_switches_low_threshold(built_comparator):
+# Draw the latch's reset switches as an nfet on RESET beside a pfet on RESETB, as the stages' are
+def test_latch_reset_switches_both_kinds(built_comparator):
     latch = next(instance.circuit for instance in built_comparator[0].instances if instance.name == "LATCH")
-    assert switch_models(latch) == [preamp_block.SWITCH] * 2
+    assert switch_models(latch) == sorted([("RESET", preamp_block.SWITCH_N)] * 2
+                                          + [("RESETB", preamp_block.SWITCH_P)] * 2)
 
 
 def latch_reset_records(circuit):
-    """Records of the latch's transistors on RESETB."""
+    """Records of the latch's transistors on RESET or RESETB."""
     latch = next(instance.circuit for instance in circuit.instances if instance.name == "LATCH")
-    return [record for record in device_records(transistors(latch)) if record[1] == "RESETB"]
+    return [record for record in device_records(transistors(latch)) if record[1] in ("RESET", "RESETB")]
 
 
 def expected_latch_resets():
-    """Records of the two reset pfets that the latch's inputs need."""
-    sizes = Sizes().stages[-1]
-    return sorted(("pfet", "RESETB", (held, "VCM"), "VDD", sizes.switch_width, sizes.switch_length, 1)
-                  for held in ("INN", "INP"))
+    """Records of the reset nfets and pfets that the latch's inputs need."""
+    sizes = LatchSizes()
+    fingers = sizes.switch_fingers
+    return sorted([("nfet", "RESET", (held, "VCM"), "VSS", sizes.switch_n_width * fingers, sizes.switch_n_length,
+                    fingers) for held in ("INN", "INP")] +
+                  [("pfet", "RESETB", (held, "VCM"), "VDD", sizes.switch_p_width * fingers, sizes.switch_p_length,
+                    fingers) for held in ("INN", "INP")])
 
 
 # Give the bias block its diode, leg and pfet diode in units and the inverter of RESET, half of each on either side

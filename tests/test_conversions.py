@@ -11,9 +11,10 @@ from decks import FAILURE, printed, replace_line, run_decks
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# The nominal point of the tt corner, which the rows' own sweep leaves out
-NOMINAL = ["--corner", "tt", "--at", "temp=27", "--at", "vdd=1.8"]
-RUN = "tt_temp_27.0_vdd_1.8"
+# The nominal point of the tt corner, which the rows' own sweep leaves out, with its bias current named since the
+# rows set one at every point
+NOMINAL = ["--corner", "tt", "--at", "temp=27", "--at", "vdd=1.8", "--at", "ibias_scale=1.0"]
+RUN = "tt_ibias_scale_1.0_temp_27.0_vdd_1.8"
 
 # Decisions of one conversion, and the half clock at 2.7 MHz that a decision without an edge reads
 DECISIONS = 7

@@ -53,18 +53,8 @@ def extracted(tmp_path_factory):
     return out / "netlists"
 
 
-# The comparator's reset switches are low threshold pfets, outside the brief's devices
-LISTED = pytest.mark.xfail(strict=True, reason="listed miss: the comparator's reset switches are "
-                                               "sky130_fd_pr__pfet_01v8_lvt")
-
-
-def cells_with_misses():
-    """The library's cells, the comparator marked as a listed miss."""
-    return [pytest.param(cell, marks=LISTED) if cell == "comparator" else cell for cell in library_cells()]
-
-
 # Hold every built schematic to the three devices of the brief
-@pytest.mark.parametrize("cell", cells_with_misses())
+@pytest.mark.parametrize("cell", library_cells())
 def test_schematic_uses_allowed_devices(cell):
     path = ROOT / "build" / "spice" / f"{cell}.spice"
     print(f"reading the kit devices of {path.relative_to(ROOT)}")
@@ -73,7 +63,7 @@ def test_schematic_uses_allowed_devices(cell):
 
 
 # Hold every extracted netlist to the same three devices
-@pytest.mark.parametrize("cell", cells_with_misses())
+@pytest.mark.parametrize("cell", library_cells())
 def test_extracted_uses_allowed_devices(extracted, cell):
     path = extracted / f"{cell}.spice"
     print(f"reading the kit devices of the extracted {cell}")

@@ -35,14 +35,14 @@ def dnl10(output):
 
 
 # Say what each patch is in its first lines, and apply it to the tree
-@pytest.mark.parametrize("name", ["msb_63_units", "oos_caps_tenth", "reset_pfets_plain"])
+@pytest.mark.parametrize("name", ["msb_63_units", "oos_caps_tenth", "reset_nfets_missing"])
 def test_patch_says_deliberate(name):
     print(f"reading the first line of {name}.patch")
     first = (FAULTS / f"{name}.patch").read_text().splitlines()[0]
     assert first.startswith("Deliberate test bug")
 
 
-@pytest.mark.parametrize("name", ["msb_63_units", "oos_caps_tenth", "reset_pfets_plain"])
+@pytest.mark.parametrize("name", ["msb_63_units", "oos_caps_tenth", "reset_nfets_missing"])
 def test_patch_applies(name):
     print(f"checking that {name}.patch applies to the tree")
     run = subprocess.run(["git", "apply", "--check", str(FAULTS / f"{name}.patch")], cwd=ROOT, capture_output=True,

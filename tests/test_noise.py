@@ -20,9 +20,9 @@ FLAT = """* comparator, extracted
 X0 VSS IBIAS xstage3_xcore_tail VSS sky130_fd_pr__nfet_01v8 ad=0.28 pd=2.28 as=0.28 ps=2.28 w=2 l=1
 X1 o1n INP xstage1_xcore_tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5
 X2 VDD pb o2n VDD sky130_fd_pr__pfet_01v8 w=2 l=1
-X3 g3p RESETB VCM VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
-X4 VCM RESETB g2n VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
-X5 g4p RESETB VCM VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
+X3 g3p RESETB VCM VDD sky130_fd_pr__pfet_01v8 w=3 l=0.18
+X4 VCM RESET g2n VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
+X5 g4p RESETB VCM VDD sky130_fd_pr__pfet_01v8 w=3 l=0.18
 X6 xlatch_dn g4n xlatch_tail VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 X7 pb pb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1
 X8 o3p o3p VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5
@@ -43,7 +43,7 @@ FLAT_GROUPS = {"x0": "stage3", "x1": "stage1", "x2": "stage2", "x3": "switch2", 
 HIERARCHICAL = """* comparator, schematic
 .subckt core INP OUTP NEXTP RESETB VCM VDD VSS
 XPAIR OUTP INP TAIL VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8
-XRESET_P_1 NEXTP RESETB VCM VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1
+XRESET_P_1 NEXTP RESETB VCM VDD sky130_fd_pr__pfet_01v8 w=12 l=0.18 nf=4
 XLOAD OUTP OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 nf=2
 .ends
 .subckt stage INP OUTP NEXTP RESETB VCM VDD VSS
@@ -155,14 +155,14 @@ def test_refuses_bad_netlist(netlist, message):
 def test_refuses_switch_that_holds_nothing(gate):
     print(f"a reset switch on {gate} that holds no stage input is an error")
     with pytest.raises(ValueError, match="holds none"):
-        group(Device("x3", "sky130_fd_pr__pfet_01v8_lvt", ("o1p", gate, "vcm", "vdd")))
+        group(Device("x3", "sky130_fd_pr__pfet_01v8", ("o1p", gate, "vcm", "vdd")))
 
 
 # Put the inverter of RESET, which has no VCM on its channel, with the bias
 def test_groups_inverter_with_bias():
     print("the inverter that makes RESETB is a bias device, not a switch")
     assert group(Device("x12", "sky130_fd_pr__nfet_01v8", ("resetb", "reset", "vss", "vss"))) == "bias"
-    assert group(Device("x3", "sky130_fd_pr__pfet_01v8_lvt", ("g3p", "resetb", "vcm", "vdd"))) == "switch2"
+    assert group(Device("x3", "sky130_fd_pr__pfet_01v8", ("g3p", "resetb", "vcm", "vdd"))) == "switch2"
 
 
 def test_groups_built_schematic():
@@ -173,7 +173,8 @@ def test_groups_built_schematic():
     counts = {name: list(groups.values()).count(name) for name in set(groups.values())}
     print(counts)
     assert set(counts) == {"stage1", "stage2", "stage3", "switch1", "switch2", "switch3", "latch", "bias"}
-    assert counts["switch1"] == counts["switch2"] == counts["switch3"] == 2
+    # Count an nfet and a pfet on each side of each stage's input
+    assert counts["switch1"] == counts["switch2"] == counts["switch3"] == 4
 
 
 # Add device terms

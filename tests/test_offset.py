@@ -160,8 +160,6 @@ def test_search_matches_sweep(bench):
 
 
 # Move the result by a known series offset
-@pytest.mark.xfail(strict=True, reason="listed miss: with the low threshold reset pfets, +3 mV in series reads "
-                                       "+3.0117 mV, 11.7 uV over against the two 3.9 uV steps allowed")
 def test_series_offset_moves_result(bench):
     vos, logs, _ = bench
     shifted = printed(logs["shift_plus"], "vos_mV")

@@ -8,7 +8,7 @@ import pytest
 
 from chutile import netlist, tech
 from chutile.blocks.comparator import Sizes
-from chutile.blocks.preamp import MIRRORED, REACH, SWITCH, capacitor, core_ports, stage_ports
+from chutile.blocks.preamp import MIRRORED, REACH, SWITCH_N, SWITCH_P, capacitor, core_ports, stage_ports
 from chutile.circuit import Circuit, Device
 from chutile.layout import Box, Cell, Terminal
 from chutile.primitives.mos import BAR
@@ -129,8 +129,12 @@ def expected_core(sizes, input_reset=True):
             ("nfet", output, ("OUTN", "OUTP"), "VSS", sizes.clamp_width, sizes.clamp_length, 1),
         ]
         if input_reset:
-            found.append(("pfet", "RESETB", tuple(sorted((held, "VCM"))), "VDD", sizes.switch_width,
-                          sizes.switch_length, 1))
+            found += [
+                ("nfet", "RESET", tuple(sorted((held, "VCM"))), "VSS", sizes.switch_n_width * sizes.switch_fingers,
+                 sizes.switch_n_length, sizes.switch_fingers),
+                ("pfet", "RESETB", tuple(sorted((held, "VCM"))), "VDD", sizes.switch_p_width * sizes.switch_fingers,
+                 sizes.switch_p_length, sizes.switch_fingers),
+            ]
     return sorted(found)
 
 
@@ -253,25 +257,29 @@ def test_core_devices_check_flags(cores):
 
 
 def switch_models(circuit):
-    """Models of a part's transistors on RESETB."""
-    return sorted(device.model for device in transistors(circuit) if device.gate == "RESETB")
+    """Gate and model of each of a part's transistors on RESET or RESETB."""
+    return sorted((device.gate, device.model) for device in transistors(circuit) if device.gate in ("RESET", "RESETB"))
 
 
-# Draw the reset switches of the later stages as low threshold pfets, which pass VCM at slow process and -40 C
+# Reset switches of both kinds on each input
+RESET_SWITCHES = sorted([("RESET", SWITCH_N)] * 2 + [("RESETB", SWITCH_P)] * 2)
+
+
+# Draw the reset switches of the later stages as an nfet on RESET beside a pfet on RESETB, the brief's own devices
 @pytest.mark.parametrize("stage", ["STAGE2", "STAGE3"])
-def test_reset_switches_low_threshold(cores, stage):
-    assert switch_models(cores[stage][0]) == [SWITCH] * 2
+def test_reset_switches_both_kinds(cores, stage):
+    assert switch_models(cores[stage][0]) == RESET_SWITCHES
 
 
-# Flag a core whose reset switch is a plain pfet
+# Flag a core whose reset pfet is drawn as an nfet
 def test_reset_switch_model_check_flags(cores):
     circuit = cores["STAGE2"][0]
     probe = Circuit(circuit.name, circuit.ports, list(circuit.devices), list(circuit.instances))
     device = next(device for device in probe.devices if device.gate == "RESETB")
-    probe.devices[probe.devices.index(device)] = Device(device.name, "sky130_fd_pr__pfet_01v8", device.drain,
+    probe.devices[probe.devices.index(device)] = Device(device.name, SWITCH_N, device.drain,
                                                         device.gate, device.source, device.body, device.width,
                                                         device.length)
-    assert switch_models(probe) != [SWITCH] * 2
+    assert switch_models(probe) != RESET_SWITCHES
 
 
 # Drain OUTN from INP's device and OUTP from INN's

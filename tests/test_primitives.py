@@ -18,7 +18,6 @@ from rule_checks import CHECKS, PFET_CHECKS, layer, off_grid, too_close, too_nar
 
 NFET = "nfet_01v8"
 PFET = "pfet_01v8"
-PFET_LVT = "pfet_01v8_lvt"
 RING_SIDES = ("bottom", "top", "left", "right")
 
 # Shortest side that takes a pad clear of both corners
@@ -75,11 +74,6 @@ def _cases():
                     name += "-tap"
                 maker = functools.partial(_mos_case, model, width, length, fingers, dummies, body_tap)
                 cases.append((name, maker, model == PFET))
-
-    # Add the low threshold pfet at its shortest length, plain and with a body tap
-    for body_tap in (False, True):
-        maker = functools.partial(_mos_case, PFET_LVT, 420, 350, 1, False, body_tap)
-        cases.append((f"mos-lvt-420x350x1{'-tap' if body_tap else ''}", maker, True))
 
     # Add pairs in all three patterns
     for model, width, length, fingers, pattern in ((NFET, 840, 150, 2, "interdigitated"),
@@ -249,7 +243,7 @@ BAD_INPUT = [
     refusal("mos-fingers-text", lambda: mos("m", NFET, 840, 150, "2"), "fingers"),
     refusal("mos-length-short", lambda: mos("m", NFET, 420, 145, 1), "length"),
     refusal("mos-length-off-grid", lambda: mos("m", NFET, 420, 152, 1), "length"),
-    refusal("mos-lvt-length-short", lambda: mos("m", PFET_LVT, 420, 345, 1), "length"),
+    refusal("mos-lvt-model", lambda: mos("m", "pfet_01v8_lvt", 420, 350, 1), "model"),
     refusal("mos-pfet-length-short", lambda: mos("m", PFET, 420, 145, 1), "length"),
     refusal("mos-model", lambda: mos("m", "nfet_99v9", 420, 150, 1), "model"),
     refusal("mos-kit", lambda: mos("m", NFET, 420, 150, 1, kit="nokit"), "kit"),
@@ -312,7 +306,6 @@ def test_refuses_bad_input(make, parameter):
 @pytest.mark.parametrize("make", [
     lambda: mos("m", NFET, 420, 150, 1),
     lambda: mos("m", NFET, 840, 150, 2),
-    lambda: mos("m", PFET_LVT, 420, 350, 1),
     lambda: pair("p", NFET, 840, 150, 2),
     lambda: guard_ring("g", "n", 0, 0, INNER_MIN, INNER_MIN, "B"),
     lambda: (None, finger_row("r", NFET, 420, 150, ["S", "D", "S"], ["G", "G"])),
@@ -320,7 +313,7 @@ def test_refuses_bad_input(make, parameter):
     lambda: (None, finger_row("r", NFET, 420, 150, ["S", "D", "T"], ["A", "B"], gate_up={"B"}, inner={"D"},
                               dummies=True)),
     lambda: (None, finger_row("r", NFET, 420, 150, ["S", "D", "T"], ["A", "B"], gate_up={"B"}, inner={"S"})),
-], ids=["mos", "mos-2-fingers", "mos-lvt", "pair", "ring", "row", "row-gates-210-apart", "row-inner-beside-dummies",
+], ids=["mos", "mos-2-fingers", "pair", "ring", "row", "row-gates-210-apart", "row-inner-beside-dummies",
         "row-inner-outer-without-dummies"])
 def test_builds_at_limit(make):
     _, cell = make()
@@ -551,36 +544,3 @@ def test_inner_column_is_bare():
         over = [box for box in cell.boxes(name)
                 if box.x0 < high and box.x1 > low and box.y0 < diffusion.y1 and box.y1 > diffusion.y0]
         assert not over, f"{name} on the inner column: {over}"
-
-
-def lvtn_margins(cell):
-    """Margins of the one lvtn box past the row's diffusion, as (left, bottom, right, top) in nm."""
-    (marker,), (diffusion,) = cell.boxes("lvtn"), cell.boxes("diff")
-    return (diffusion.x0 - marker.x0, diffusion.y0 - marker.y0, marker.x1 - diffusion.x1, marker.y1 - diffusion.y1)
-
-
-# Cover a low threshold row with lvtn, 180 nm past the gates' width and level with the diffusion's ends
-@pytest.mark.parametrize("fingers", [1, 3])
-def test_lvt_row_covered_by_lvtn(fingers):
-    _, cell = mos("m", PFET_LVT, 420 * fingers, 350, fingers)
-    margins = lvtn_margins(cell)
-    print(f"lvtn past the diffusion, left, bottom, right, top: {margins} nm")
-    assert margins == (0, tech.RULES["lvtn.4b"], 0, tech.RULES["lvtn.4b"])
-
-
-# Draw no lvtn on the plain devices
-@pytest.mark.parametrize("model", [NFET, PFET])
-def test_plain_row_has_no_lvtn(model):
-    _, cell = mos("m", model, 420, 350, 1)
-    assert cell.boxes("lvtn") == []
-
-
-# Refuse a cell whose lvtn box is missing or doubled
-def test_lvtn_margins_refuse_bad_cell():
-    cell = mos("m", PFET, 420, 350, 1)[1]
-    with pytest.raises(ValueError):
-        lvtn_margins(cell)
-    cell = mos("m", PFET_LVT, 420, 350, 1)[1]
-    cell.rect("lvtn", 0, 0, 400, 400)
-    with pytest.raises(ValueError):
-        lvtn_margins(cell)

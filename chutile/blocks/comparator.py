@@ -56,8 +56,8 @@ def bias(name, sizes, kit=tech.KIT):
     IBIAS is sunk into a diode of nfet units, and an output leg of nfet units outside it draws the current of the
     pfet diode on PB above them, half of each on either side of the axis. The tails of the stages mirror IBIAS and
     their starving pfets mirror PB. An inverter outermost, half on either side, makes RESETB from RESET for the
-    reset pfets of the later stages and the latch. The block is its own mirror image, wiring included. Pads across
-    REACH nm: VSS, IBIAS and RESET below, VDD, PB and RESETB above.
+    reset switches' pfets in the later stages and the latch. The block is its own mirror image, wiring included.
+    Pads across REACH nm: VSS, IBIAS and RESET below, VDD, PB and RESETB above.
     """
     if sizes.bias_units % 2 or sizes.leg_units % 2 or sizes.pbias_units % 2:
         raise ValueError(f"sizes: the bias block is drawn about its axis, so its unit counts must be even, not "
@@ -105,10 +105,10 @@ def comparator(name="comparator", sizes=None, kit=tech.KIT):
     """Comparator: three preamplifier stages with output offset storage, the StrongARM latch and the bias.
 
     While RESET is high, the first stage's inputs are held at VCM from outside (the top plates of the array), and
-    each later stage's inputs and the latch's inputs are held at VCM by low threshold reset pfets on RESETB, the
-    bias block's inverse of RESET, so that each stage's output offset is stored on its coupling capacitors.
-    STROBE's rising edge fires the latch; OUTP goes high when INP is above INN. IBIAS sinks the bias current, 5 uA
-    nominal.
+    each later stage's inputs and the latch's inputs are held at VCM by reset switches, an nfet on RESET beside a
+    pfet on RESETB, the bias block's inverse of RESET, so that each stage's output offset is stored on its coupling
+    capacitors. STROBE's rising edge fires the latch; OUTP goes high when INP is above INN. IBIAS sinks the bias
+    current, 5 uA nominal.
 
     The parts are stacked up the column from the first stage, whose inputs face the lower edge, to the latch and
     the bias block at the top, each stage's capacitors above it, so that each coupling capacitor's floating plate

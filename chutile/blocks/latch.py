@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from chutile import tech
 from chutile.blocks.bands import (PAD_GAP, TRACK, Row, band_pins, draw_bands, draw_rows, pad_track, port_pads,
                                   ring_terminals)
-from chutile.blocks.preamp import SWITCH
+from chutile.blocks.preamp import SWITCH_N, SWITCH_P, switch_columns
 from chutile.circuit import Circuit
 from chutile.layout import Cell
 from chutile.primitives.pair import pair
@@ -14,7 +14,7 @@ from chutile.route import route
 PORTS = ["INP", "INN", "STROBE", "OUTP", "OUTN", "VDD", "VSS"]
 
 # Ports of a latch that resets its own inputs
-INPUT_RESET_PORTS = PORTS[:3] + ["RESETB", "VCM"] + PORTS[3:]
+INPUT_RESET_PORTS = PORTS[:3] + ["RESET", "RESETB", "VCM"] + PORTS[3:]
 
 # Nets of the right half, which is the left half mirrored
 MIRRORED = {"XP": "XN", "XN": "XP", "DP": "DN", "DN": "DP", "OUTP": "OUTN", "OUTN": "OUTP", "MIDP": "MIDN",
@@ -43,16 +43,20 @@ class Sizes:
     nand_n_width: int = 1000
     nand_p_width: int = 1000
     length: int = 150
-    switch_width: int = 420
-    switch_length: int = 350
+    switch_fingers: int = 4
+    switch_n_width: int = 2000
+    switch_n_length: int = 150
+    switch_p_width: int = 3000
+    switch_p_length: int = 180
 
 
 def rows(sizes, input_reset=False):
     """The latch's finger rows outside the input pair, as (line, row); a row with a mirror name is of the left half.
 
     Lines run from the bottom of the n band ("tail", "cross") to the p band ("p"). Rows of the left half are
-    listed innermost first. With input_reset, a low threshold reset pfet outermost in the p band holds each input
-    at VCM while RESETB is low.
+    listed innermost first. With input_reset, a reset nfet on RESET outermost in the cross line and a reset pfet on
+    RESETB outermost in the p band hold each input at VCM while RESET is high, each an even number of fingers
+    with VCM at both ends.
     """
     nfet, pfet = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"
     tail = sizes.tail_width // sizes.tail_fingers
@@ -76,8 +80,12 @@ def rows(sizes, input_reset=False):
         ("p", Row("nand_p_p", pfet, sizes.nand_p_width, ["OUTP", "VDD", "OUTP"], ["OUTN", "XP"], ("VDD",),
                   ("OUTN",), mirror="nand_n_p")),
     ] + ([
-        ("p", Row("reset_p", SWITCH, sizes.switch_width, ["INP", "VCM"], ["RESETB"], up=("VCM",),
-                  gate_up=("RESETB",), mirror="reset_n", length=sizes.switch_length)),
+        ("cross", Row("reset_nfet_p", SWITCH_N, sizes.switch_n_width, switch_columns(sizes.switch_fingers),
+                      ["RESET"] * sizes.switch_fingers, up=("VCM",), mirror="reset_nfet_n",
+                      length=sizes.switch_n_length)),
+        ("p", Row("reset_pfet_p", SWITCH_P, sizes.switch_p_width, switch_columns(sizes.switch_fingers),
+                  ["RESETB"] * sizes.switch_fingers, up=("VCM",), gate_up=("RESETB",), mirror="reset_pfet_n",
+                  length=sizes.switch_p_length)),
     ] if input_reset else [])
 
 
@@ -91,8 +99,8 @@ def latch(name="latch", sizes=None, reach=None, input_reset=False, kit=tech.KIT)
 
     With reach, for use inside a block, the latch gets met2 pads outside its rings as its terminals: INP and INN,
     and STROBE and VSS across reach nm either side of the axis, below; OUTP and OUTN, and VDD across, above. Its
-    labels are then left to the block. With input_reset, low threshold reset pfets hold INP and INN at VCM while
-    RESETB is low, and VCM and RESETB get pads across above too.
+    labels are then left to the block. With input_reset, reset switches, an nfet on RESET beside a pfet on RESETB,
+    hold INP and INN at VCM while RESET is high; RESET gets a pad across below, and VCM and RESETB above.
     """
     tech.check_kit(kit)
     sizes = sizes or Sizes()
@@ -119,7 +127,7 @@ def latch(name="latch", sizes=None, reach=None, input_reset=False, kit=tech.KIT)
         low, high = pad_track(n_ring, below=True), pad_track(p_ring, below=False)
 
         # Keep a free track under the input pads
-        below = ["VSS", "STROBE"]
+        below = ["VSS", "STROBE"] + (["RESET"] if input_reset else [])
         above = ["VDD"] + (["VCM", "RESETB"] if input_reset else [])
         pads = [("INP", -half, -PAD_GAP // 2, low)]
         pads += [(net, -across, across, low - (index + 2) * TRACK) for index, net in enumerate(below)]

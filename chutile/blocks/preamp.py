@@ -14,14 +14,17 @@ from chutile.route import Pin, route
 
 R = tech.RULES
 
-CORE_PORTS = ["INP", "INN", "OUTP", "OUTN", "IBIAS", "PB", "RESETB", "VCM", "VDD", "VSS"]
+CORE_PORTS = ["INP", "INN", "OUTP", "OUTN", "IBIAS", "PB", "RESET", "RESETB", "VCM", "VDD", "VSS"]
 
 # Nets that only a stage with reset switches on its own inputs has
-INPUT_RESET_NETS = ("RESETB", "VCM")
+INPUT_RESET_NETS = ("RESET", "RESETB", "VCM")
 
-# Reset switch of an input: a low threshold pfet passes VCM with 0.9 V of gate drive at every supply, where an
-# nfet on RESET is left below its threshold at slow process, 1.62 V and -40 C
-SWITCH = "sky130_fd_pr__pfet_01v8_lvt"
+# Reset switch of an input: an nfet on RESET beside a pfet on RESETB. Neither has much gate drive at VCM, mid-rail,
+# at 1.62 V. Each pulls an input that is on its own side of VCM, the input as its source, and the 2 um nfet
+# fingers settle the last millivolts. The pfet is 0.18 um long, since at 0.15 um it leaks 19 nA at fast process and
+# 125 C from an input at 1.55 V, which a full-scale decision reaches.
+SWITCH_N = "sky130_fd_pr__nfet_01v8"
+SWITCH_P = "sky130_fd_pr__pfet_01v8"
 
 # Nets of the right half, which is the left half mirrored
 MIRRORED = {"INP": "INN", "INN": "INP", "OUTP": "OUTN", "OUTN": "OUTP", "NEXTP": "NEXTN", "NEXTN": "NEXTP"}
@@ -34,7 +37,7 @@ INPUT_PAD = 4500
 
 # Nets on the pad tracks below the p tap ring and above the n tap ring, nearest the ring first. The first track of
 # each side holds the pads of the stage's signals, every other track one net across the whole stage.
-BELOW = ["VSS", "IBIAS"]
+BELOW = ["VSS", "IBIAS", "RESET"]
 ABOVE = ["VDD", "PB", "VCM", "RESETB"]
 
 
@@ -55,8 +58,18 @@ class StageSizes:
     unit_p_width: int = 2000
     unit_p_length: int = 1000
     clamp_length: int = 150
-    switch_width: int = 420
-    switch_length: int = 350
+    switch_fingers: int = 4
+    switch_n_width: int = 2000
+    switch_n_length: int = 150
+    switch_p_width: int = 3000
+    switch_p_length: int = 180
+
+
+def switch_columns(fingers):
+    """Columns of a reset switch row: VCM at both ends and between every other pair of fingers, INP between the rest."""
+    if fingers < 2 or fingers % 2:
+        raise ValueError(f"a reset switch has an even number of fingers, at least 2, not {fingers}")
+    return ["VCM" if index % 2 == 0 else "INP" for index in range(fingers + 1)]
 
 
 def _reset_ports(ports, input_reset):
@@ -73,7 +86,8 @@ def rows(sizes, input_reset=True):
     """The stage's rows outside the input pair, as (line, row), rows of the left half innermost first.
 
     The left half carries INP's device, whose drain is OUTN, the devices on OUTN and, with input_reset, the reset
-    switch that holds INP at VCM, a pfet in the p band.
+    switch that holds INP at VCM: an nfet on RESET in the n band and a pfet on RESETB in the p band, each an even
+    number of fingers with VCM at both ends.
     """
     nfet, pfet = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"
     tail_columns = ["VSS" if index % 2 == 0 else "TAIL" for index in range(sizes.tail_units + 1)]
@@ -88,8 +102,12 @@ def rows(sizes, input_reset=True):
         ("p", Row("starve_n", pfet, sizes.unit_p_width, starve_columns, ["PB"] * sizes.starve_units,
                   up=("VDD",), gate_up=("PB",), mirror="starve_p", length=sizes.unit_p_length)),
     ] + ([
-        ("p", Row("reset_n", SWITCH, sizes.switch_width, ["INP", "VCM"], ["RESETB"], up=("VCM",),
-                  gate_up=("RESETB",), mirror="reset_p", length=sizes.switch_length)),
+        ("small", Row("reset_nfet_n", SWITCH_N, sizes.switch_n_width, switch_columns(sizes.switch_fingers),
+                      ["RESET"] * sizes.switch_fingers, up=("VCM",), mirror="reset_nfet_p",
+                      length=sizes.switch_n_length)),
+        ("p", Row("reset_pfet_n", SWITCH_P, sizes.switch_p_width, switch_columns(sizes.switch_fingers),
+                  ["RESETB"] * sizes.switch_fingers, up=("VCM",), gate_up=("RESETB",), mirror="reset_pfet_p",
+                  length=sizes.switch_p_length)),
     ] if input_reset else [])
 
 
@@ -98,12 +116,12 @@ def preamp_core(name, sizes, reach=None, input_reset=True, kit=tech.KIT):
 
     The nfet input pair steers the tail current, a mirror of IBIAS, into diode-connected pfet loads, and starving
     pfets on PB carry part of each side's current, which raises the gain. Diode-connected nfets between the
-    outputs clamp their swing after a full-scale input. With input_reset, low threshold reset pfets hold the
-    stage's own inputs at VCM while RESETB is low. OUTP rises when INP is above INN.
+    outputs clamp their swing after a full-scale input. With input_reset, reset switches, an nfet on RESET beside
+    a pfet on RESETB, hold the stage's own inputs at VCM while RESET is high. OUTP rises when INP is above INN.
 
     The pads are the cell's terminals: INP and INN below, OUTP and OUTN above, and IBIAS below, PB above and,
-    with input_reset, VCM and RESETB above, each on a track across the whole stage and reach nm either side of
-    the axis where that is further, with the rings' pads for VDD and VSS.
+    with input_reset, RESET below and VCM and RESETB above, each on a track across the whole stage and reach nm
+    either side of the axis where that is further, with the rings' pads for VDD and VSS.
     """
     tech.check_kit(kit)
     ports = core_ports(input_reset)
@@ -146,7 +164,8 @@ def preamp_core(name, sizes, reach=None, input_reset=True, kit=tech.KIT):
 # Met2 reach of a capacitor's bars past its bottom plate, where spines beside it can land
 REACH = 4000
 
-STAGE_PORTS = ["INP", "INN", "OUTP", "OUTN", "NEXTP", "NEXTN", "IBIAS", "PB", "RESETB", "VCM", "VDD", "VSS"]
+STAGE_PORTS = ["INP", "INN", "OUTP", "OUTN", "NEXTP", "NEXTN", "IBIAS", "PB", "RESET", "RESETB", "VCM", "VDD",
+               "VSS"]
 
 # Room between the core and the capacitors, and between capacitors above each other
 CAP_ROOM = 1200
@@ -208,7 +227,7 @@ def preamp(name, sizes, coupling, load=None, reach=None, input_reset=True, kit=t
 
     coupling and load are (width, length) of one MIM unit in nm; load may be None. Each coupling capacitor has its
     bottom plate on the stage's output and its top plate on the next stage's input NEXTP or NEXTN, which the next
-    stage's reset pfets hold at VCM while RESETB is low. Each load capacitor has its bottom plate on the output
+    stage's reset switches hold at VCM while RESET is high. Each load capacitor has its bottom plate on the output
     and its top plate on VSS. The core sits at the bottom, the load capacitors above it and the coupling
     capacitors on top, each side's in one column AXIS_ROOM nm from the axis, so that the floating top plates
     face the next stage. The pads for the nets across the stage reach reach nm either side of the axis.

@@ -14,7 +14,7 @@ GROUPS = tuple(f"stage{index}" for index in range(1, STAGES + 1)) + \
 
 # Devices of the kit that make noise
 KIT_PREFIX = "sky130_fd_pr__"
-NOISY = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt")
+NOISY = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
 
 # Gate nets of the reset switches, and of the inverter that makes RESETB from RESET
 RESET_GATES = ("reset", "resetb")

@@ -263,11 +263,6 @@ def finger_row(name, model, finger_width, length, columns, gates, up=(), gate_up
             well = Box(well.x0, well.y0 - extra, well.x1, well.y1 + extra)
         cell.rect("nwell", well.x0, well.y0, well.x1, well.y1)
 
-    # Cover a low threshold row with lvtn, across the gates' width and along the whole diffusion. Its ends are the
-    # diffusion's, so the diffusion spacing to the next row keeps the 235 nm of lvtn.3b.
-    if tech.DEVICES[model].get("lvtn"):
-        margin = R["lvtn.4b"]
-        cell.rect("lvtn", diffusion.x0, diffusion.y0 - margin, diffusion.x1, diffusion.y1 + margin)
     return cell
 
 

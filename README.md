@@ -9,7 +9,7 @@ You describe each circuit once, as kit devices and nets. The library draws it fr
 | Cell | Contents | State |
 |---|---|---|
 | `latch` | StrongARM latch (clocked tail, 4 um input pair, cross-coupled pairs, reset pfets on every internal node) and an RS latch of NAND gates, inside a p tap and an n tap guard ring. The right half is the left half mirrored, wiring included | DRC, LVS and extraction in `signoff run` |
-| `comparator` | Three preamplifier stages with output offset storage on MIM coupling capacitors, a 0.6 pF MIM load on each first-stage output, the latch, and the bias mirror from IBIAS. Each stage in its own guard rings, low threshold reset pfets on RESETB holding the inputs of the later stages and the latch, each side's capacitors in one column above its stage, 35.0 um by 163.6 um, the INP and INN pads 0.9 um above the lower edge. The whole cell is its own mirror image | DRC, LVS and extraction in `signoff run`; rows `decision`, `recovery`, `noise`, `offset` and `offset_worst` met at every corner, and the project's rows `conversions` and `conversions_decision` at every corner at 1.62 V and 1.98 V and -40 C and 125 C; the planted fault `oos_caps_tenth` fails `noise` |
+| `comparator` | Three preamplifier stages with output offset storage on MIM coupling capacitors, a 0.6 pF MIM load on each first-stage output, the latch, and the bias mirror from IBIAS. Each stage in its own guard rings, reset switches of an nfet on RESET beside a pfet on RESETB holding the inputs of the later stages and the latch, each side's capacitors in one column above its stage, 35.4 um by 171.3 um, the INP and INN pads 0.9 um above the lower edge. The whole cell is its own mirror image | DRC, LVS and extraction in `signoff run`; rows `decision`, `recovery`, `noise`, `offset` and `offset_worst` met at every corner, and the project's four conversions rows at every corner at 1.62 V with IBIAS x0.8 and 1.98 V with IBIAS x1.2, at -40 C and 125 C. The noise misses at fast process, 125 C, 1.62 V and IBIAS x0.8: 152.2 uV against 150 uV in the project's row `noise_fast_hot`, which is pending; the planted faults `oos_caps_tenth` and `reset_nfets_missing` fail `noise` and `conversions` |
 | `cdac` | Both sides' capacitor arrays in one array of 3 um MIM units: groups of 64 to 1 units and a dummy a side, every group's centroid at the centre, a ring of dummies on VSS | DRC, LVS and extraction in `signoff run`; DNL from its extracted weights in the design bench `cdac_dnl` |
 | `top_reset` | The top-plate reset switches: a bootstrapped 4 um nfet beside a 4 um pfet on each top plate, each with its own phase generator of starved inverters, as a compact block of finger rows in guard rings. The TOPN half is the TOPP half mirrored, wiring included | DRC, LVS and extraction in `signoff run`. Extracted, it holds the top plates in the design bench `settling` |
 | `switch_bank` | A selector for each group and dummy, with bootstrapped input switches and reference switches whose drivers swing between VREF_BOT and VRT2, drawn as its 19 slices stacked by abutment, 37.5 um by 773 um, the plates at the array's collectors on its upper edge | DRC, LVS and extraction in `signoff run`. The design bench `settling` runs it extracted with the extracted array and reset switches (`make settling`); the switch bank design note gives its figures and what misses |
@@ -65,18 +65,19 @@ The specification is locked. `signoff/*.limits.toml` are equal copies of the loc
 | `signoff sim signoff/sar_frontend.toml latch_offset --corner tt --samples 40` | Latch offset and hysteresis over 40 mismatch samples |
 | `make latch-benches` | Both latch benches at every corner |
 | `signoff sim signoff/sar_frontend.toml decision --corner tt` | Comparator decision from 1 mV after full scale, with its current |
-| `signoff sim signoff/sar_frontend.toml conversions --corner ss_hot --at temp=-40` | Comparator over three back-to-back conversions from power-up at slow process and -40 C, at 1.62 V and 1.98 V: wrong decisions, the slowest 1 mV decision after full scale, and each inner input at the end of each RESET |
+| `signoff sim signoff/sar_frontend.toml conversions --corner ss_hot --at temp=-40` | Comparator over three back-to-back conversions from power-up at slow process and -40 C, at 1.62 V with IBIAS x0.8 and at 1.98 V with IBIAS x1.2: wrong decisions, the slowest 1 mV decision after full scale, and each inner input at the end of each RESET |
 | `signoff sim signoff/sar_frontend.toml comparator_gain --corner tt` | Gain of each stage and the first stage's time constant |
 | `make comparator-benches` | Both comparator benches at every corner |
 | `signoff sim signoff/sar_frontend.toml noise --corner tt` | Comparator noise: the `.noise` budget term by term, and sigma of an S-curve of 700 decisions |
 | `make noise-long` | The noise bench at every corner with 3010 decisions, for sigma known to 3 % |
+| `signoff sim signoff/sar_frontend.toml noise_long --corner ff_cold --at temp=125 --at vdd=1.62 --at ibias_scale=0.8` | The noise bench with 430 decisions a level at fast process, 125 C, 1.62 V and IBIAS x0.8, as the row `noise_fast_hot` runs it |
 | `signoff sim signoff/sar_frontend.toml offset --corner tt --samples 40` | Comparator residual offset by binary search over 40 mismatch samples |
 | `make offset-benches` | The offset bench at every corner |
 | `signoff sim signoff/sar_frontend.toml cdac_dnl --corner tt` | DNL and INL of the extracted array in the behavioural two-step loop, with its group weights |
 | `signoff sim signoff/sar_frontend.toml settling --corner tt` | The extracted switch bank, array and reset switches: truth table, on-resistances, up and down currents, and two whole conversions with stress, top plates, kick, charge through and settling |
 | `make settling` | The settling bench at the three corners and at slow process, 1.62 V and -40 C, four runs side by side |
 | `python3 benches/settling.py --netlist FILE --corner ss_hot --temp -40` | The same bench by hand, with a netlist that holds `switch_bank`, `top_reset` and `cdac`; `--schematic-bank` takes the bank's schematic instead |
-| `python3 benches/reset_switches.py` | Resistance of each candidate reset switch 50 mV from VCM at 1.62 V, at slow, typical and fast process and -40 C and 125 C |
+| `python3 benches/reset_switches.py` | Resistance of a 0.42 um nfet, a 0.42 um pfet and the comparator's reset switch 50 mV below and above VCM at 1.62 V, at slow, typical and fast process and -40 C and 125 C, and the reset switch's leakage while open at fast process and 125 C |
 | `python3 benches/reference_lengths.py` | Lengths of the least-width reference switches that pass their group's share of current at tt |
 | `make benchmark` | Build time of each cell, one fresh interpreter a cell, and of all the switch bank's slices in one. `BENCHMARK_SOURCE=DIR` times another checkout the same way |
 
