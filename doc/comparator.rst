@@ -113,12 +113,14 @@ from about 0.65 V to 1.55 V, at every supply and temperature. The brief allows o
 At 1.62 V neither device has much gate drive at VCM. An nfet on RESET has 0.72 V from gate to source with 0.9 V of
 source-to-bulk bias, and a pfet on RESETB has 0.9 V with 0.72 V of bulk bias. So each switch is both. The nfet pulls
 an input below VCM up with the input as its source, the pfet pulls an input above VCM down in the same way, and
-near VCM the nfet's 2 um fingers carry most of the conductance at slow process and -40 C. A 0.42 um nfet is over a
-hundred times weaker there than one of 2 um fingers, as the table shows. Either device alone moves the inputs
-apart from one conversion to the next, since it pulls one way far harder than the other.
+near VCM the nfet's 2 um fingers carry most of the conductance at slow process and -40 C. An nfet of two 2 um
+fingers alone reads 410 kohm there, against 50.8 Mohm for one of 0.42 um, far more than the ratio of widths.
+Either device alone moves the inputs apart from one conversion to the next, since it pulls one way far harder than
+the other.
 
-The pfet is 0.18 um long. At 0.15 um it leaks 19 nA at fast process and 125 C from an input at 1.55 V with its gate
-at VDD, and the stored offsets then follow the last full-scale decision. At 0.18 um it leaks 0.13 nA from 1.5 V.
+The pfet is 0.18 um long. A pfet of two 2 um fingers 0.15 um long leaks 19 nA at fast process and 125 C from an
+input at 1.55 V with its gate at VDD, and the stored offsets then follow the last full-scale decision. The switch as
+drawn, with 12 um of pfet 0.18 um long, leaks 0.26 nA from 1.5 V.
 Four fingers a device, rather than two, bring the latch's inputs within 1.3 mV of VCM at the end of RESET at slow
 process, 1.62 V and -40 C, against 7.8 mV, at the cost of about a tenth of the gain to the latch's input (section
 "Steps tried for the gain").
@@ -142,20 +144,20 @@ process, 1.62 V and -40 C, against 7.8 mV, at the cost of about a tenth of the g
      - 672 / 250 kohm
      - 27.7 / 23.5 kohm
    * - The reset switch
-     - 345 / 532 kohm
-     - 6.4 / 5.5 kohm
-     - 107 / 193 kohm
-     - 2.6 / 2.7 kohm
+     - 172 / 266 kohm
+     - 3.2 / 2.8 kohm
+     - 53.6 / 96.6 kohm
+     - 1.3 / 1.4 kohm
 
-The nfet of 0.42 um reads 50.8 Mohm below VCM at slow process and -40 C. The same script prints the open switch's
-leakage at fast process, 125 C and 1.62 V: 1.6 pA from an input at 1.2 V, 129 pA at 1.5 V, 3.4 nA at VDD and
-62 nA at 1.75 V, which the latch's inputs reach for a moment as the latch fires in a run on the schematic. ``tests/test_reset_switches.py``
-holds the 345 kohm against the first 2 ns of a 215 fF node through the switch (1.29 mV against the 1.35 mV that the
-resistance gives) and the 129 pA against an open switch lowering 100 fF for 1 us (1.23 mV against 1.29 mV).
+The same script prints the open switch's
+leakage at fast process, 125 C and 1.62 V: 3.1 pA from an input at 1.2 V, 258 pA at 1.5 V, 6.8 nA at VDD and
+124 nA at 1.75 V, which the latch's inputs reach for a moment as the latch fires in a run on the schematic. ``tests/test_reset_switches.py``
+holds the 172 kohm against the first 2 ns of a 215 fF node through the switch (2.49 mV against the 2.70 mV that the
+resistance gives) and the 258 pA against an open switch lowering 100 fF for 1 us (2.35 mV against 2.58 mV).
 
-With 345 kohm below VCM and 532 kohm above it, and the second stage's input of about 240 fF (the 198 fF coupling
-capacitor, the gate, 21.3 fF of wiring and the switch's own diffusion), the time constant is 83 ns to 128 ns, 8 to
-12 of them in a RESET. The bench ``conversions`` below runs every corner at 1.62 V with IBIAS
+With 172 kohm below VCM and 266 kohm above it, and the second stage's input of about 240 fF (the 198 fF coupling
+capacitor, the gate, 21.3 fF of wiring and the switch's own diffusion), the time constant is 41 ns to 64 ns, 16 to
+25 of them in a RESET. The bench ``conversions`` below runs every corner at 1.62 V with IBIAS
 x0.8 and at 1.98 V with IBIAS x1.2, at -40 C and 125 C. Every decision is right at all twelve points. At slow
 process, 1.62 V and -40 C the inner inputs end each RESET within 1.3 mV of VCM, and at the other eleven points within
 0.04 mV.
