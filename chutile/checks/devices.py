@@ -2,6 +2,8 @@
 
 import re
 
+from chutile.model.weights import logical_lines
+
 # The only kit devices that the specification's brief allows
 ALLOWED = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__cap_mim_m3_1")
 
@@ -10,22 +12,6 @@ QUIET = re.compile(r"^\.(subckt|ends|end|include|lib|param|global|option|options
 
 # Elements that an extraction writes besides devices: wiring capacitance and the resistors that tie floating nets
 PARASITIC = "CR"
-
-
-def _lines(text):
-    """Logical lines with their first line numbers, continuations joined and comments dropped."""
-    joined = []
-    for number, line in enumerate(text.splitlines(), start=1):
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not joined:
-                raise ValueError(f"line {number}: a continuation with no line before it")
-            joined[-1] = (joined[-1][0], joined[-1][1] + " " + stripped[1:])
-            continue
-        joined.append((number, stripped))
-    return joined
 
 
 def _model(tokens):
@@ -43,15 +29,14 @@ def devices(text, extracted=False):
     other kind, an instance of a subcircuit that is neither defined nor a kit device, a dot line it does not know,
     and a netlist with no device at all.
     """
-    lines = _lines(text)
-    defined = {line.split()[1].lower() for _, line in lines if line.lower().startswith(".subckt ") and
-               len(line.split()) > 1}
+    lines = logical_lines(text)
+    defined = {tokens[1].lower() for _, tokens in lines if tokens[0].lower() == ".subckt" and len(tokens) > 1}
     found = []
-    for number, line in lines:
-        tokens = line.split()
+    for number, tokens in lines:
+        line = " ".join(tokens)
         kind = tokens[0][0].upper()
         if kind == ".":
-            if not QUIET.match(line):
+            if not QUIET.match(tokens[0]):
                 raise ValueError(f"line {number}: unknown dot line '{tokens[0]}'")
             continue
         if kind in PARASITIC and extracted:
