@@ -108,7 +108,8 @@ Reset switches
 
 A reset switch passes VCM, 0.9 V, halfway between the rails. It must bring its node there from any level within
 one RESET of three clocks less a quarter, 1.02 us, and stay off while the node swings after a full-scale decision,
-from about 0.65 V to 1.55 V, at every supply and temperature. The brief allows only the kit's 1.8 V nfet and pfet.
+from about 0.65 V to 1.55 V, at every supply and temperature. The architecture allows only the kit's 1.8 V nfet and
+pfet (Chutile architecture, "Process and supplies").
 
 At 1.62 V neither device has much gate drive at VCM. An nfet on RESET has 0.72 V from gate to source with 0.9 V of
 source-to-bulk bias, and a pfet on RESETB has 0.9 V with 0.72 V of bulk bias. So each switch is both. The nfet pulls
@@ -445,7 +446,8 @@ layout, 165.8, 126.1 and 204.8. The capacitors 1.2 um apart instead of 1.5 um br
    * - Capacitors and parts 1.2 um apart instead of 1.5 um
      - 0.875 / 0.917 / 0.820
      - yes
-   * - Reset switches as an nfet of two 2 um fingers beside a pfet of two 3 um fingers, the brief's devices
+   * - Reset switches as an nfet of two 2 um fingers beside a pfet of two 3 um fingers, of the architecture's
+       devices
      - 0.780 / 0.815 / 0.732
      - no, the latch's inputs ended RESET 7.8 mV from VCM at slow process, 1.62 V and -40 C
    * - The same switches with four fingers each

@@ -270,7 +270,7 @@ only, and nothing was simulated to confirm them.
    * - R3a
      - high
      - Reset nfets on RESET left the inner inputs off VCM at slow process, 1.62 V and -40 C, and the low
-       threshold pfets that replaced them are outside the brief's devices.
+       threshold pfets that replaced them are outside the architecture's devices.
      - An nfet on RESET beside a pfet on RESETB, four fingers each, the pfet 0.18 um long.
      - The four conversions rows, ``noise_fast_hot`` and ``tests/test_devices.py``
      - Conversions met at all twelve points. ``noise_fast_hot`` missed, 152.2 uV against 150 uV.

@@ -53,7 +53,7 @@ def extracted(tmp_path_factory):
     return out / "netlists"
 
 
-# Hold every built schematic to the three devices of the brief
+# Hold every built schematic to the architecture's three devices
 @pytest.mark.parametrize("cell", library_cells())
 def test_schematic_uses_allowed_devices(cell):
     path = ROOT / "build" / "spice" / f"{cell}.spice"
@@ -87,7 +87,7 @@ def test_reads_extracted():
                                                                            "sky130_fd_pr__pfet_01v8"]
 
 
-# Flag a kit device outside the brief's three, in either kind of netlist
+# Flag a kit device outside the architecture's three, in either kind of netlist
 @pytest.mark.parametrize("model", ["sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__nfet_01v8_lvt",
                                    "sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__res_xhigh_po"])
 @pytest.mark.parametrize("extracted_kind", [False, True], ids=["schematic", "extracted"])

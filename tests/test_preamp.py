@@ -265,7 +265,7 @@ def switch_models(circuit):
 RESET_SWITCHES = sorted([("RESET", SWITCH_N)] * 2 + [("RESETB", SWITCH_P)] * 2)
 
 
-# Draw the reset switches of the later stages as an nfet on RESET beside a pfet on RESETB, the brief's own devices
+# Draw the reset switches of the later stages as an nfet on RESET beside a pfet on RESETB, the architecture's devices
 @pytest.mark.parametrize("stage", ["STAGE2", "STAGE3"])
 def test_reset_switches_both_kinds(cores, stage):
     assert switch_models(cores[stage][0]) == RESET_SWITCHES

@@ -4,7 +4,7 @@ import re
 
 from chutile.model.weights import logical_lines
 
-# The only kit devices that the specification's brief allows
+# The only kit devices that the architecture allows (Chutile architecture, "Process and supplies")
 ALLOWED = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__cap_mim_m3_1")
 
 # Dot lines that carry no device
