@@ -8,7 +8,8 @@ import pytest
 
 from chutile import netlist, tech
 from chutile.blocks.comparator import Sizes
-from chutile.blocks.preamp import MIRRORED, REACH, SWITCH_N, SWITCH_P, capacitor, core_ports, stage_ports
+from chutile.blocks.preamp import (MIRRORED, REACH, SWITCH_N, SWITCH_P, capacitor, core_ports, stage_ports,
+                                   switch_columns)
 from chutile.circuit import Circuit, Device
 from chutile.layout import Box, Cell, Terminal
 from chutile.primitives.mos import BAR
@@ -269,6 +270,21 @@ RESET_SWITCHES = sorted([("RESET", SWITCH_N)] * 2 + [("RESETB", SWITCH_P)] * 2)
 @pytest.mark.parametrize("stage", ["STAGE2", "STAGE3"])
 def test_reset_switches_both_kinds(cores, stage):
     assert switch_models(cores[stage][0]) == RESET_SWITCHES
+
+
+# Put VCM at both ends of a reset switch's row and the held input between every other pair of fingers
+def test_switch_columns():
+    print("columns of a two- and a four-finger reset switch")
+    assert switch_columns(2) == ["VCM", "INP", "VCM"]
+    assert switch_columns(4) == ["VCM", "INP", "VCM", "INP", "VCM"]
+
+
+# Refuse an odd or too small finger count, which would leave the held input at an end
+@pytest.mark.parametrize("fingers", [0, 1, 3])
+def test_switch_columns_refuse(fingers):
+    print(f"{fingers} fingers")
+    with pytest.raises(ValueError, match="even number of fingers"):
+        switch_columns(fingers)
 
 
 # Flag a core whose reset pfet is drawn as an nfet

@@ -21,8 +21,8 @@ INPUT_RESET_NETS = ("RESET", "RESETB", "VCM")
 
 # Reset switch of an input: an nfet on RESET beside a pfet on RESETB. Neither has much gate drive at VCM, mid-rail,
 # at 1.62 V. Each pulls an input that is on its own side of VCM, the input as its source, and the 2 um nfet
-# fingers settle the last millivolts. The pfet is 0.18 um long, since at 0.15 um it leaks 19 nA at fast process and
-# 125 C from an input at 1.55 V, which a full-scale decision reaches.
+# fingers settle the last millivolts. The pfet is 0.18 um long, since a 4 um pfet 0.15 um long leaks 19 nA at fast
+# process and 125 C from an input at 1.55 V, which a full-scale decision reaches.
 SWITCH_N = "sky130_fd_pr__nfet_01v8"
 SWITCH_P = "sky130_fd_pr__pfet_01v8"
 
