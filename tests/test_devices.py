@@ -37,8 +37,9 @@ Rfloat0 S 0 1e12
 def library_cells():
     """Cells of the library that have a schematic and a layout."""
     config = tomllib.loads(CONFIG.read_text())
-    drawn = {cell["name"] for cell in config.get("cell", []) if cell.get("layout") == "" or cell.get("schematic") == ""}
-    return [name for name in config["library"]["cells"] if name not in drawn]
+    undrawn = {cell["name"] for cell in config.get("cell", []) if cell.get("layout") == "" or
+               cell.get("schematic") == ""}
+    return [name for name in config["library"]["cells"] if name not in undrawn]
 
 
 @pytest.fixture(scope="module")
