@@ -163,9 +163,10 @@ x0.8 and at 1.98 V with IBIAS x1.2, at -40 C and 125 C. Every decision is right 
 process, 1.62 V and -40 C the inner inputs end each RESET within 1.3 mV of VCM, and at the other eleven points within
 0.04 mV.
 
-The comparator misses its noise row at one crossing. At fast process, 125 C, 1.62 V and IBIAS x0.8 the S-curve of
+The comparator misses its noise row at two crossings. At fast process, 125 C, 1.62 V and IBIAS x0.8 the S-curve of
 2982 decisions gives 152.2 uV against the 150 uV of the row ``noise_fast_hot``, and ``.noise`` predicts 153.7 uV
-(section "Noise at the crossing").
+(section "Noise at the crossing"). The noise also misses at slow process, 125 C, 1.62 V and IBIAS x0.8 with the
+kit's low passives. No noise bench of the project runs at that point.
 
 .. list-table:: MIM capacitors, each side, from the kit's 2 fF/um2 and 0.15 fF/um of edge
    :header-rows: 1
@@ -819,8 +820,9 @@ Open items
 ----------
 
 The comparator's decisions are run at the crossings by the four conversions rows, and its noise at fast process,
-125 C, 1.62 V and IBIAS x0.8 by ``noise_fast_hot``, which is missed (section "Noise at the crossing"). Its noise at
-the other crossings, its offset at the crossings, and the front end's switches, wait for the front end.
+125 C, 1.62 V and IBIAS x0.8 by ``noise_fast_hot``, which is missed (section "Noise at the crossing"). Its noise
+at slow process, 1.62 V and -40 C and at fast transistors with the kit's high passives, its offset at the
+crossings, and the front end's switches, are not run and wait for the front end.
 The stretch row ``noise_total`` is missed. The review's row B1 puts what it needs at a first-stage load near 1.2 pF
 and about 60 uA.
 

@@ -274,6 +274,13 @@ only, and nothing was simulated to confirm them.
      - An nfet on RESET beside a pfet on RESETB, four fingers each, the pfet 0.18 um long.
      - The four conversions rows, ``noise_fast_hot`` and ``tests/test_devices.py``
      - Conversions met at all twelve points. ``noise_fast_hot`` missed, 152.2 uV against 150 uV.
+   * - R3b
+     - medium
+     - The comparator's noise misses 150 uV at slow process, 125 C, 1.62 V and IBIAS x0.8
+       with the kit's low passives.
+     - None yet
+     - No bench of the project
+     - Open. Pending row ``unbuilt:sar_frontend:study/crossings``
    * - R4
      - medium
      - The Liberty view of the ROM gives no minimum CLK low time. A short precharge

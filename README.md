@@ -9,7 +9,7 @@ You describe each circuit once, as kit devices and nets. The library draws it fr
 | Cell | Contents | State |
 |---|---|---|
 | `latch` | StrongARM latch (clocked tail, 4 um input pair, cross-coupled pairs, reset pfets on every internal node) and an RS latch of NAND gates, inside a p tap and an n tap guard ring. The right half is the left half mirrored, wiring included | DRC, LVS and extraction in `signoff run` |
-| `comparator` | Three preamplifier stages with output offset storage on MIM coupling capacitors, a 0.6 pF MIM load on each first-stage output, the latch, and the bias mirror from IBIAS. Each stage in its own guard rings, reset switches of an nfet on RESET beside a pfet on RESETB holding the inputs of the later stages and the latch, each side's capacitors in one column above its stage, 35.4 um by 171.3 um, the INP and INN pads 0.9 um above the lower edge. The whole cell is its own mirror image | DRC, LVS and extraction in `signoff run`; rows `decision`, `recovery`, `noise`, `offset` and `offset_worst` met at every corner, and the project's four conversions rows at every corner at 1.62 V with IBIAS x0.8 and 1.98 V with IBIAS x1.2, at -40 C and 125 C. The noise misses at fast process, 125 C, 1.62 V and IBIAS x0.8: 152.2 uV against 150 uV in the project's row `noise_fast_hot`, which is pending; the planted faults `oos_caps_tenth` and `reset_nfets_missing` fail `noise` and `conversions` |
+| `comparator` | Three preamplifier stages with output offset storage on MIM coupling capacitors, a 0.6 pF MIM load on each first-stage output, the latch, and the bias mirror from IBIAS. Each stage in its own guard rings, reset switches of an nfet on RESET beside a pfet on RESETB holding the inputs of the later stages and the latch, each side's capacitors in one column above its stage, 35.4 um by 171.3 um, the INP and INN pads 0.9 um above the lower edge. The whole cell is its own mirror image | DRC, LVS and extraction in `signoff run`; rows `decision`, `recovery`, `noise`, `offset` and `offset_worst` met at every corner, and the project's four conversions rows at every corner at 1.62 V with IBIAS x0.8 and 1.98 V with IBIAS x1.2, at -40 C and 125 C. The noise misses at fast process, 125 C, 1.62 V and IBIAS x0.8, 152.2 uV against 150 uV in the project's row `noise_fast_hot`, which is pending. It also misses at slow process, 125 C, 1.62 V and IBIAS x0.8 with the kit's low passives, where no bench of the project runs. The planted faults `oos_caps_tenth` and `reset_nfets_missing` fail `noise` and `conversions` |
 | `cdac` | Both sides' capacitor arrays in one array of 3 um MIM units: groups of 64 to 1 units and a dummy a side, every group's centroid at the centre, a ring of dummies on VSS | DRC, LVS and extraction in `signoff run`; DNL from its extracted weights in the design bench `cdac_dnl` |
 | `top_reset` | The top-plate reset switches: a bootstrapped 4 um nfet beside a 4 um pfet on each top plate, each with its own phase generator of starved inverters, as a compact block of finger rows in guard rings. The TOPN half is the TOPP half mirrored, wiring included | DRC, LVS and extraction in `signoff run`. Extracted, it holds the top plates in the design bench `settling` |
 | `switch_bank` | A selector for each group and dummy, with bootstrapped input switches and reference switches whose drivers swing between VREF_BOT and VRT2, drawn as its 19 slices stacked by abutment, 37.5 um by 773 um, the plates at the array's collectors on its upper edge | DRC, LVS and extraction in `signoff run`. The design bench `settling` runs it extracted with the extracted array and reset switches (`make settling`); the switch bank design note gives its figures and what misses |
